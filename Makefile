@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# Makefile : simulation, tests and sign-off of walltowall_cp
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/walltowall_cp.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH   ?= chain
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: sim bench test pytest signoff clocks plots
+
+# whole chain at typical
+sim:
+	signoff sim $(CONFIG) chain --corner tt
+
+# one bench at one corner: make bench BENCH=qnet CORNER=slow
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# every configuration, then the open items
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending ----"; cat signoff/pending; \
+	exit $$status
+
+clocks:
+	$(PYTHON) benches/clocks.py
+
+plots:
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,23 @@
+* ------------------------------------------------------------------------------
+* fixture.spice : reference current and logic drivers for the benches
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* 100 uA reference on the same supply
+* ------------------------------------------------------------------------------
+* The diode clamps IREF to VDD, as a real reference does, so a bias that is
+* still off cannot pull the mirror gates above the supply.
+.subckt reference IREF VDD
+Iref   VDD   IREF   dc 100u
+Rpar   VDD   IREF   10meg
+Xclamp IREF  VDD    dpantenna l=2u w=2u
+.ends reference
+
+* ------------------------------------------------------------------------------
+* Ramped reference for start-up, 0 to 100 uA with the 1 us supply ramp
+* ------------------------------------------------------------------------------
+.subckt reference_ramp IREF VDD
+Iref   VDD   IREF   pwl(0 0 1u 100u)
+Rpar   VDD   IREF   10meg
+Xclamp IREF  VDD    dpantenna l=2u w=2u
+.ends reference_ramp

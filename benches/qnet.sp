@@ -1,0 +1,49 @@
+walltowall_cp qnet: net charge per cycle at zero phase error
+* ------------------------------------------------------------------------------
+* qnet.sp : REF = FB, VCP held at five window points
+* ------------------------------------------------------------------------------
+.include fixture.spice
+.include ../spice/cp_top.spice
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+Xreference  iref vdd                               reference
+Xdut        ref  fb  en  iref vcp vdd 0            cp_top
+
+* ------------------------------------------------------------------------------
+* Supply, enable, clocks and the VCP source
+* ------------------------------------------------------------------------------
+Vdd         vdd    0  {vdd}
+Vmonitor    mon    0  {vdd}
+Ven         en_s   0  {vdd}
+Ren         en_s   en 200
+Vref        ref_s  0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
+Rref        ref_s  ref 200
+Vfb         fb_s   0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
+Rfb         fb_s   fb 200
+Vcp         vcp    0  {vdd/2}
+
+.save v(ref) i(vcp) v(mon)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+op
+let high = v(mon)
+let points = 0.5 + (high - 1.0) / 4 * vector(5)
+
+* 0.5 V, then four equal steps to VDD-0.5 V
+foreach index 1 2 3 4 5
+  let point = op1.points[$index - 1]
+  set point = $&point
+  alter vcp dc=$point
+  tran 0.1n 430n
+  let ref = v(ref)
+  let icp = i(vcp)
+  set file = qnet_{$index}.dat
+  wrdata $file ref icp
+end
+.endc
+.end

@@ -1,0 +1,73 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst : design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+==========================
+walltowall_cp design notes
+==========================
+
+Each failure below was met in simulation while the circuit was built. Each entry
+gives what was seen, its cause and the fix that is now in the sources.
+
+1 Output resistance of the first current sources
+================================================
+
+The first cut used 0.6 um NMOS and 0.5 um PMOS cascodes over 1 um NMOS and 0.5 um
+PMOS bottom devices, with the bottom devices at a VDS of 0.15 V. The DC sweep of
+the sources at typical showed I_DN rising by 2.2 uA over the window, about 1.1 MOhm
+of output resistance, and a systematic mismatch of 2.1 to 2.5 % at all four
+corners, above the 2 % limit.
+
+The bottom devices sat at the edge of saturation, so their own output resistance
+was low and the cascodes had little to multiply. The cascode-gate generators were
+raised to set a VDS of 0.25 V (rppd of 96 squares at 10 uA), and the bottom devices
+were made longer (NMOS 4 x 40/2, PMOS 4 x 60/1). The systematic mismatch fell to
+0.2 to 0.5 % on the same sweep, with the currents still flat down to VCP = 0.4 V and
+up to VDD-0.4 V at the slow corner.
+
+2 Net charge from the cascode source nodes and the switches
+===========================================================
+
+With large cascodes (NMOS 240/1, PMOS 360/1) and steering switches sized for a
+10 mV drop (NMOS 24/0.6, PMOS 60/0.5), cp_core alone, driven by ideal 1.2 ns UP and
+DN pulses, put a net 23 to 36 fC per cycle into a held VCP, against the 15 fC limit
+for the whole macro.
+
+Steering below the cascodes does not make the switching charge-neutral. When an
+output switch opens, the channel charge of the switch and the charge held on the
+cascode source node (its gate-source capacitance times a swing of 0.4 to 0.5 V)
+drain into VCP through the cascode, which keeps conducting in its tail. When the
+switch closes again, that charge is drawn back from the bottom device, at the
+expense of the idle branch, not of VCP. Each pulse therefore adds C times swing plus
+about half the switch channel charge to VCP, once for UP and once for DN, and the
+PMOS and NMOS terms do not cancel.
+
+Both terms were cut at their source. The switches were made five and three times
+smaller (PMOS 20/0.5, NMOS 8/0.6), because at a given on-resistance the channel
+charge grows with L squared and L is already at its floor; the larger drop of 50 to
+80 mV is copied by the replica stacks and costs only headroom. The cascodes were made
+smaller (PMOS 120/0.5, NMOS 60/0.6). The same test then gave 0.5 to 2.8 fC over the
+four corners and three VCP points. The cascodes no longer reach the plan's W/L of
+2.25 times the bottom devices, and the headroom lost to that is shown by the sources
+bench at the slow corner.
+
+3 Gain lost when one side steers alone
+======================================
+
+The first chain run at typical read 94.0 to 96.5 fC/ns for the +1 ns steps, against
+98 to 99.4 fC/ns for -1 ns and about 99.5 fC/ns for 5 ns, so chain_gain_lo_tt was
+missed. The pulse widths of the PFD were linear within 3 ps, so the loss was in the
+pump.
+
+At zero error both sources leave the idle branch together and the two idle currents
+cancel at VIDLE. With REF leading, the UP source leaves first and VIDLE loses 100 uA
+for the length of the step, so it dipped by 115 mV before the buffer caught it. The
+DN idle cascode carried a part of that dip into its bottom node, and the steering
+glitches of one side reached the other through the shared bias rails (DN into VBN,
+then through the copy stack into VBP). Both couplings take charge only when the two
+sides switch apart, so they show up in the gain and not in the zero-error charge.
+
+A 1 pF cmim reservoir was placed on the buffer output and 2 pF cmim decoupling on
+VBN, VBNC (to VSS) and VBP, VBPC (to VDD). The +1 ns gain at typical rose to 98.4
+fC/ns and the -1 ns gain stayed at 100.2 fC/ns. The buffer phase margin with the
+larger load is 63.8 degrees at the fast corner, its worst.

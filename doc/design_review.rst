@@ -1,0 +1,126 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : review findings on the plan and where each is covered
+.. ------------------------------------------------------------------------------
+
+===========================
+walltowall_cp design review
+===========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before any design work by working concrete cases through it
+by hand. The table below keeps each finding that held, with its failing case, its
+severity, the fix now in the design and the row or run that shows the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Drain-switched steering at VCP = VDD/2 with REF leading by 1 ns: the DN
+       drain (0.2 pF) jumps from VIDLE to VCP, which the buffer has not yet
+       followed, and takes about 9 fC, so the gain reads about 91 fC/ns.
+     - blocks the chain rows
+     - Steering below the cascodes: each bottom device feeds a switch and cascode
+       to VCP and another to VIDLE, and each replica stack has an always-on switch
+       of the same size (cp_core).
+     - chain at VDD/2 on the free filter, every corner
+   * - R2
+     - Charge read as filter voltage times nominal capacitance reads 111 fC/ns at
+       the fast cap corner and 91 fC/ns at the slow one for a perfect pump.
+     - blocks the chain rows
+     - Charge is integrated from the current of the holding source or of the
+       filter capacitors, never from a voltage.
+     - qnet and chain; test_charge_is_integrated_not_read_from_the_filter_voltage
+   * - R3
+     - chain at VDD/2 only; started on the filter at 0.5 V, a -5 ns step pulls VCP
+       below the sink's range.
+     - blocks the chain rows at the window ends
+     - chain holds VCP by a source at 0.5 V and VDD-0.5 V, and runs the free
+       filter at VDD/2.
+     - chain_gain_lo, chain_gain_hi
+   * - R4
+     - Buffer offset on switched drains doubled the expected charge error.
+     - risks qnet
+     - R1 removes the switched drains; the buffer offset is held to 5 mV.
+     - qnet, every corner
+   * - R5
+     - 0.15 V overdrive on bottom devices and cascodes puts the DN sink's
+       saturation edge 10 mV inside the window at slow.
+     - risks mismatch_sys, icp_deviation
+     - Bottom devices in moderate inversion at a set VDS of 0.25 V, sizes chosen
+       by simulation; the currents stay flat to 0.4 V and VDD-0.4 V at slow.
+     - sources at slow, with the 3.0 V and 125 C points
+   * - R6
+     - A startup bench on cp_top cannot see I_UP or I_DN.
+     - blocks startup
+     - startup runs cp_bias, cp_core and cp_buffer twice, UP held on and DN held
+       on, VCP held at VDD/2 by a source ramped with the supply.
+     - startup, every corner
+   * - R7
+     - An ideal IREF from t = 0 drives VBN past the 3.3 V rating before the
+       cascode gate exists.
+     - risks startup
+     - The bench reference ramps with the supply and is clamped to VDD by a kit
+       diode; EN low pulls VBN to VSS.
+     - startup, with startup.vbn_peak_v printed
+   * - R8
+     - The model had no PFD pulse widths, which can miss 5 fC at slow.
+     - risks model_agreement
+     - The model bench is to read t_rst and the UP-DN width difference from a
+       pfd run at each corner.
+     - not built yet (signoff/pending)
+
+2 Second review
+===============
+
+A second reading of the plan gave five more cases. Each is entered below with what
+was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An EN pin that does nothing passes every row, because only startup takes EN
+       low and it contains no PFD.
+     - hides a broken power-down
+     - A disable bench runs cp_top with EN low while REF leads FB by 5 ns, at both
+       window ends, and prints the mean VCP current and the supply current.
+     - disable_leakage, disable_supply; startup.off_ua
+   * - S2
+     - A bias that never starts settles at once to a final value of zero.
+     - passes a dead bias
+     - The startup script fails unless each final current lies within 10 % of the
+       100 uA reference.
+     - startup, every corner
+   * - S3
+     - Steps of 1 ns and 5 ns cannot see a dead zone near lock.
+     - hides a dead zone
+     - The run at VDD/2 adds two cycles each at +0.1 ns and -0.1 ns, held to the
+       same gain limits.
+     - chain_gain_lo, chain_gain_hi
+   * - S4
+     - No block run supplies the model's injected charge, so the model either
+       omits it or is fitted to qnet.
+     - risks model_agreement
+     - A cp_core run with equal UP and DN pulses is to give the injection, and qnet
+       results are never a model input.
+     - not built yet (signoff/pending)
+   * - S5
+     - Capacitance-only extraction hides source-route resistance that shifts I_DN.
+     - risks mismatch_sys
+     - The resistance of the drawn source and supply routes is to be added to the
+       extracted netlist of the sources bench.
+     - not built yet (signoff/pending)

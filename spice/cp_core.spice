@@ -1,0 +1,85 @@
+* ------------------------------------------------------------------------------
+* cp_core.spice : cascode UP source and DN sink with steering
+* ------------------------------------------------------------------------------
+
+.subckt cp_core VBN VBNC VBP VBPC UP UPB DN DNB VCP VIDLE VDD VSS
+
+* ------------------------------------------------------------------------------
+* NMOS replica stack (IREF enters at VBN)
+* ------------------------------------------------------------------------------
+* bottom units: 4 x 40/2, 320 um2 for sigma(Vt) 0.4 mV; L=2 for output resistance
+XNRB1  nrb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNRB2  nrb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNRB3  nrb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNRB4  nrb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+* always-on twin of the DN steering switch, so VDS(bottom) matches
+XNRS   nrs    VDD   nrb  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+* cascode as in the output branch; its drain is the mirror's gate (wide swing)
+XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+
+* ------------------------------------------------------------------------------
+* NMOS copy stack into the PMOS replica
+* ------------------------------------------------------------------------------
+XNCB1  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNCB2  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNCB3  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNCB4  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNCS   ncs    VDD   ncb  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNCC   VBP    VBNC  ncs  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+
+* ------------------------------------------------------------------------------
+* PMOS replica stack
+* ------------------------------------------------------------------------------
+* bottom units: 4 x 60/1, 240 um2 for sigma(Vt) 0.3 mV
+XPRB1  prb    VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPRB2  prb    VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPRB3  prb    VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPRB4  prb    VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+* always-on twin of the UP steering switch
+XPRS   prs    VSS   prb  VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+XPRC   VBP    VBPC  prs  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
+
+* ------------------------------------------------------------------------------
+* UP source
+* ------------------------------------------------------------------------------
+XPOB1  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB2  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB3  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB4  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+* steering switches: small, since channel charge lands on VCP at turn-off;
+* 50 to 80 mV drop is paid for in headroom and copied by the replica
+XPSO   pso    UPB   pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+XPSI   psi    UP    pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+* cascodes: small source-node capacitance, each pulse adds its C x swing
+XPCO   VCP    VBPC  pso  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
+XPCI   VIDLE  VBPC  psi  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
+
+* ------------------------------------------------------------------------------
+* DN sink
+* ------------------------------------------------------------------------------
+XNOB1  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB2  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB3  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB4  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNSO   nso    DN    nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNSI   nsi    DNB   nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+XNCI   VIDLE  VBNC  nsi  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_nrb  nrb  VSS  6f
+Cw_nrs  nrs  VSS  3f
+Cw_ncb  ncb  VSS  6f
+Cw_ncs  ncs  VSS  3f
+Cw_prb  prb  VSS  6f
+Cw_prs  prs  VSS  3f
+Cw_pb   pb   VSS  8f
+Cw_pso  pso  VSS  3f
+Cw_psi  psi  VSS  3f
+Cw_nb   nb   VSS  8f
+Cw_nso  nso  VSS  3f
+Cw_nsi  nsi  VSS  3f
+
+.ends cp_core

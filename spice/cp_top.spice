@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* cp_top.spice : walltowall_cp macro, five blocks wired
+* ------------------------------------------------------------------------------
+
+.subckt cp_top REF FB EN IREF VCP VDD VSS
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+Xpfd     REF  FB   EN   UP   UPB  DN   DNB  VDD  VSS                  pfd
+Xbias    EN   IREF VBNC VBP  VBPC IBUF VDD  VSS                       cp_bias
+Xcore    IREF VBNC VBP  VBPC UP   UPB  DN   DNB  VCP  VIDLE VDD VSS   cp_core
+Xbuffer  VCP  VIDLE VIDLE IBUF EN  VDD  VSS                           cp_buffer
+Xfilter  VCP  VSS                                                     cp_filter
+
+* ------------------------------------------------------------------------------
+* Wire loads between blocks
+* ------------------------------------------------------------------------------
+* PFD outputs run about 100 um to the switch gates
+Cw_up    UP    VSS  15f
+Cw_upb   UPB   VSS  15f
+Cw_dn    DN    VSS  15f
+Cw_dnb   DNB   VSS  15f
+* bias rails along the core
+Cw_vbn   IREF  VSS  20f
+Cw_vbnc  VBNC  VSS  20f
+Cw_vbp   VBP   VSS  20f
+Cw_vbpc  VBPC  VSS  20f
+Cw_ibuf  IBUF  VSS  10f
+* idle branch to the buffer, and VCP to the buffer input and the filter
+Cw_vidle VIDLE VSS  15f
+Cw_vcp   VCP   VSS  30f
+Cw_en    EN    VSS  20f
+
+.ends cp_top

@@ -1,0 +1,345 @@
+# ------------------------------------------------------------------------------
+# test_figures.py : testbench figures on signals of known answer
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from walltowall.figures import (chain_figures, disable_figures, pm_figures, qnet_figures,
+                                sources_figures, startup_figures, supply_figures)
+from walltowall.waveform import DataError
+
+NS = 1e-9
+US = 1e-6
+FC = 1e-15
+UA = 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Synthetic signals
+# ------------------------------------------------------------------------------
+
+def sampled(stop, step, *corner_lists):
+    """Time grid holding every corner, so piecewise-linear signals are exact."""
+    times = [np.arange(0, stop + step / 2, step)]
+    times += [np.array([t for t, _ in corners]) for corners in corner_lists]
+    time = np.unique(np.concatenate(times))
+    return time[(time >= 0) & (time <= stop)]
+
+
+def signal(time, corners):
+    corners = sorted(corners)
+    return np.interp(time, [t for t, _ in corners], [v for _, v in corners])
+
+
+def clock(rises, high, top=3.3, edge=0.5 * NS):
+    corners = [(-1.0, 0.0)]
+    for rise in rises:
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, top),
+                    (rise + high - edge / 2, top), (rise + high + edge / 2, 0.0)]
+    return corners
+
+
+def pulses(starts, charges, width=4 * NS, edge=0.5 * NS):
+    """Trapezoidal current pulses, each carrying its charge."""
+    corners = [(-1.0, 0.0)]
+    for start, charge in zip(starts, charges):
+        current = charge / width
+        corners += [(start, 0.0), (start + edge, current),
+                    (start + width, current), (start + width + edge, 0.0)]
+    return corners
+
+
+def charge_run(charges, period=100 * NS):
+    cycles = len(charges)
+    rises = [period / 2 + k * period for k in range(cycles)]
+    ref_corners = clock(rises, period / 2)
+    icp_corners = pulses([rise + 10 * NS for rise in rises], charges)
+    time = sampled(cycles * period + 20 * NS, 1 * NS, ref_corners, icp_corners)
+    return time, signal(time, ref_corners), signal(time, icp_corners)
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+VCP = np.linspace(0.5, 2.8, 24)
+
+
+def test_sources_known_mismatch():
+    iup = 101 * UA + 4 * UA * (VCP - 1.65) / 1.15
+    idn = np.full_like(VCP, 99 * UA)
+    figures = sources_figures(VCP, iup, idn)
+    assert figures["mismatch_pct"] == pytest.approx(6.0)
+    assert figures["deviation_pct"] == pytest.approx(400 / 101)
+    assert figures["mid_mismatch_pct"] == pytest.approx(2.0)
+
+
+def test_sources_worst_at_either_end_and_sign():
+    rising = 101 * UA + 4 * UA * (VCP - 1.65) / 1.15
+    falling = 101 * UA - 4 * UA * (VCP - 1.65) / 1.15
+    flat = np.full_like(VCP, 99 * UA)
+    for iup in (rising, falling):
+        assert sources_figures(VCP, iup, flat)["mismatch_pct"] == pytest.approx(6.0)
+    swapped = sources_figures(VCP, flat, rising)
+    assert swapped["mid_mismatch_pct"] == pytest.approx(-2.0)
+    assert swapped["deviation_pct"] == pytest.approx(400 / 101)
+
+
+def test_sources_deviation_of_either_source():
+    bent = 100 * UA + 3 * UA * ((VCP - 1.65) / 1.15) ** 2
+    less_bent = 100 * UA + 1 * UA * ((VCP - 1.65) / 1.15) ** 2
+    for iup, idn in ((bent, less_bent), (less_bent, bent)):
+        assert sources_figures(VCP, iup, idn)["deviation_pct"] == pytest.approx(3.0, rel=1e-2)
+
+
+def test_sources_sweep_direction_does_not_matter():
+    iup = 101 * UA + 4 * UA * (VCP - 1.65) / 1.15
+    idn = np.full_like(VCP, 99 * UA)
+    assert sources_figures(VCP[::-1], iup[::-1], idn) == pytest.approx(
+        sources_figures(VCP, iup, idn))
+
+
+# ------------------------------------------------------------------------------
+# Net charge
+# ------------------------------------------------------------------------------
+
+def test_qnet_drops_start_up_cycles():
+    run = charge_run([900 * FC, -700 * FC] + [12 * FC] * 6)
+    assert qnet_figures({"a": run})["worst_fc"] == pytest.approx(12)
+
+
+def test_qnet_worst_magnitude_in_either_order():
+    small = charge_run([0, 0] + [5 * FC] * 5)
+    large = charge_run([0, 0] + [-40 * FC] * 5)
+    assert qnet_figures({"a": small, "b": large})["worst_fc"] == pytest.approx(40)
+    assert qnet_figures({"b": large, "a": small})["worst_fc"] == pytest.approx(40)
+
+
+def test_qnet_needs_two_cycles():
+    with pytest.raises(DataError, match="short: only 1 cycles after the first two"):
+        qnet_figures({"short": charge_run([0, 0, 0])})
+
+
+def test_charge_is_integrated_not_read_from_the_filter_voltage():
+    # Loop filter of 20 pF + 2 pF at the worst-case corner of 1.1x nominal. The
+    # voltage is taken settled, which is all a voltage reading can use.
+    nominal = 22e-12
+    time, ref, icp = charge_run([100 * FC] * 10)
+    steps = np.concatenate(([0], np.cumsum(0.5 * (icp[1:] + icp[:-1]) * np.diff(time))))
+    vcp = steps / (1.1 * nominal)
+
+    worst = qnet_figures({"filter": (time, ref, icp)})["worst_fc"]
+    assert worst == pytest.approx(100, rel=1e-3)
+
+    per_cycle = np.interp([450 * NS, 550 * NS], time, vcp)
+    assert np.diff(per_cycle)[0] * nominal / FC == pytest.approx(90.9, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump gain
+# ------------------------------------------------------------------------------
+
+STEPS_NS = [0, 0, 0, 0.1, 0.1, -0.1, -0.1, 1, 1, -1, -1, 5, 5, -5, -5]
+
+
+def chain_run(gain=100.0, q0=3.0, low_gain=None, first_charge=500.0, period=100 * NS):
+    """REF high 50 ns, FB high 30 ns, each FB edge late by the cycle's step."""
+    rises = [period / 2 + k * period for k in range(len(STEPS_NS))]
+    charges = []
+    for k, step in enumerate(STEPS_NS):
+        slope = low_gain if (low_gain is not None and step == -5) else gain
+        settling = k > 0 and step != STEPS_NS[k - 1]
+        charges.append((q0 + slope * step + 7.0 * settling) * FC)
+    charges[0] = first_charge * FC
+
+    ref_corners = clock(rises, period / 2)
+    fb_corners = clock([rise + step * NS for rise, step in zip(rises, STEPS_NS)], 30 * NS)
+    icp_corners = pulses([rise + 10 * NS for rise in rises], charges)
+    time = sampled(len(rises) * period + 20 * NS, 0.5 * NS,
+                   ref_corners, fb_corners, icp_corners)
+    return (time, signal(time, ref_corners), signal(time, fb_corners),
+            signal(time, icp_corners))
+
+
+def test_chain_known_gain():
+    figures = chain_figures({"chain_mid.dat": chain_run()})
+    assert figures["gain_lo"] == pytest.approx(100, rel=1e-6)
+    assert figures["gain_hi"] == pytest.approx(100, rel=1e-6)
+    assert figures["q0_mid_fc"] == pytest.approx(3, rel=1e-6)
+
+
+def test_chain_low_gain_shows_in_either_order():
+    normal = chain_run()
+    weak = chain_run(low_gain=80.0, q0=-2.0)
+    for runs in ({"chain_mid": normal, "chain_low": weak},
+                 {"chain_low": weak, "chain_mid": normal}):
+        figures = chain_figures(runs)
+        assert figures["gain_lo"] == pytest.approx(80, rel=1e-6)
+        assert figures["gain_hi"] == pytest.approx(100, rel=1e-6)
+        assert figures["q0_low_fc"] == pytest.approx(-2, rel=1e-6)
+
+
+def test_chain_needs_a_zero_error_cycle():
+    time, ref, fb, icp = chain_run()
+    late = np.interp(time - 2 * NS, time, fb)
+    with pytest.raises(DataError, match="chain_x: no zero-error cycle"):
+        chain_figures({"chain_x": (time, ref, late, icp)})
+
+
+# ------------------------------------------------------------------------------
+# Phase margin
+# ------------------------------------------------------------------------------
+
+def loop(crossover, margin_deg, slope=-0.3):
+    """Integrator magnitude with phase linear in log frequency."""
+    frequency = np.logspace(3, 10, 351)
+    mag = crossover / frequency
+    phase = math.radians(margin_deg - 180) + slope * np.log10(frequency / crossover)
+    return frequency, mag, phase
+
+
+def test_phase_margin_known_value():
+    figures = pm_figures({"a": loop(10e6, 60)})
+    assert figures["worst_deg"] == pytest.approx(60, abs=1e-6)
+    assert figures["ugf_min_mhz"] == pytest.approx(10, rel=1e-6)
+
+
+def test_phase_is_unwrapped_and_shifted():
+    frequency, mag, phase = loop(10e6, 45)
+    offset = np.mod(phase, 2 * math.pi)
+    assert pm_figures({"a": (frequency, mag, offset)})["worst_deg"] == pytest.approx(45)
+    unstable = loop(10e6, -9)
+    wrapped = np.angle(np.exp(1j * unstable[2]))
+    assert pm_figures({"a": (unstable[0], unstable[1], wrapped)})["worst_deg"] == \
+        pytest.approx(-9)
+
+
+def test_phase_margin_least_in_either_order():
+    fast = loop(10e6, 60)
+    slow = loop(5e6, 70)
+    for runs in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
+        figures = pm_figures(runs)
+        assert figures["worst_deg"] == pytest.approx(60)
+        assert figures["ugf_min_mhz"] == pytest.approx(5)
+
+
+def test_phase_margin_needs_a_crossover():
+    frequency, mag, phase = loop(10e6, 60)
+    with pytest.raises(DataError, match="low: loop gain starts below 1"):
+        pm_figures({"low": (frequency, mag / 1e8, phase)})
+    with pytest.raises(DataError, match="high: loop gain never falls below 1"):
+        pm_figures({"high": (frequency, mag * 1e8, phase)})
+
+
+# ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+def test_supply_mean_over_whole_periods():
+    period = 100 * NS
+    rises = [period / 2 + k * period for k in range(8)]
+    ref_corners = clock(rises, period / 2)
+    # 1 mA standing, 2 pC a cycle (20 uA mean) and a large start-up burst
+    burst = pulses([rise + 10 * NS for rise in rises], [50e-12] * 2 + [2e-12] * 6)
+    time = sampled(8 * period + 20 * NS, 1 * NS, ref_corners, burst)
+    idd = 1e-3 + signal(time, burst)
+    figures = supply_figures(time, signal(time, ref_corners), idd)
+    assert figures["idd_ma"] == pytest.approx(1.02, rel=1e-9)
+
+
+def test_supply_needs_two_periods():
+    time, ref, icp = charge_run([0] * 4)
+    with pytest.raises(DataError, match="short: only 1 whole periods"):
+        supply_figures(time, ref, icp + 1e-3, label="short")
+
+
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+def startup_run(overshoot_end=1.7 * US, second_end=6.35 * US, vbn_peak=1.2, final=100 * UA):
+    """Supply ramp to 1 us, EN low from 4 us to 6 us, run to 10 us."""
+    vdd_corners = [(0, 0), (1 * US, 3.3), (10 * US, 3.3)]
+    en_corners = [(0, 0), (1 * US, 3.3), (4 * US, 3.3), (4 * US + 1 * NS, 0),
+                  (6 * US, 0), (6 * US + 1 * NS, 3.3), (10 * US, 3.3)]
+    isrc_corners = [(0, 0), (1 * US, 150 * UA), (overshoot_end, 150 * UA),
+                    (overshoot_end + 1 * NS, 100 * UA), (4 * US, 100 * UA),
+                    (4.05 * US, 2 * UA), (4.9 * US, 2 * UA), (4.9 * US + 1 * NS, 0.5 * UA),
+                    (6.05 * US, 0.5 * UA), (6.05 * US + 1 * NS, 130 * UA),
+                    (second_end, 130 * UA), (second_end + 1 * NS, final),
+                    (10 * US, final)]
+    vbn_corners = [(0, 0), (1 * US, vbn_peak), (2 * US, 0.9), (10 * US, 0.9)]
+    time = sampled(10 * US, 1 * NS, vdd_corners, en_corners, isrc_corners)
+    return tuple(signal(time, corners) if corners else time
+                 for corners in (None, vdd_corners, en_corners, isrc_corners, vbn_corners))
+
+
+def test_startup_known_figures():
+    figures = startup_figures({"up": startup_run()})
+    # Leaves the 1 % band 49/50 ns after the step, measured from 0.999 us.
+    assert figures["settle_us"] == pytest.approx(1.7 + 0.98e-3 - 0.999, rel=1e-4)
+    assert figures["vbn_peak_v"] == pytest.approx(1.2)
+    assert figures["off_ua"] == pytest.approx(0.5)
+
+
+def test_startup_worst_in_either_order():
+    up = startup_run()
+    dn = startup_run(second_end=7.0 * US, vbn_peak=1.5)
+    for runs in ({"up": up, "dn": dn}, {"dn": dn, "up": up}):
+        figures = startup_figures(runs)
+        assert figures["settle_us"] == pytest.approx(7.0 + 29 / 30 * 1e-3 - 6.0005, rel=1e-4)
+        assert figures["vbn_peak_v"] == pytest.approx(1.5)
+
+
+def test_startup_current_out_of_range():
+    with pytest.raises(DataError, match=r"dn: bias current after re-enable is 8\.0000e-05 A"):
+        startup_figures({"up": startup_run(), "dn": startup_run(final=80 * UA)})
+    with pytest.raises(DataError, match="up: bias current after power-up"):
+        startup_figures({"up": startup_run()}, expect=200 * UA)
+
+
+def test_startup_ignores_the_enable_edges():
+    # The current collapses within the EN edge and a feedthrough spike rides on
+    # the rising edge; neither is unsettled current or off current.
+    time, vdd, en, isrc, vbn = startup_run()
+    fast_fall = (time > 4 * US + 0.2 * NS) & (time < 4.05 * US)
+    isrc[fast_fall] = 2 * UA
+    spike = (time > 6 * US - 5 * NS) & (time < 6 * US)
+    isrc[spike] = 20 * UA
+    figures = startup_figures({"up": (time, vdd, en, isrc, vbn)})
+    assert figures["settle_us"] == pytest.approx(1.7 + 0.98e-3 - 0.999, rel=1e-4)
+    assert figures["off_ua"] == pytest.approx(0.5)
+
+
+# ------------------------------------------------------------------------------
+# Disabled macro
+# ------------------------------------------------------------------------------
+
+def disabled_run(low_leak, high_leak, idd=3 * UA, cycles=8, period=50 * NS):
+    """Constant leakage at each end, plus edge feedthrough that carries no net charge."""
+    rises = [30 * NS + k * period for k in range(cycles)]
+    ref_corners = clock(rises, period / 2)
+    time = sampled(30 * NS + cycles * period, 0.1 * NS, ref_corners)
+    ref = signal(time, ref_corners)
+    feedthrough = 5 * UA * np.sin(2 * np.pi * (time - 30 * NS) / period)
+    return (time, ref, low_leak + feedthrough, high_leak - feedthrough,
+            np.full_like(time, idd))
+
+
+def test_disable_known_leakage_and_supply():
+    figures = disable_figures(*disabled_run(2e-9, -0.5e-9))
+    assert figures["leak_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_disable_worst_end_in_either_order():
+    for low, high in ((-4e-9, 1e-9), (1e-9, -4e-9)):
+        assert disable_figures(*disabled_run(low, high))["leak_na"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_disable_needs_two_cycles():
+    with pytest.raises(DataError, match="short: only 1 cycles"):
+        disable_figures(*disabled_run(0, 0, cycles=3), label="short")

@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# test_post.py : command line over testbench files
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from walltowall.post import main
+
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (-?\d\.\d+e[+-]\d+)$")
+
+
+def write_table(path, names, columns):
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures_of(text):
+    found = [FIGURE.match(line) for line in text.splitlines()]
+    return {match[1]: float(match[2]) for match in found if match}
+
+
+def run_command(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "walltowall.post", *arguments],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def write_sources(folder):
+    vcp = np.linspace(2.8, 0.5, 24)
+    iup = 101e-6 + 4e-6 * (vcp - 1.65) / 1.15
+    idn = np.full_like(vcp, 99e-6)
+    return write_table(folder / "sources.dat", ["v-sweep", "iup", "idn"], [vcp, iup, idn])
+
+
+def write_pulse_run(path, charge, cycles=8, extra=()):
+    """REF at 10 MHz and one 4 ns icp pulse of the given charge a cycle."""
+    # Counted in 0.5 ns samples, 200 to a period, to keep the pulse area exact
+    sample = np.arange(200 * cycles + 40)
+    time = 0.5e-9 * sample
+    phase = (sample - 100) % 200
+    started = sample >= 100
+    ref = np.where(started & (phase < 100), 3.3, 0.0)
+    icp = np.where(started & (phase >= 20) & (phase < 28), charge / 4e-9, 0.0)
+    columns = {"time": time, "ref": ref, "icp": icp}
+    columns.update({name: build(time, icp) for name, build in extra})
+    write_table(path, list(columns), list(columns.values()))
+
+
+# ------------------------------------------------------------------------------
+# Normal runs
+# ------------------------------------------------------------------------------
+
+def test_sources_command_prints_figures(tmp_path):
+    write_sources(tmp_path)
+    result = run_command("sources", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert set(figures) == {"mismatch_pct", "deviation_pct", "mid_mismatch_pct"}
+    assert figures["mismatch_pct"] == pytest.approx(6.0, rel=1e-4)
+    assert figures["mid_mismatch_pct"] == pytest.approx(2.0, rel=1e-4)
+
+
+def test_folder_from_environment(tmp_path):
+    write_sources(tmp_path)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run_command("sources", env=env)
+    assert result.returncode == 0, result.stderr
+    assert "mismatch_pct" in figures_of(result.stdout)
+
+
+def test_qnet_reads_current_through_oversized_filter(tmp_path, capsys):
+    # 20 pF + 2 pF at 1.1x nominal: the filter voltage times nominal
+    # capacitance would read 91 fC a cycle.
+    def vcp(time, icp):
+        steps = np.concatenate(([0], np.cumsum(icp[1:] * np.diff(time))))
+        return 1.65 + steps / (1.1 * 22e-12)
+
+    write_pulse_run(tmp_path / "qnet_mid.dat", 100e-15, extra=[("vcp", vcp)])
+    write_pulse_run(tmp_path / "qnet_low.dat", -20e-15)
+    assert main(["qnet", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out) == {"worst_fc": pytest.approx(100, rel=1e-3)}
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_missing_file_exits_non_zero(tmp_path):
+    result = run_command("supply", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert f"{tmp_path / 'supply.dat'}: file not found" in result.stderr
+    assert figures_of(result.stdout) == {}
+
+
+def test_no_matching_files(tmp_path, capsys):
+    assert main(["chain", "--dir", str(tmp_path)]) != 0
+    assert "chain_*.dat: no such file" in capsys.readouterr().err
+
+
+def test_missing_column_exits_non_zero(tmp_path, capsys):
+    write_pulse_run(tmp_path / "qnet_mid.dat", 10e-15)
+    text = (tmp_path / "qnet_mid.dat").read_text()
+    (tmp_path / "qnet_mid.dat").write_text(text.replace(" icp ", " iout", 1))
+    assert main(["qnet", "--dir", str(tmp_path)]) != 0
+    error = capsys.readouterr().err
+    assert "qnet_mid.dat: no column 'icp'" in error
+
+
+def test_garbled_line_exits_non_zero(tmp_path):
+    path = write_sources(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5][:20] + "x" + lines[5][21:]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_command("sources", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "sources.dat, line 6:" in result.stderr
+    assert "is not a number" in result.stderr
+
+
+def test_no_folder_given(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = run_command("pm", env=env)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_startup_needs_both_files(tmp_path, capsys):
+    time = np.linspace(0, 10e-6, 11)
+    write_table(tmp_path / "startup_up.dat", ["time", "vdd", "en", "isrc", "vbn"],
+                [time] * 5)
+    assert main(["startup", "--dir", str(tmp_path)]) != 0
+    assert "startup_dn.dat: file not found" in capsys.readouterr().err
+
+
+def test_startup_current_checked_against_expect(tmp_path, capsys):
+    time = np.arange(0, 10e-6 + 1e-9, 5e-9)
+    vdd = np.interp(time, [0, 1e-6, 10e-6], [0, 3.3, 3.3])
+    en = np.interp(time, [0, 1e-6, 4e-6, 4.005e-6, 6e-6, 6.005e-6, 10e-6],
+                   [0, 3.3, 3.3, 0, 0, 3.3, 3.3])
+    enabled = np.interp(time - 50e-9, time, en) > 1.65
+    isrc = 100e-6 * enabled
+    vbn = 0.9 * enabled
+    for name in ("startup_up.dat", "startup_dn.dat"):
+        write_table(tmp_path / name, ["time", "vdd", "en", "isrc", "vbn"],
+                    [time, vdd, en, isrc, vbn])
+
+    assert main(["startup", "--dir", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["vbn_peak_v"] == pytest.approx(0.9)
+    assert figures["off_ua"] == pytest.approx(0)
+
+    assert main(["startup", "--dir", str(tmp_path), "--expect", "150e-6"]) != 0
+    error = capsys.readouterr().err
+    assert "startup_up.dat: bias current after power-up is 1.0000e-04 A" in error

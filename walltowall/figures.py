@@ -1,0 +1,272 @@
+# ------------------------------------------------------------------------------
+# figures.py : sign-off figures of the charge-pump testbenches
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from walltowall.waveform import (DataError, crossings, cycle_windows, integrate,
+                                 mean_over, rising_edges, values_within)
+
+FEMTO = 1e15
+NANO = 1e9
+
+ZERO_ERROR_NS = 0.005
+FINAL_WINDOW = 0.2e-6
+SETTLE_BAND = 0.01
+SUPPLY_REACHED = 0.999
+EDGE_START = 0.99
+# gate feedthrough of the EN edge itself is no off current
+EDGE_GUARD = 50e-9
+
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+def sources_figures(vcp, iup, idn, label="sources"):
+    order = np.argsort(vcp)
+    vcp, iup, idn = (np.asarray(array, float)[order] for array in (vcp, iup, idn))
+
+    middle = 0.5 * (vcp[0] + vcp[-1])
+    iup_mid = float(np.interp(middle, vcp, iup))
+    idn_mid = float(np.interp(middle, vcp, idn))
+    if iup_mid <= 0 or idn_mid <= 0:
+        raise DataError(f"{label}: source currents at mid-range must be positive "
+                        f"(iup {iup_mid:.4e} A, idn {idn_mid:.4e} A)")
+    icp = 0.5 * (iup_mid + idn_mid)
+
+    return {
+        "mismatch_pct": 100 * float(np.max(np.abs(iup - idn))) / icp,
+        "deviation_pct": 100 * max(float(np.max(np.abs(iup - iup_mid))) / iup_mid,
+                                   float(np.max(np.abs(idn - idn_mid))) / idn_mid),
+        "mid_mismatch_pct": 100 * (iup_mid - idn_mid) / icp,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Net charge at a held VCP
+# ------------------------------------------------------------------------------
+
+def cycle_charges(time, ref, current, label):
+    return [integrate(time, current, start, end)
+            for _, start, end in cycle_windows(time, ref, label)]
+
+
+def qnet_mean_charge(time, ref, icp, label="qnet"):
+    charges = cycle_charges(time, ref, icp, label)[2:]
+    if len(charges) < 2:
+        raise DataError(f"{label}: only {len(charges)} cycles after the first two, "
+                        f"at least 2 needed")
+    return float(np.mean(charges))
+
+
+def qnet_figures(runs):
+    """runs maps a label to (time, ref, icp)."""
+    means = [qnet_mean_charge(*arrays, label=label) for label, arrays in runs.items()]
+    return {"worst_fc": max(abs(mean) for mean in means) * FEMTO}
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump gain
+# ------------------------------------------------------------------------------
+
+def chain_cycles(time, ref, fb, icp, label="chain"):
+    """Phase error (ns) and charge (fC) of every settled cycle.
+
+    The first cycle, and the first cycle after each change of phase error, are
+    dropped: the charge that the VCP node's own capacitance still holds at the end
+    of such a window reaches the filter capacitors only in the next cycle.
+    """
+    fb_edges = rising_edges(time, fb)
+    if fb_edges.size == 0:
+        raise DataError(f"{label}: no rising edge of fb")
+
+    errors, charges = [], []
+    for edge, start, end in cycle_windows(time, ref, label):
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        errors.append((nearest - edge) * NANO)
+        charges.append(integrate(time, icp, start, end) * FEMTO)
+    errors, charges = np.array(errors), np.array(charges)
+    settled = np.zeros(errors.size, bool)
+    settled[1:] = np.abs(np.diff(errors)) < ZERO_ERROR_NS
+    return errors[settled], charges[settled]
+
+
+def chain_gains(errors, charges, label="chain"):
+    """Zero-error charge q0 (fC) and the gains (fC/ns) of the other cycles."""
+    zero = np.abs(errors) < ZERO_ERROR_NS
+    if not np.any(zero):
+        raise DataError(f"{label}: no zero-error cycle (|phase error| < 5 ps)")
+    q0 = float(np.mean(charges[zero]))
+    return q0, (charges[~zero] - q0) / errors[~zero]
+
+
+def run_name(label, prefix):
+    return Path(label).stem.removeprefix(prefix)
+
+
+def chain_figures(runs):
+    """runs maps a label (chain_mid.dat, ...) to (time, ref, fb, icp)."""
+    zero_charges, gains = {}, []
+    for label, arrays in runs.items():
+        errors, charges = chain_cycles(*arrays, label=label)
+        q0, run_gains = chain_gains(errors, charges, label=label)
+        zero_charges[f"q0_{run_name(label, 'chain_')}_fc"] = q0
+        gains.extend(run_gains)
+    if not gains:
+        raise DataError(f"{', '.join(runs)}: no cycle with a phase error")
+    return {"gain_lo": float(min(gains)), "gain_hi": float(max(gains)), **zero_charges}
+
+
+# ------------------------------------------------------------------------------
+# Loop phase margin
+# ------------------------------------------------------------------------------
+
+def phase_margin(frequency, mag, phase, label="pm"):
+    """Phase margin (degrees) and crossover frequency (Hz) of one loop gain."""
+    frequency, mag = np.asarray(frequency, float), np.asarray(mag, float)
+    phase = np.unwrap(np.asarray(phase, float))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+
+    if mag[0] < 1:
+        raise DataError(f"{label}: loop gain starts below 1 ({mag[0]:.4e})")
+    falling = np.flatnonzero((mag[:-1] >= 1) & (mag[1:] < 1))
+    if falling.size == 0:
+        raise DataError(f"{label}: loop gain never falls below 1")
+
+    # Interpolate log magnitude against log frequency, which is exact on a
+    # constant slope and close to it near crossover.
+    i = falling[0]
+    log_f = np.log(frequency[i:i + 2])
+    log_mag = np.log(mag[i:i + 2])
+    fraction = -log_mag[0] / (log_mag[1] - log_mag[0])
+    crossover = math.exp(log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase_at = phase[i] + fraction * (phase[i + 1] - phase[i])
+    return 180 + math.degrees(phase_at), crossover
+
+
+def pm_figures(runs):
+    """runs maps a label to (frequency, mag, phase)."""
+    results = [phase_margin(*arrays, label=label) for label, arrays in runs.items()]
+    return {
+        "worst_deg": min(margin for margin, _ in results),
+        "ugf_min_mhz": min(crossover for _, crossover in results) / 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Supply current
+# ------------------------------------------------------------------------------
+
+def supply_figures(time, ref, idd, label="supply"):
+    windows = cycle_windows(time, ref, label)[2:]
+    edges = rising_edges(time, ref)
+    if not windows:
+        raise DataError(f"{label}: no cycle left after the first two")
+    start, end = windows[0][0], edges[-1]
+    periods = np.count_nonzero(edges > start)
+    if periods < 2:
+        raise DataError(f"{label}: only {periods} whole periods after the first two "
+                        f"cycles, at least 2 needed")
+    return {"idd_ma": mean_over(time, idd, start, end) * 1e3}
+
+
+# ------------------------------------------------------------------------------
+# Disabled macro
+# ------------------------------------------------------------------------------
+
+def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
+    """Worst mean VCP current per cycle at either window end, and the supply current."""
+    windows = cycle_windows(time, ref, label)[2:]
+    if len(windows) < 2:
+        raise DataError(f"{label}: only {len(windows)} cycles after the first two, "
+                        f"at least 2 needed")
+    leak = max(abs(integrate(time, current, start, end)) / (end - start)
+               for current in (ilow, ihigh) for _, start, end in windows)
+    return {"leak_na": leak * 1e9,
+            "idd_ua": supply_figures(time, ref, idd, label)["idd_ma"] * 1e3}
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up and enable
+# ------------------------------------------------------------------------------
+
+def first_reach(time, value, level):
+    index = np.flatnonzero(value >= level)[0]
+    if index == 0:
+        return float(time[0])
+    return float(crossings(time[index - 1:index + 1], value[index - 1:index + 1],
+                           level)[0])
+
+
+def settling_time(time, isrc, event, end, final):
+    """Time from event until isrc stays within 1 % of final up to end."""
+    inside = np.flatnonzero((time >= event) & (time <= end))
+    error = np.abs(isrc[inside] - final) - SETTLE_BAND * abs(final)
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= inside.size:
+        return float(time[inside[last]] - event)
+    fraction = error[last] / (error[last] - error[last + 1])
+    step = time[inside[last + 1]] - time[inside[last]]
+    return float(time[inside[last]] + fraction * step - event)
+
+
+def startup_run(time, vdd, en, isrc, vbn, expect, tolerance, label="startup"):
+    time, vdd, en, isrc, vbn = (np.asarray(array, float)
+                                for array in (time, vdd, en, isrc, vbn))
+
+    # Events
+    t_on = first_reach(time, vdd, SUPPLY_REACHED * np.max(vdd))
+    en_level = 0.5 * np.max(en)
+    falls = crossings(time, en, en_level, rising=False)
+    falls = falls[falls > t_on]
+    if falls.size == 0:
+        raise DataError(f"{label}: no falling edge of en after the supply is up")
+    t_off = falls[0]
+    rises = crossings(time, en, en_level, rising=True)
+    rises = rises[rises > t_off]
+    if rises.size == 0:
+        raise DataError(f"{label}: en never rises again after it falls")
+    t_en = rises[0]
+    t_end = time[-1]
+
+    # The enabled segment ends where EN starts to fall, and the disabled one where
+    # it starts to rise, so that neither edge counts as a settling or an off current.
+    t_fall = crossings(time, en, EDGE_START * np.max(en), rising=False)
+    t_fall = float(t_fall[(t_fall > t_on) & (t_fall <= t_off)][0])
+    t_rise = crossings(time, en, (1 - EDGE_START) * np.max(en), rising=True)
+    t_rise = float(t_rise[(t_rise > t_off) & (t_rise <= t_en)][0])
+
+    # Final currents
+    if t_fall - FINAL_WINDOW < t_on or t_end - FINAL_WINDOW < t_en:
+        raise DataError(f"{label}: enabled intervals are shorter than 0.2 us")
+    i_on = mean_over(time, isrc, t_fall - FINAL_WINDOW, t_fall)
+    i_en = mean_over(time, isrc, t_end - FINAL_WINDOW, t_end)
+    for name, current in (("power-up", i_on), ("re-enable", i_en)):
+        if abs(current - expect) > tolerance * abs(expect):
+            raise DataError(f"{label}: bias current after {name} is {current:.4e} A, "
+                            f"outside {expect:.4e} A +-{100 * tolerance:g} %")
+
+    return {
+        "settle": max(settling_time(time, isrc, t_on, t_fall, i_on),
+                      settling_time(time, isrc, t_en, t_end, i_en)),
+        "vbn_peak": float(np.max(vbn)),
+        "off": float(np.max(values_within(time, isrc, 0.5 * (t_off + t_rise), t_rise - EDGE_GUARD))),
+    }
+
+
+def startup_figures(runs, expect=100e-6, tolerance=0.1):
+    """runs maps a label to (time, vdd, en, isrc, vbn)."""
+    results = [startup_run(*arrays, expect, tolerance, label=label)
+               for label, arrays in runs.items()]
+    return {
+        "settle_us": max(result["settle"] for result in results) * 1e6,
+        "vbn_peak_v": max(result["vbn_peak"] for result in results),
+        "off_ua": max(result["off"] for result in results) * 1e6,
+    }

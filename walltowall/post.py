@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# post.py : print sign-off figures of one testbench
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from walltowall import figures
+from walltowall.waveform import DataError, read_table
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def load(path, columns):
+    scale, table = read_table(path, columns)
+    return (scale, *(table[name] for name in columns))
+
+
+def load_all(directory, prefix, columns):
+    paths = sorted(directory.glob(f"{prefix}_*.dat"))
+    if not paths:
+        raise DataError(f"{directory / (prefix + '_*.dat')}: no such file")
+    return {str(path): load(path, columns) for path in paths}
+
+
+def required(directory, name):
+    path = directory / name
+    if not path.is_file():
+        raise DataError(f"{path}: file not found")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def sources(directory, options):
+    path = required(directory, "sources.dat")
+    return figures.sources_figures(*load(path, ["iup", "idn"]), label=str(path))
+
+
+def qnet(directory, options):
+    return figures.qnet_figures(load_all(directory, "qnet", ["ref", "icp"]))
+
+
+def chain(directory, options):
+    return figures.chain_figures(load_all(directory, "chain", ["ref", "fb", "icp"]))
+
+
+def pm(directory, options):
+    return figures.pm_figures(load_all(directory, "pm", ["mag", "phase"]))
+
+
+def supply(directory, options):
+    path = required(directory, "supply.dat")
+    return figures.supply_figures(*load(path, ["ref", "idd"]), label=str(path))
+
+
+def startup(directory, options):
+    columns = ["vdd", "en", "isrc", "vbn"]
+    runs = {}
+    for name in ("startup_up.dat", "startup_dn.dat"):
+        path = required(directory, name)
+        runs[str(path)] = load(path, columns)
+    return figures.startup_figures(runs, options.expect, options.tolerance)
+
+
+def disable(directory, options):
+    path = required(directory, "disable.dat")
+    return figures.disable_figures(*load(path, ["ref", "ilow", "ihigh", "idd"]), label=str(path))
+
+
+BENCHES = {
+    "sources": sources,
+    "qnet":    qnet,
+    "chain":   chain,
+    "pm":      pm,
+    "supply":  supply,
+    "startup": startup,
+    "disable": disable,
+}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m walltowall.post",
+                                     description="Print the figures of one testbench.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="folder of the .dat files (default $SIGNOFF_DIR)")
+    parser.add_argument("--expect", type=float, default=100e-6,
+                        help="startup: expected bias current in A")
+    parser.add_argument("--tolerance", type=float, default=0.1,
+                        help="startup: relative tolerance of the bias current")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    directory = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        print("error: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    if not Path(directory).is_dir():
+        print(f"error: {directory}: folder not found", file=sys.stderr)
+        return 1
+
+    try:
+        results = BENCHES[options.bench](Path(directory), options)
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
