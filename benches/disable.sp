@@ -1,6 +1,6 @@
 walltowall_cp disable: VCP current and supply current with EN low
 * ------------------------------------------------------------------------------
-* disable.sp : EN low, REF leading FB by 5 ns, VCP held at both window ends
+* disable.sp : EN falls, REF leads FB by 5 ns, VCP held at both window ends
 * ------------------------------------------------------------------------------
 .include fixture.spice
 .include ../spice/cp_top.spice
@@ -18,7 +18,10 @@ Xhigh       ref fb en iref_high vcp_high vdd 0     cp_top
 * ------------------------------------------------------------------------------
 Vdd         vdd      0  {vdd}
 Vref        vref     0  {vdd}
-Ven         en_s     0  0
+* EN falls before the first clock edge. The macro starts from its enabled
+* operating point, since with EN low from the start the floating cascode and
+* idle nodes leave ngspice no operating point at the cold corners.
+Ven         en_s     0  pwl(0 {vdd} 20n {vdd} 20.5n 0)
 Ren         en_s     en 200
 Vclock_ref  ref_s    0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
 Rclock_ref  ref_s    ref 200
@@ -33,7 +36,7 @@ Vhigh       vcp_high 0  {vdd-0.5}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1n 330n
+tran 0.1n 630n
 
 * VCP currents of both copies; supply current of both macros, halved
 let ref = v(ref)

@@ -41,8 +41,7 @@ Vcp         vcp   0  {vdd/2}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-let high = v(mon)
+let high = @vmonitor[dc]
 let points = vector(3)
 let points[0] = 0.5
 let points[1] = high / 2
@@ -59,11 +58,11 @@ let dnstate[3] = 1
 set file_index = 0
 foreach point_index 0 1 2
   foreach state_index 0 1 2 3
-    let point = op1.points[$point_index]
-    let up = op1.upstate[$state_index] * op1.high
-    let dn = op1.dnstate[$state_index] * op1.high
-    let upb = op1.high - up
-    let dnb = op1.high - dn
+    let point = const.points[$point_index]
+    let up = const.upstate[$state_index] * const.high
+    let dn = const.dnstate[$state_index] * const.high
+    let upb = const.high - up
+    let dnb = const.high - dn
     set point = $&point
     set up = $&up
     set upb = $&upb

@@ -24,19 +24,18 @@ Vfb         fb_s   0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
 Rfb         fb_s   fb 200
 Vcp         vcp    0  {vdd/2}
 
-.save v(ref) i(vcp) v(mon)
+.save v(ref) i(vcp)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-let high = v(mon)
+let high = @vmonitor[dc]
 let points = 0.5 + (high - 1.0) / 4 * vector(5)
 
 * 0.5 V, then four equal steps to VDD-0.5 V
 foreach index 1 2 3 4 5
-  let point = op1.points[$index - 1]
+  let point = const.points[$index - 1]
   set point = $&point
   alter vcp dc=$point
   tran 0.1n 430n

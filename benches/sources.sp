@@ -34,8 +34,7 @@ Vcp         vcp  0  {vdd/2}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-let high = v(mon)
+let high = @vmonitor[dc]
 let stop = high - 0.5
 set high = $&high
 set stop = $&stop

@@ -71,3 +71,26 @@ A 1 pF cmim reservoir was placed on the buffer output and 2 pF cmim decoupling o
 VBN, VBNC (to VSS) and VBP, VBPC (to VDD). The +1 ns gain at typical rose to 98.4
 fC/ns and the -1 ns gain stayed at 100.2 fC/ns. The buffer phase margin with the
 larger load is 63.8 degrees at the fast corner, its worst.
+
+4 Slow current edges at the fast corner
+=======================================
+
+The whole-circuit chain run at the fast corner read 92 fC/ns for +1 ns steps and 86
+fC/ns for +0.1 ns, against about 100 fC/ns for the negative steps, and the +1 ns
+gain at typical was 95 fC/ns. The same core driven by ideal 0.7 ns pulses read 98
+fC/ns, and by 1.5 ns pulses 100 fC/ns, so the loss came with the short reset pulse
+of the fast corner (0.75 ns) and the fast PFD edges.
+
+The UP current took more than 1 ns to reach 100 uA after its switch closed. The
+falling switch gate coupled through the switch overlap into the cascode source node
+and pulled it 0.2 V down, below its off level, so the node had to be recharged
+through the switch before the cascode conducted. A pulse of 0.75 ns never settled,
+and the charge of a pulse then depended on its length in a way that did not cancel
+between zero error and a small step.
+
+Half-size dummy transistors (drain and source tied) were placed on each cascode
+source node and driven by the complement of the switch gate. They cancel the gate
+feedthrough and the channel charge on the cascode side, and at the bottom node the
+output and idle switches cancel each other. With the same PFD, the +1, -1, +0.1 and
+-0.1 ns gains at the fast corner became 99.5, 100.5, 98.7 and 101.1 fC/ns, and at
+typical 100.3, 100.7, 101.2 and 102.9 fC/ns (VCP held at VDD/2).

@@ -50,6 +50,10 @@ XPOB4  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
 * 50 to 80 mV drop is paid for in headroom and copied by the replica
 XPSO   pso    UPB   pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
 XPSI   psi    UP    pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+* half-size dummies on the cascode sides, driven in antiphase, cancel the switch
+* charge and gate feedthrough there; at pb the two switches cancel each other
+XPDO   pso    UP    pso  VDD  sg13_hv_pmos w=10u  l=0.5u ng=1
+XPDI   psi    UPB   psi  VDD  sg13_hv_pmos w=10u  l=0.5u ng=1
 * cascodes: small source-node capacitance, each pulse adds its C x swing
 XPCO   VCP    VBPC  pso  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
 XPCI   VIDLE  VBPC  psi  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
@@ -63,6 +67,8 @@ XNOB3  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 XNOB4  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 XNSO   nso    DN    nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 XNSI   nsi    DNB   nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNDO   nso    DNB   nso  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
+XNDI   nsi    DN    nsi  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
 XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
 XNCI   VIDLE  VBNC  nsi  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
 

@@ -335,11 +335,18 @@ def test_disable_known_leakage_and_supply():
     assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-6)
 
 
+def test_disable_drops_the_drift_of_the_first_half():
+    time, ref, ilow, ihigh, idd = disabled_run(1e-9, 0.0)
+    drift = np.where(time < 200 * NS, 50e-9, 0.0)
+    figures = disable_figures(time, ref, ilow + drift, ihigh, idd)
+    assert figures["leak_na"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_disable_worst_end_in_either_order():
     for low, high in ((-4e-9, 1e-9), (1e-9, -4e-9)):
         assert disable_figures(*disabled_run(low, high))["leak_na"] == pytest.approx(4.0, rel=1e-3)
 
 
 def test_disable_needs_two_cycles():
-    with pytest.raises(DataError, match="short: only 1 cycles"):
-        disable_figures(*disabled_run(0, 0, cycles=3), label="short")
+    with pytest.raises(DataError, match="short: only 1 cycles in the second half"):
+        disable_figures(*disabled_run(0, 0, cycles=2), label="short")

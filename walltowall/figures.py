@@ -179,10 +179,15 @@ def supply_figures(time, ref, idd, label="supply"):
 # ------------------------------------------------------------------------------
 
 def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
-    """Worst mean VCP current per cycle at either window end, and the supply current."""
-    windows = cycle_windows(time, ref, label)[2:]
+    """Worst mean VCP current per cycle at either window end, and the supply current.
+
+    The first half of the cycles is dropped: the nodes that EN leaves floating
+    drift for a few hundred ns, and their displacement current is no leakage.
+    """
+    windows = cycle_windows(time, ref, label)
+    windows = windows[len(windows) // 2:]
     if len(windows) < 2:
-        raise DataError(f"{label}: only {len(windows)} cycles after the first two, "
+        raise DataError(f"{label}: only {len(windows)} cycles in the second half, "
                         f"at least 2 needed")
     leak = max(abs(integrate(time, current, start, end)) / (end - start)
                for current in (ilow, ihigh) for _, start, end in windows)
