@@ -35,4 +35,4 @@ clocks:
 	$(PYTHON) benches/clocks.py
 
 plots:
-	$(PYTHON) doc/plots.py
+	PYTHONPATH=. $(PYTHON) doc/plots.py

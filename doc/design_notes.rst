@@ -13,17 +13,18 @@ gives what was seen, its cause and the fix that is now in the sources.
 ================================================
 
 The first cut used 0.6 um NMOS and 0.5 um PMOS cascodes over 1 um NMOS and 0.5 um
-PMOS bottom devices, with the bottom devices at a VDS of 0.15 V. The DC sweep of
-the sources at typical showed I_DN rising by 2.2 uA over the window, about 1.1 MOhm
-of output resistance, and a systematic mismatch of 2.1 to 2.5 % at all four
-corners, above the 2 % limit.
+PMOS bottom devices, with the bottom devices at a VDS of 0.15 V. A DC sweep of
+cp_bias and cp_core over VCP, with an ideal follower standing in for the buffer at
+VIDLE, showed I_DN rising by 2.2 uA over the window at typical, about 1.1 MOhm of
+output resistance, and a systematic mismatch of 2.1 to 2.5 % at all four corners,
+above the 2 % limit.
 
 The bottom devices sat at the edge of saturation, so their own output resistance
 was low and the cascodes had little to multiply. The cascode-gate generators were
 raised to set a VDS of 0.25 V (rppd of 96 squares at 10 uA), and the bottom devices
 were made longer (NMOS 4 x 40/2, PMOS 4 x 60/1). The systematic mismatch fell to
-0.2 to 0.5 % on the same sweep, with the currents still flat down to VCP = 0.4 V and
-up to VDD-0.4 V at the slow corner.
+0.2 to 0.5 % on the same sweep, and at the slow corner both currents stayed within
+1 % of their mid-window values from VCP = 0.4 V to VDD-0.4 V.
 
 2 Net charge from the cascode source nodes and the switches
 ===========================================================
@@ -54,7 +55,8 @@ bench at the slow corner.
 3 Gain lost when one side steers alone
 ======================================
 
-The first chain run at typical read 94.0 to 96.5 fC/ns for the +1 ns steps, against
+The first chain run at typical, with an early version of the PFD, read 94.0 to
+96.5 fC/ns for the +1 ns steps, against
 98 to 99.4 fC/ns for -1 ns and about 99.5 fC/ns for 5 ns, so chain_gain_lo_tt was
 missed. The pulse widths of the PFD were linear within 3 ps, so the loss was in the
 pump.
@@ -68,14 +70,15 @@ then through the copy stack into VBP). Both couplings take charge only when the 
 sides switch apart, so they show up in the gain and not in the zero-error charge.
 
 A 1 pF cmim reservoir was placed on the buffer output and 2 pF cmim decoupling on
-VBN, VBNC (to VSS) and VBP, VBPC (to VDD). The +1 ns gain at typical rose to 98.4
-fC/ns and the -1 ns gain stayed at 100.2 fC/ns. The buffer phase margin with the
-larger load is 63.8 degrees at the fast corner, its worst.
+VBN, VBNC (to VSS) and VBP, VBPC (to VDD). In a cp_top run at typical with VCP
+held at VDD/2, the +1 ns gain rose to 98.4 fC/ns and the -1 ns gain stayed at 100.2
+fC/ns. The pm bench with the larger load gives 63.8 degrees at the fast corner, its
+worst.
 
 4 Slow current edges at the fast corner
 =======================================
 
-The whole-circuit chain run at the fast corner read 92 fC/ns for +1 ns steps and 86
+The whole-circuit chain bench at the fast corner read 92 fC/ns for +1 ns steps and 86
 fC/ns for +0.1 ns, against about 100 fC/ns for the negative steps, and the +1 ns
 gain at typical was 95 fC/ns. The same core driven by ideal 0.7 ns pulses read 98
 fC/ns, and by 1.5 ns pulses 100 fC/ns, so the loss came with the short reset pulse
@@ -91,6 +94,23 @@ between zero error and a small step.
 Half-size dummy transistors (drain and source tied) were placed on each cascode
 source node and driven by the complement of the switch gate. They cancel the gate
 feedthrough and the channel charge on the cascode side, and at the bottom node the
-output and idle switches cancel each other. With the same PFD, the +1, -1, +0.1 and
--0.1 ns gains at the fast corner became 99.5, 100.5, 98.7 and 101.1 fC/ns, and at
-typical 100.3, 100.7, 101.2 and 102.9 fC/ns (VCP held at VDD/2).
+output and idle switches cancel each other. In a cp_top run with the same PFD and
+VCP held at VDD/2, the +1, -1, +0.1 and -0.1 ns gains at the fast corner became
+99.5, 100.5, 98.7 and 101.1 fC/ns, and at typical 100.3, 100.7, 101.2 and 102.9
+fC/ns.
+
+5 No operating point with EN low at the cold corners
+====================================================
+
+The first disable bench held EN low from t = 0. At the fast and slow_cold corners
+ngspice found no operating point (gmin and source stepping failed, then the
+transient operating point), because with every bias rail at its off level the
+cascode source nodes, the bottom nodes and VIDLE are held by nothing but junction
+leakage, which is tiny at -40 C.
+
+The bench now lets EN fall at 20 ns, before the first clock edge, so the run starts
+from the enabled operating point. The floating nodes then drift for a few hundred
+ns, and their displacement current into VCP falls as about 1/t (6 nA in the second
+cycle, 1.2 nA in the eighth at fast), so the leakage figure is taken over the second
+half of 12 cycles. A power-up of the whole macro with EN held low is therefore not
+simulated by any bench.

@@ -54,8 +54,8 @@ severity, the fix now in the design and the row or run that shows the fix.
      - 0.15 V overdrive on bottom devices and cascodes puts the DN sink's
        saturation edge 10 mV inside the window at slow.
      - risks mismatch_sys, icp_deviation
-     - Bottom devices in moderate inversion at a set VDS of 0.25 V, sizes chosen
-       by simulation; the currents stay flat to 0.4 V and VDD-0.4 V at slow.
+     - Bottom devices in moderate inversion at a VDS of 0.25 V set by the
+       cascode-gate generators, sizes chosen by simulation at the slow corner.
      - sources at slow, with the 3.0 V and 125 C points
    * - R6
      - A startup bench on cp_top cannot see I_UP or I_DN.
@@ -96,8 +96,9 @@ was done about it.
      - An EN pin that does nothing passes every row, because only startup takes EN
        low and it contains no PFD.
      - hides a broken power-down
-     - A disable bench runs cp_top with EN low while REF leads FB by 5 ns, at both
-       window ends, and prints the mean VCP current and the supply current.
+     - A disable bench takes EN low on cp_top before REF, leading FB by 5 ns,
+       starts to run, holds VCP at both window ends, and prints the mean VCP
+       current and the supply current.
      - disable_leakage, disable_supply; startup.off_ua
    * - S2
      - A bias that never starts settles at once to a final value of zero.

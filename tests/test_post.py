@@ -11,17 +11,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.tables import write_table
 from walltowall.post import main
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (-?\d\.\d+e[+-]\d+)$")
-
-
-def write_table(path, names, columns):
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def figures_of(text):

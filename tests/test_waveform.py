@@ -8,6 +8,8 @@ import pytest
 from walltowall.waveform import (DataError, cycle_windows, falling_edges, integrate,
                                  read_table, rising_edges)
 
+from tests.tables import write_table
+
 # Verbatim wrdata output of ngspice 45 with wr_singlescale and wr_vecnames.
 NGSPICE_TEXT = (
     " time            v(a)            i(V1)           v(in)          \n"
@@ -15,13 +17,6 @@ NGSPICE_TEXT = (
     " 6.05300000e-08  3.10334487e+00 -2.53041603e-05  0.00000000e+00 \n"
     " 6.06500000e-08  2.31134413e+00 -2.45562909e-05  3.30000000e+00 \n"
 )
-
-
-def write_table(path, names, columns):
-    lines = ["".join(f" {name:<15}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 # ------------------------------------------------------------------------------

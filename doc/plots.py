@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# plots.py : datasheet curves from the last signoff run
+# ------------------------------------------------------------------------------
+"""Draw doc/sources.png and doc/chain.png from build/signoff/walltowall_cp/spec.
+
+Run `make plots` after `make test`; the figures are those of that run.
+"""
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from walltowall.figures import chain_cycles  # noqa: E402
+from walltowall.waveform import read_table  # noqa: E402
+
+RUN = Path("build/signoff/walltowall_cp/spec")
+OUT = Path("doc")
+CORNERS = ["tt", "slow", "slow_cold", "fast"]
+
+
+def sources():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        vcp, table = read_table(RUN / "sources" / corner / "sources.dat", ["iup", "idn"])
+        line, = axes[0].plot(vcp, table["iup"] * 1e6, label=f"{corner} I_UP")
+        axes[0].plot(vcp, table["idn"] * 1e6, "--", color=line.get_color(), label=f"{corner} I_DN")
+        icp = 0.5 * (np.interp(vcp.mean(), vcp, table["iup"]) + np.interp(vcp.mean(), vcp, table["idn"]))
+        axes[1].plot(vcp, 100 * (table["iup"] - table["idn"]) / icp, label=corner)
+    axes[0].set(xlabel="VCP (V)", ylabel="current (uA)", title="I_UP and I_DN")
+    axes[1].set(xlabel="VCP (V)", ylabel="(I_UP - I_DN) / ICP (%)", title="systematic mismatch")
+    axes[1].axhline(2, color="grey", lw=0.8)
+    axes[1].axhline(-2, color="grey", lw=0.8)
+    axes[0].legend(fontsize=6, ncol=2)
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "sources.png", dpi=80)
+
+
+def chain():
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for offset, corner in zip((-0.06, -0.02, 0.02, 0.06), CORNERS):
+        errors, gains = [], []
+        for name in ("low", "mid", "high"):
+            time, table = read_table(RUN / "chain" / corner / f"chain_{name}.dat", ["ref", "fb", "icp"])
+            run_errors, run_charges = chain_cycles(time, table["ref"], table["fb"], table["icp"])
+            zero = np.abs(run_errors) < 0.005
+            q0 = run_charges[zero].mean()
+            errors += list(run_errors[~zero])
+            gains += list((run_charges[~zero] - q0) / run_errors[~zero])
+        # step sizes on a symmetric log axis, corners side by side
+        position = np.sign(errors) * (np.log10(np.abs(errors)) + 2)
+        axis.plot(position + offset, gains, "o", ms=3, label=corner)
+    for limit in (95, 105):
+        axis.axhline(limit, color="grey", lw=0.8)
+    ticks = [-2.7, -2, -1, 1, 2, 2.7]
+    axis.set_xticks(ticks, ["-5", "-1", "-0.1", "0.1", "1", "5"])
+    axis.set(xlabel="phase error (ns)", ylabel="gain (fC/ns)", title="charge per cycle over phase error",
+             ylim=(93, 107))
+    axis.legend(fontsize=7, ncol=4)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "chain.png", dpi=80)
+
+
+if __name__ == "__main__":
+    sources()
+    chain()
