@@ -114,3 +114,22 @@ ns, and their displacement current into VCP falls as about 1/t (6 nA in the seco
 cycle, 1.2 nA in the eighth at fast), so the leakage figure is taken over the second
 half of 12 cycles. A power-up of the whole macro with EN held low is therefore not
 simulated by any bench.
+
+6 First cycle after a step on the free filter
+=============================================
+
+In the chain run at VDD/2 on the free filter, the first cycle after each change of
+phase error read low: 496.6 fC against 509.3 fC for the following +5 ns cycles, and
+a gain of 31 fC/ns for the first +0.1 ns cycle after a run of -5 ns cycles. The held
+runs at the window ends showed no such cycle.
+
+The charge of the free run is the integral of the filter capacitors' own currents.
+The VCP node also has the drain junctions, the buffer input and its wire, about 0.3
+pF, and 25 ns after a 500 fC pulse the shunt capacitor has not yet passed its
+excess to the 20 pF through the 10 kOhm, so part of the pulse still sits on that
+node at the end of the window and reaches the filter only in the next cycle. In a
+run of equal cycles the two ends cancel, and after a change of step they do not.
+
+The chain script now drops the first cycle after each change of phase error, as it
+drops the first cycle of a run, and the +-0.1 ns cycles follow the zero-error cycles
+directly, so that no large pulse is still settling when they are measured.

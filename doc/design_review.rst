@@ -110,7 +110,7 @@ was done about it.
      - Steps of 1 ns and 5 ns cannot see a dead zone near lock.
      - hides a dead zone
      - The run at VDD/2 adds two cycles each at +0.1 ns and -0.1 ns, held to the
-       same gain limits.
+       same gain limits, so the bench runs 64 reference cycles in all, not 60.
      - chain_gain_lo, chain_gain_hi
    * - S4
      - No block run supplies the model's injected charge, so the model either
