@@ -125,3 +125,11 @@ was done about it.
      - The resistance of the drawn source and supply routes is to be added to the
        extracted netlist of the sources bench.
      - not built yet (signoff/pending)
+
+Cases S1 and S2 were each run once on a copy of the design with the fault made by
+hand, at typical. With EN cut from the PFD and from cp_bias (both tied to VDD), the
+disable bench read 9811 nA of VCP current and 446 uA of supply current, so both own
+rows failed. With the PMOS mirror of the NMOS cascode-gate generator turned off, the
+startup script stopped with a bias current of 3 nA after power-up, outside 100 uA
++-10 %. These copies are not part of the project and no [[fault]] entry was made for
+them.

@@ -25,7 +25,7 @@ XPD    pd     pd    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2
 XPB    VBNC   pd    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2
 
 * ------------------------------------------------------------------------------
-* NMOS cascode gate: VGS(cascode) + 10 uA x 20 kOhm
+* NMOS cascode gate: VGS(cascode) + 10 uA x 24.7 kOhm
 * ------------------------------------------------------------------------------
 * a tenth of the 60/0.6 cascode, so VGS tracks it over corners
 XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=6u   l=0.6u
@@ -33,9 +33,10 @@ XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=6u   l=0.6u
 XRN    nx     VSS   VSS       rppd         w=1u   l=96u
 
 * ------------------------------------------------------------------------------
-* PMOS cascode gate: VSG(cascode) + 10 uA x 20 kOhm
+* PMOS cascode gate: VSG(cascode) + 10 uA x 24.7 kOhm
 * ------------------------------------------------------------------------------
 XRP    VDD    px    VSS       rppd         w=1u   l=96u
+* a tenth of the 120/0.5 cascode
 XMCP   VBPC   VBPC  px   VDD  sg13_hv_pmos w=12u  l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
@@ -53,6 +54,7 @@ XOFD   pd     EN    VDD  VDD  sg13_hv_pmos w=2u   l=0.5u
 * ------------------------------------------------------------------------------
 * Steering glitches couple into the shared rails (DN into VBN, then through the
 * copy stack into VBP), so the gain at one step size depends on the other side.
+* 2 pF each.
 XCDN   VBN    VSS         cap_cmim     w=36.5u l=36.5u
 XCDC   VBNC   VSS         cap_cmim     w=36.5u l=36.5u
 XCDP   VBP    VDD         cap_cmim     w=36.5u l=36.5u
