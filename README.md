@@ -41,11 +41,11 @@ The macro has the pins below.
 
 | Pin | Direction | Function |
 |---|---|---|
-| REF, FB | in | 20 MHz CMOS clocks; REF leading gives UP pulses and raises VCP |
-| EN | in | high enables; low turns both currents off and leaves VCP high-impedance |
+| REF, FB | in | 20 MHz CMOS clocks, REF leading gives UP pulses and raises VCP |
+| EN | in | high enables, low turns both currents off and leaves VCP high-impedance |
 | IREF | in | sinks the 100 uA reference at about 0.75 V, near 0 V while EN is low |
 | VCP | out | loop-filter node, window 0.5 V to VDD-0.5 V |
-| VDD, VSS | supply | 3.0 to 3.6 V; note that 3.6 V lies above the kit's 3.3 V device rating |
+| VDD, VSS | supply | 3.0 to 3.6 V (note that 3.6 V lies above the kit's 3.3 V device rating) |
 
 ## 2 Results
 
@@ -102,14 +102,14 @@ simulated window at 3.3 V was 0.4 V to 2.5 V with 3.84 % of current mismatch
 | bottom device length | 0.35 um (P), 0.45 um (N) | 1 um (P), 2 um (N), 240 and 320 um2 | sg13_hv has little output resistance below 1 um, and the random-mismatch row needs the area |
 | cascode length | as the bottom devices | 0.5 um (P), 0.6 um (N), the kit's floor for a full 3.3 V across the device | small gate area, because the charge on the cascode source node reaches VCP on every pulse |
 | cascode bias point | one size for all devices | VGS of a tenth-size cascode plus 10 uA in 24.7 kOhm of rppd, so each bottom device sits at a VDS of 0.25 V | sets the bottom devices just past saturation at every corner, whatever the hv threshold |
-| steering | switches at the output, buffer on the idle branch | switches below the cascodes, always-on twins in the replica stacks, half-size dummy switches | no node moves between VCP and VIDLE, and the switch charge cancels at the cascode sources |
+| steering | current steering with a unity-gain buffer on the idle branch (Fig. 1) | switches below the cascodes, always-on twins in the replica stacks, half-size dummy switches | no node moves between VCP and VIDLE, and the switch charge cancels at the cascode sources |
 | window reached | 0.4 V to 2.5 V at 3.3 V | 0.5 V to VDD-0.5 V at 3.0 V, 125 C and the slow process (sources bench, mismatch_sys and icp_deviation above) | the wide-swing bias keeps the hv threshold (0.6 to 0.75 V) out of the headroom |
 
 ## 4 Use
 
-The sign-off command `signoff` must be installed on the machine; the project needs
-it, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice 45 and
-the IHP SG13G2 kit under `$PDK_ROOT` are needed as well.
+The project needs the sign-off command `signoff` on the machine. Only a run whose
+last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit under
+`$PDK_ROOT` are needed as well.
 
     make sim     # the chain bench at typical, with its figures
     make test    # pytest, then signoff run on each configuration in signoff/
