@@ -7,7 +7,8 @@ walltowall_cp design notes
 ==========================
 
 Each failure below was met in simulation while the circuit was built. Each entry
-gives what was seen, its cause and the fix that is now in the sources.
+gives what was seen, its cause and the fix that is now in the sources. Every figure
+here comes from the schematic, in the run that the entry names.
 
 1 Output resistance of the first current sources
 ================================================
