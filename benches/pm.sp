@@ -55,7 +55,6 @@ let upstate[3] = 1
 let dnstate = vector(4)
 let dnstate[2] = 1
 let dnstate[3] = 1
-set file_index = 0
 foreach point_index 0 1 2
   foreach state_index 0 1 2 3
     let point = const.points[$point_index]

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from walltowall.figures import chain_cycles  # noqa: E402
+from walltowall.figures import ZERO_ERROR_NS, chain_cycles, chain_gains  # noqa: E402
 from walltowall.waveform import read_table  # noqa: E402
 
 RUN = Path("build/signoff/walltowall_cp/spec")
@@ -48,10 +48,9 @@ def chain():
         for name in ("low", "mid", "high"):
             time, table = read_table(RUN / "chain" / corner / f"chain_{name}.dat", ["ref", "fb", "icp"])
             run_errors, run_charges = chain_cycles(time, table["ref"], table["fb"], table["icp"])
-            zero = np.abs(run_errors) < 0.005
-            q0 = run_charges[zero].mean()
-            errors += list(run_errors[~zero])
-            gains += list((run_charges[~zero] - q0) / run_errors[~zero])
+            _, run_gains = chain_gains(run_errors, run_charges)
+            errors += [error for error in run_errors if abs(error) >= ZERO_ERROR_NS]
+            gains += list(run_gains)
         # step sizes on a symmetric log axis, corners side by side
         position = np.sign(errors) * (np.log10(np.abs(errors)) + 2)
         axis.plot(position + offset, gains, "o", ms=3, label=corner)
