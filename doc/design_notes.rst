@@ -134,3 +134,18 @@ run of equal cycles the two ends cancel, and after a change of step they do not.
 The chain script now drops the first cycle after each change of phase error, as it
 drops the first cycle of a run, and the +-0.1 ns cycles follow the zero-error cycles
 directly, so that no large pulse is still settling when they are measured.
+
+7 Start-up settling read at the EN edge
+=======================================
+
+The first startup run at typical read a settling time of 11.0 us, above the 10 us
+limit, although both currents were within 1 % of their final values 0.07 us after
+the supply ramp. The script ended the first segment at the EN crossing of half
+supply, by which time the currents were already collapsing with the 0.5 ns EN edge,
+and took the off current up to the EN rising crossing, where gate feedthrough of the
+edge reads 4 uA.
+
+The enabled segment now ends where EN starts to fall (99 % of its high level), and
+the off current is taken up to 50 ns before EN starts to rise. The same run then
+read 0.07 us and 0.25 nA. A test with a current that collapses inside the EN edge
+and a feedthrough spike on the rising edge holds both rules.
