@@ -72,20 +72,6 @@ XNDI   nsi    DN    nsi  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
 XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
 XNCI   VIDLE  VBNC  nsi  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_nrb  nrb  VSS  6f
-Cw_nrs  nrs  VSS  3f
-Cw_ncb  ncb  VSS  6f
-Cw_ncs  ncs  VSS  3f
-Cw_prb  prb  VSS  6f
-Cw_prs  prs  VSS  3f
-Cw_pb   pb   VSS  8f
-Cw_pso  pso  VSS  3f
-Cw_psi  psi  VSS  3f
-Cw_nb   nb   VSS  8f
-Cw_nso  nso  VSS  3f
-Cw_nsi  nsi  VSS  3f
+* The drawn core has no estimated wire loads, because its extracted netlist carries them.
 
 .ends cp_core
