@@ -7,8 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= chain
 CORNER  ?= tt
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim bench test pytest signoff clocks plots
+.PHONY: sim bench test pytest signoff clocks plots layout layout-png
 
 # whole chain at typical
 sim:
@@ -36,3 +37,10 @@ clocks:
 
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# cp_core drawn from the kit's PCells, with its source-route resistance
+layout:
+	$(PYTHON_EXE) layout/cp_core.py
+
+layout-png:
+	$(PYTHON_EXE) layout/cp_core.py --png doc/cp_core_layout.png

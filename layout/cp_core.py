@@ -133,17 +133,21 @@ def snap(value):
 
 def schematic_devices(path):
     found = {}
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        name, (drain, gate, source, bulk, model), params = words[0], words[1:6], words[6:]
-        values = dict(word.split("=", 1) for word in params)
+        try:
+            name, (drain, gate, source, bulk, model), params = words[0], words[1:6], words[6:]
+            values = dict(word.split("=", 1) for word in params)
+            size = [float(values[key].rstrip("u")) for key in ("w", "l")]
+            fingers = int(values["ng"])
+        except (ValueError, KeyError) as problem:
+            raise SystemExit(f"{path}:{number}: cannot read {words[0]}: {problem}")
         kind = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}.get(model)
         if kind is None:
-            raise SystemExit(f"{path}: {name}: model {model} is not drawn here")
-        size = [float(values[key].rstrip("u")) for key in ("w", "l")]
-        found[name] = (drain, gate, source, kind, *size, int(values["ng"]))
+            raise SystemExit(f"{path}:{number}: {name}: model {model} is not drawn here")
+        found[name] = (drain, gate, source, kind, *size, fingers)
     return found
 
 
@@ -701,7 +705,7 @@ def write_png(gds, png):
     view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 1100)
+    view.save_image(str(png), 700, 860)
 
 
 def main():
