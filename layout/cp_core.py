@@ -5,7 +5,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -78,7 +77,9 @@ PMOS_ROWS = (("XPRB1", "XPOB1", "XPOB2", "XPRB2"),
 NMOS_GROUPS = {"nmos_replica": "XNRB", "nmos_copy": "XNCB", "nmos_sink": "XNOB"}
 PMOS_GROUPS = {"pmos_replica": "XPRB", "pmos_source": "XPOB"}
 
-# Stacks in columns, left to right: switches (with their dummies) under cascodes
+# Columns left to right, each a cascode beside its switch and that switch's
+# dummy. A switch's drain strips and its cascode's source strips land on one
+# track segment, so both rows keep the same column grid.
 NMOS_COLUMNS = ((("XNRS",), "XNRC"), (("XNSO", "XNDO"), "XNCO"),
                 (("XNSI", "XNDI"), "XNCI"), (("XNCS",), "XNCC"))
 PMOS_COLUMNS = ((("XPRS",), "XPRC"), (("XPSO", "XPDO"), "XPCO"),
@@ -116,7 +117,7 @@ LAYERS = {
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
 
-CUT_RULES = {   # size, space, space in arrays larger than 3 x 3 (4 x 4 for Cont)
+CUT_RULES = {   # size, space, and space in arrays over 3 x 3
     "Cont": (0.16, 0.18, 0.20),
     "Via1": (0.19, 0.22, 0.29),
     "Via2": (0.19, 0.22, 0.29),
@@ -184,7 +185,7 @@ class Canvas:
         self.top.shapes(self.layers[layer]).insert(db.DBox(x1, y1, x2, y2))
 
     def cuts(self, layer, x1, y1, x2, y2):
-        """Fill the box (the room for cut bodies) with a centred array; returns the count."""
+        """Fill the box (the room for cut bodies) with a centred array and return the count."""
         size, space, wide = CUT_RULES[layer]
         x1, x2 = sorted((x1, x2))
         y1, y2 = sorted((y1, y2))
@@ -211,7 +212,7 @@ class Canvas:
         return count
 
     def crowded(self, layer, x, y, size, space):
-        """Cuts of two strips of one net that land on the same track may collide; keep the first."""
+        """Two strips of one net can land on one track with overlapping cuts, and the first cut is kept."""
         for cell_x in (int(x) - 1, int(x), int(x) + 1):
             for cell_y in (int(y) - 1, int(y), int(y) + 1):
                 for other_x, other_y in self.placed_cuts[layer].get((cell_x, cell_y), ()):
@@ -283,7 +284,7 @@ class Device:
         self.name, self.shape = name, shape
         self.drain, self.gate, self.source = drain, gate, source
         self.strip_nets = [source if index % 2 == 0 else drain for index in range(len(shape.strips))]
-        self.route = []       # source strips: (contacts, via1, finger, width, extension, via2)
+        self.route = []       # per source strip (contacts, via1, finger, width, extension, via2)
 
 
 class Array:
@@ -292,7 +293,7 @@ class Array:
 
 
 class Row:
-    """Devices that share a gate-side edge; mirrored rows face their gates up."""
+    """Devices that share a gate-side edge. Mirrored rows face their gates up."""
 
     def __init__(self, canvas, y_edge, mirrored, tracks):
         self.canvas, self.y_edge, self.mirrored = canvas, y_edge, mirrored
@@ -386,10 +387,6 @@ class Row:
         if self.placed[0][0].shape.kind == "pmos":
             self.canvas.box("pSD", left, self.y(BAR[0] - 0.2), right, self.y(top))
 
-    def extent(self):
-        top = max(device.shape.height for device, _ in self.placed)
-        return sorted((self.y(0), self.y(top)))
-
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -403,9 +400,6 @@ class Core:
         for name, (drain, gate, source, kind, w, l, ng) in DEVICES.items():
             self.devices[name] = Device(name, self.shape(kind, w, l, ng), drain, gate, source)
         self.tracks = []
-        self.risers = []
-        self.spines = []
-        self.ports = {}
 
     def shape(self, kind, w, l, ng):
         key = (kind, w, l, ng)
@@ -413,22 +407,18 @@ class Core:
             self.shapes[key] = Shape(self.canvas, kind, w, l, ng)
         return self.shapes[key]
 
-    def track(self, net, near, width=TRACK, upward=True):
-        """A track whose near edge is at y=near, growing up or down."""
-        far = near + width if upward else near - width
-        track = Track(net, near, far)
+    def track(self, net, bottom, width=TRACK):
+        track = Track(net, bottom, bottom + width)
         self.tracks.append(track)
         return track
 
-    def stack(self, nets, start, upward):
-        """Tracks side by side from start; returns them and the far edge."""
-        found, edge = [], start
+    def stack(self, nets, bottom):
+        """Tracks one above the other from bottom, returned with their top edge."""
+        found, edge = [], bottom
         for net in nets:
-            width = SUPPLY_TRACK if net in ("VSS", "VDD") else TRACK
-            found.append(self.track(net, edge, width, upward))
-            edge = edge + width + TRACK_SPACE if upward else edge - width - TRACK_SPACE
-        edge = edge - TRACK_SPACE if upward else edge + TRACK_SPACE
-        return found, edge
+            found.append(self.track(net, edge))
+            edge = found[-1].y2 + TRACK_SPACE
+        return found, edge - TRACK_SPACE
 
     # bottom units ----------------------------------------------------------
 
@@ -444,7 +434,7 @@ class Core:
         return [snap(position - total / 2) for position in positions], shape
 
     def array(self, rows, supply, bias, y):
-        """Two rows of bottom units from y up; the lower row faces its gates down."""
+        """Two rows of bottom units from y up. The lower row faces its gates down."""
         positions, shape = self.array_positions(rows)
         dummy = lambda: Device("dummy", shape, supply, supply, supply)
         drains = list(dict.fromkeys(self.devices[name].drain for name in rows[0]))
@@ -452,8 +442,8 @@ class Core:
         supply_low = self.track(supply, y, SUPPLY_TRACK)
         bias_low = self.track(bias, supply_low.y2 + TRACK_SPACE)
         y_low = bias_low.y2 + GATE_CLEAR
-        drains_low, edge = self.stack(drains, y_low + shape.height + DRAIN_CLEAR, True)
-        drains_high, edge = self.stack(drains, edge + TRACK_SPACE, True)
+        drains_low, edge = self.stack(drains, y_low + shape.height + DRAIN_CLEAR)
+        drains_high, edge = self.stack(drains, edge + TRACK_SPACE)
         y_high = edge + DRAIN_CLEAR + shape.height
         bias_high = self.track(bias, y_high + GATE_CLEAR)
         supply_high = self.track(supply, bias_high.y2 + TRACK_SPACE, SUPPLY_TRACK)
@@ -504,8 +494,7 @@ def build(canvas):
     y += TAP + 0.6
 
     # switch row, gates down
-    switch_nets = ["DN", "DNB", "VDD", "nb", "nrb", "ncb"]
-    switch_tracks, edge = core.stack(switch_nets[::-1], y, True)
+    switch_tracks, edge = core.stack(["ncb", "nrb", "nb", "VDD", "DNB", "DN"], y)
     y_switch = edge + GATE_CLEAR
     switches = [name for column in NMOS_COLUMNS for name in column[0]]
     switch_height = max(d[name].shape.height for name in switches)
@@ -515,7 +504,7 @@ def build(canvas):
     y_cascode = vbnc.y2 + GATE_CLEAR
     cascode_height = max(d[column[1]].shape.height for column in NMOS_COLUMNS)
 
-    # shared channel between the cascodes: level one near the NMOS side
+    # channel shared by both cascode rows, level one near the NMOS side
     level_one = y_cascode + cascode_height + DRAIN_CLEAR
     vbn_top = core.track("VBN", level_one)
     vcp = core.track("VCP", level_one)
@@ -546,7 +535,7 @@ def build(canvas):
     pswitches = [name for column in PMOS_COLUMNS for name in column[0]]
     pswitch_height = max(d[name].shape.height for name in pswitches)
     y_pswitch = psegment_y + TRACK + DRAIN_CLEAR + pswitch_height
-    pswitch_tracks, edge = core.stack(["UP", "UPB", "VSS", "pb", "prb"], y_pswitch + GATE_CLEAR, True)
+    pswitch_tracks, edge = core.stack(["UP", "UPB", "VSS", "pb", "prb"], y_pswitch + GATE_CLEAR)
     pcascode_row.tracks.update({track.net: track for track in [vbpc, *psegments]})
     pswitch_row = Row(canvas, y_pswitch, True, [*psegments, *pswitch_tracks])
     for (names, cascode), centre in zip(PMOS_COLUMNS, centres):
@@ -619,8 +608,9 @@ def build(canvas):
         canvas.text("Metal3", net, *labels[net])
 
     # ---- route resistance ---------------------------------------------------
-    # Each unit's path is summed alone: strips in parallel, then the supply track
-    # from the unit's centre to the port, and the spine for the row away from it.
+    # Each unit's path is summed on its own, as its strips in parallel, the supply
+    # track from the unit's centre to the port, and the spine for the row away
+    # from the port. The current of other units in the shared track is left out.
     sheet = {}
     for groups, array in ((NMOS_GROUPS, nmos), (PMOS_GROUPS, pmos)):
         port = labels[array.supplies[0].net]
@@ -649,7 +639,7 @@ def mid(track):
 
 
 def fill_notches(canvas, track):
-    """Strips from both sides of a shared track can overlap in part; cover the joint in Metal2."""
+    """Strips from both sides of a shared track can overlap in part, so the joint is covered in Metal2."""
     spans = sorted(set(track.spans))
     cluster = [spans[0]]
     for span in spans[1:] + [None]:
@@ -663,7 +653,7 @@ def fill_notches(canvas, track):
 
 
 def riser(canvas, net, x, width, tracks):
-    """A vertical Metal2 riser joining tracks of one net; returns the Via2 count at each."""
+    """A vertical Metal2 riser joining tracks of one net, returning the Via2 count at each."""
     for track in tracks:
         if track.net != net:
             raise SystemExit(f"riser {net} meets track {track.net}")
@@ -678,20 +668,25 @@ def riser(canvas, net, x, width, tracks):
 
 
 def ring(canvas, name, x1, bottom, top, x2, strips):
-    """A tap ring from bottom and top sides, sides between them, and inner strips."""
-    pieces = [(x1, bottom[0], x2, bottom[1]), (x1, top[0], x2, top[1]),
-              (x1, bottom[1], x1 + TAP, top[0]), (x2 - TAP, bottom[1], x2, top[0])]
-    pieces += [(x1 + TAP, low, x2 - TAP, high) for low, high in strips]
+    """A tap ring of four PCells with inner strips, all joined in drawn Activ and Metal1."""
+    frame = [(x1, bottom[0], x2, bottom[1]), (x1, top[0], x2, top[1]),
+             (x1, bottom[0], x1 + TAP, top[1]), (x2 - TAP, bottom[0], x2, top[1])]
+    frame += [(x1, low, x2, high) for low, high in strips]
+
+    # Pieces stop short of each other, because the contacts of abutting
+    # PCells can come closer than Cnt.b
+    join = 0.3
+    pieces = frame[:2]
+    pieces += [(x1, bottom[1] + join, x1 + TAP, top[0] - join), (x2 - TAP, bottom[1] + join, x2, top[0] - join)]
+    pieces += [(x1 + TAP + join, low, x2 - TAP - join, high) for low, high in strips]
     for left, low, right, high in pieces:
         width, height = snap(right - left), snap(high - low)
-        cell = canvas.pcell(name, w=f"{width:.3f}u", l=f"{height:.3f}u")
-        canvas.place(cell, left, low)
+        canvas.place(canvas.pcell(name, w=f"{width:.3f}u", l=f"{height:.3f}u"), left, low)
+    for left, low, right, high in frame:
+        canvas.box("Activ", left, low, right, high)
         canvas.box("Metal1", left + 0.02, low + 0.02, right - 0.02, high - 0.02)
-    for low, high in strips:
-        canvas.box("Metal1", x1 + 0.02, low + 0.02, x2 - 0.02, high - 0.02)
-    # corners join in Metal1 over the abutting pieces
-    canvas.box("Metal1", x1 + 0.02, bottom[0] + 0.02, x1 + TAP - 0.02, top[1] - 0.02)
-    canvas.box("Metal1", x2 - TAP + 0.02, bottom[0] + 0.02, x2 - 0.02, top[1] - 0.02)
+        if name == "ptap1":
+            canvas.box("pSD", left - 0.03, low - 0.03, right + 0.03, high + 0.03)
 
 
 # ------------------------------------------------------------------------------

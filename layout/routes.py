@@ -38,7 +38,7 @@ def finger(layer, length, width):
 
 
 def strap(contacts, via1, finger_um, width, extension_um, via2):
-    """One source strip: contacts, Via1 column, Metal2 over the finger and on to the track."""
+    """One source strip, from its contacts and Via1 column over Metal2 to the track."""
     return series(cuts("Cont", contacts), cuts("Via1", via1),
                   finger("Metal2", finger_um, width),
                   rectangle("Metal2", extension_um, width), cuts("Via2", via2))
