@@ -455,6 +455,7 @@ class Core:
             for device, x in zip(devices, positions):
                 row.add(device, x)
             row.draw(gate_line=bias)
+        check_centroids(rows, (low, high))
         return Array((low, high), (supply_low, supply_high), (bias_low, bias_high), drains_low + drains_high)
 
     # switches and cascodes ------------------------------------------------
@@ -632,6 +633,24 @@ def build(canvas):
     sheet["nmos_difference"] = routes.largest_difference(sheet[name] for name in NMOS_GROUPS)
     sheet["pmos_difference"] = routes.largest_difference(sheet[name] for name in PMOS_GROUPS)
     return sheet
+
+
+def check_centroids(rows, placed_rows):
+    """Every group of bottom units must share the centre of its array."""
+    centres = {}
+    for row in placed_rows:
+        for device, x in row.placed:
+            y = row.y(device.shape.height / 2)
+            centres.setdefault(device.name.rstrip("0123456789"), []).append((x + device.shape.width / 2, y))
+    groups = {prefix: points for prefix, points in centres.items()
+              if any(name.startswith(prefix) for name in rows[0] + rows[1])}
+    points = [point for group in groups.values() for point in group]
+    middle = [sum(point[axis] for point in points) / len(points) for axis in (0, 1)]
+    for prefix, group in groups.items():
+        centre = [sum(point[axis] for point in group) / len(group) for axis in (0, 1)]
+        if max(abs(centre[axis] - middle[axis]) for axis in (0, 1)) > 0.01:
+            raise SystemExit(f"{prefix} units are centred at {centre[0]:.3f}, {centre[1]:.3f}, "
+                             f"not at {middle[0]:.3f}, {middle[1]:.3f}")
 
 
 def mid(track):
