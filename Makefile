@@ -24,8 +24,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# every configuration, then the open items
-signoff:
+# every configuration, after cp_core is drawn, then the open items
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -114,8 +114,11 @@ last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit un
     make sim     # the chain bench at typical, with its figures
     make test    # pytest, then signoff run on each configuration in signoff/
 
-`make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `.ci/run` installs
-the Python packages of `requirements.txt` and runs `make test`.
+`make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `make layout` draws
+cp_core into `build/gds/cp_core.gds` and prints the resistance of its source routes,
+and `make layout-png` also redraws `doc/cp_core_layout.png`. `make test` draws the
+layout before sign-off. `.ci/run` installs the Python packages of `requirements.txt`
+and runs `make test`.
 
 ## 5 Files
 
@@ -124,6 +127,7 @@ the Python packages of `requirements.txt` and runs `make test`.
 | spice/ | the blocks and cp_top |
 | benches/ | one ngspice deck a bench, the bench fixture, and `clocks.py`, which writes `chain_clocks.spice` |
 | walltowall/ | the measurement scripts that turn the benches' tables into figures |
-| tests/ | pytest tests of the measurement scripts |
-| signoff/ | the configuration, the locked limits and the list of open items (`signoff/pending`) |
+| layout/ | the klayout.db script that draws cp_core, and the route-resistance arithmetic |
+| tests/ | pytest tests of the measurement scripts and of the layout script's arithmetic |
+| signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | doc/ | the design review table and the design notes |
