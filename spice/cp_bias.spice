@@ -27,8 +27,8 @@ XPB    VBNC   pd    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2
 * ------------------------------------------------------------------------------
 * NMOS cascode gate: VGS(cascode) + 10 uA x 24.7 kOhm
 * ------------------------------------------------------------------------------
-* a tenth of the 60/0.6 cascode, so VGS tracks it over corners
-XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=6u   l=0.6u
+* a tenth of the 80/1 cascode, so VGS tracks it over corners
+XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=8u   l=1u
 * 0.25 V sets VDS of every NMOS bottom device; rppd 96 sq
 XRN    nx     VSS   VSS       rppd         w=1u   l=96u
 

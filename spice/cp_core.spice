@@ -15,7 +15,8 @@ XNRB4  nrb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 * always-on twin of the DN steering switch, so VDS(bottom) matches
 XNRS   nrs    VDD   nrb  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 * cascode as in the output branch; its drain is the mirror's gate (wide swing)
-XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+* 80/1: L=1 for output resistance, W keeps VDSAT near 0.2 V for the 0.5 V window edge
+XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=80u  l=1u   ng=8
 
 * ------------------------------------------------------------------------------
 * NMOS copy stack into the PMOS replica
@@ -25,7 +26,10 @@ XNCB2  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 XNCB3  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 XNCB4  ncb    VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
 XNCS   ncs    VDD   ncb  VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
-XNCC   VBP    VBNC  ncs  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+XNCC   ncd    VBNC  ncs  VSS  sg13_hv_nmos w=80u  l=1u   ng=8
+* Drops the copy drain from VBP to about mid-window, so the copy carries the
+* current that the DN sink gives at VDD/2 (0.9 V at 100 uA, 34 sq of rppd)
+XNCR   VBP    ncd   VSS       rppd         w=1u   l=34u
 
 * ------------------------------------------------------------------------------
 * PMOS replica stack
@@ -69,8 +73,8 @@ XNSO   nso    DN    nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 XNSI   nsi    DNB   nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 XNDO   nso    DNB   nso  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
 XNDI   nsi    DN    nsi  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
-XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
-XNCI   VIDLE  VBNC  nsi  VSS  sg13_hv_nmos w=60u  l=0.6u ng=6
+XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=80u  l=1u   ng=8
+XNCI   VIDLE  VBNC  nsi  VSS  sg13_hv_nmos w=80u  l=1u   ng=8
 
 * The drawn core has no estimated wire loads, because its extracted netlist carries them.
 
