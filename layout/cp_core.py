@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # Devices, as in spice/cp_core.spice
 # ------------------------------------------------------------------------------
 
+# A resistor lists PLUS, MINUS and bulk in the first three columns, and its
+# bends where a transistor has its fingers.
 #            drain   gate    source  kind     w     l     ng
 DEVICES = {
     "XNRB1": ("nrb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
@@ -25,13 +27,14 @@ DEVICES = {
     "XNRB3": ("nrb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNRB4": ("nrb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNRS":  ("nrs",  "VDD",  "nrb",  "nmos",  8,    0.6,  1),
-    "XNRC":  ("VBN",  "VBNC", "nrs",  "nmos",  60,   0.6,  6),
+    "XNRC":  ("VBN",  "VBNC", "nrs",  "nmos",  80,   1,    8),
     "XNCB1": ("ncb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNCB2": ("ncb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNCB3": ("ncb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNCB4": ("ncb",  "VBN",  "VSS",  "nmos",  40,   2,    4),
     "XNCS":  ("ncs",  "VDD",  "ncb",  "nmos",  8,    0.6,  1),
-    "XNCC":  ("VBP",  "VBNC", "ncs",  "nmos",  60,   0.6,  6),
+    "XNCC":  ("ncd",  "VBNC", "ncs",  "nmos",  80,   1,    8),
+    "XNCR":  ("VBP",  "ncd",  "VSS",  "rppd",  1,    34,   0),
     "XPRB1": ("prb",  "VBP",  "VDD",  "pmos",  60,   1,    6),
     "XPRB2": ("prb",  "VBP",  "VDD",  "pmos",  60,   1,    6),
     "XPRB3": ("prb",  "VBP",  "VDD",  "pmos",  60,   1,    6),
@@ -56,8 +59,8 @@ DEVICES = {
     "XNSI":  ("nsi",  "DNB",  "nb",   "nmos",  8,    0.6,  1),
     "XNDO":  ("nso",  "DNB",  "nso",  "nmos",  4,    0.6,  1),
     "XNDI":  ("nsi",  "DN",   "nsi",  "nmos",  4,    0.6,  1),
-    "XNCO":  ("VCP",  "VBNC", "nso",  "nmos",  60,   0.6,  6),
-    "XNCI":  ("VIDLE", "VBNC", "nsi", "nmos",  60,   0.6,  6),
+    "XNCO":  ("VCP",  "VBNC", "nso",  "nmos",  80,   1,    8),
+    "XNCI":  ("VIDLE", "VBNC", "nsi", "nmos",  80,   1,    8),
 }
 
 PORTS = ["VBN", "VBNC", "VBP", "VBPC", "UP", "UPB", "DN", "DNB", "VCP", "VIDLE", "VDD", "VSS"]
@@ -113,7 +116,7 @@ GATE_METAL    = (-0.59, -0.33)
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "PolyRes": (128, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
 }
 
@@ -132,23 +135,44 @@ def snap(value):
 # Size table against the schematic
 # ------------------------------------------------------------------------------
 
+# models drawn, their node counts and parameter defaults
+MODELS = {
+    "sg13_hv_nmos": ("nmos", 4, {"w": None, "l": None, "ng": None}),
+    "sg13_hv_pmos": ("pmos", 4, {"w": None, "l": None, "ng": None}),
+    "rppd":         ("rppd", 3, {"w": None, "l": None, "b": "0"}),
+}
+
+
 def schematic_devices(path):
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or not words[0].upper().startswith("X"):
             continue
-        try:
-            name, (drain, gate, source, bulk, model), params = words[0], words[1:6], words[6:]
-            values = dict(word.split("=", 1) for word in params)
-            size = [float(values[key].rstrip("u")) for key in ("w", "l")]
-            fingers = int(values["ng"])
-        except (ValueError, KeyError) as problem:
-            raise SystemExit(f"{path}:{number}: cannot read {words[0]}: {problem}")
-        kind = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}.get(model)
-        if kind is None:
+        name = words[0]
+        params = [word for word in words[1:] if "=" in word]
+        places = words[1:len(words) - len(params)]
+        if not places or words[len(words) - len(params):] != params:
+            raise SystemExit(f"{path}:{number}: cannot read {name}: parameters are not last")
+        *nodes, model = places
+        if model not in MODELS:
             raise SystemExit(f"{path}:{number}: {name}: model {model} is not drawn here")
-        found[name] = (drain, gate, source, kind, *size, fingers)
+        kind, count, defaults = MODELS[model]
+        try:
+            values = {**defaults, **dict(word.split("=", 1) for word in params)}
+            extra = sorted(set(values) - set(defaults))
+            missing = sorted(key for key, value in values.items() if value is None)
+            if extra:
+                raise ValueError(f"parameter {', '.join(extra)} is not drawn")
+            if missing:
+                raise ValueError(f"no {', '.join(missing)}")
+            if len(nodes) != count:
+                raise ValueError(f"{len(nodes)} nodes, not {count}")
+            size = [float(values[key].rstrip("u")) for key in ("w", "l")]
+            fingers = int(values["b" if kind == "rppd" else "ng"])
+        except ValueError as problem:
+            raise SystemExit(f"{path}:{number}: cannot read {name}: {problem}")
+        found[name] = (*nodes[:3], kind, *size, fingers)
     return found
 
 
@@ -263,6 +287,27 @@ class Shape:
                          for left, right in strips]
         if len(self.strips) != ng + 1 or len(self.fingers) != ng or min(self.contacts) < 1:
             raise SystemExit(f"{name} w={w} l={l} ng={ng}: unexpected PCell geometry")
+
+
+class Resistor:
+    """Measured rppd PCell, in um, body from (0, 0) up, pads sorted from the bottom."""
+
+    def __init__(self, canvas, w, l, bends):
+        if bends != 0:
+            raise SystemExit(f"rppd w={w} l={l}: only straight resistors are drawn, not b={bends}")
+        self.cell = canvas.pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+        dbu = canvas.layout.dbu
+        body = canvas.region(self.cell, "PolyRes").bbox()
+        if body.left != 0 or body.bottom != 0:
+            raise SystemExit(f"rppd w={w} l={l}: body does not start at the origin")
+        self.width = body.width() * dbu
+        outline = canvas.region(self.cell, "pSD").bbox()
+        self.bottom, self.top = outline.bottom * dbu, outline.top * dbu
+        boxes = (polygon.bbox() for polygon in canvas.region(self.cell, "Metal1").each())
+        self.pads = sorted(((box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu) for box in boxes),
+                           key=lambda pad: pad[1])
+        if len(self.pads) != 2:
+            raise SystemExit(f"rppd w={w} l={l}: unexpected PCell geometry")
 
 
 class Track:
@@ -398,6 +443,8 @@ class Core:
         self.shapes = {}
         self.devices = {}
         for name, (drain, gate, source, kind, w, l, ng) in DEVICES.items():
+            if kind not in ("nmos", "pmos"):
+                continue
             self.devices[name] = Device(name, self.shape(kind, w, l, ng), drain, gate, source)
         self.tracks = []
 
@@ -510,6 +557,7 @@ def build(canvas):
     vbn_top = core.track("VBN", level_one)
     vcp = core.track("VCP", level_one)
     vidle = core.track("VIDLE", level_one)
+    ncd = core.track("ncd", level_one)
     ring_top = (vbn_top.y2 + 0.6, vbn_top.y2 + 0.6 + TAP)
     well = ring_top[1] + 1.0
     ntap_bottom = (well + 0.5, well + 0.5 + TAP)
@@ -517,7 +565,7 @@ def build(canvas):
     y_pcascode = vbp.y2 + DRAIN_CLEAR + max(d[column[1]].shape.height for column in PMOS_COLUMNS)
 
     switch_row = Row(canvas, y_switch, False, [*switch_tracks, *segments])
-    cascode_row = Row(canvas, y_cascode, False, [*segments, vbnc, vbn_top, vcp, vidle, vbp])
+    cascode_row = Row(canvas, y_cascode, False, [*segments, vbnc, vbn_top, vcp, vidle, ncd, vbp])
     for (names, cascode), centre in zip(NMOS_COLUMNS, centres):
         width = sum(d[name].shape.width for name in names) + GAP * (len(names) - 1)
         x = centre - width / 2
@@ -568,13 +616,33 @@ def build(canvas):
     right = [("ncb", find(nmos.drains + switch_tracks, "ncb")),
              ("VDD", [*find(switch_tracks, "VDD"), pmos.supplies[0]]),
              ("VSS", [nmos.supplies[1], *find(pswitch_tracks, "VSS")]),
-             ("pb", find(pmos.drains + pswitch_tracks, "pb"))]
+             ("pb", find(pmos.drains + pswitch_tracks, "pb")),
+             ("ncd", [ncd]),
+             ("VBP", [vbp])]
     content_left = min(span[0] for track in core.tracks for span in track.spans)
     content_right = max(span[1] for track in core.tracks for span in track.spans)
-    for risers, start, step in ((left, content_left - 1.0, -RISER_PITCH),
-                                (right, content_right + 1.0, RISER_PITCH)):
+    columns = {}
+    for side, risers, start, step in (("left", left, content_left - 1.0, -RISER_PITCH),
+                                      ("right", right, content_right + 1.0, RISER_PITCH)):
         for index, (net, tracks) in enumerate(risers):
-            riser(canvas, net, start + step * index, RISER, tracks)
+            columns[side, net] = start + step * index
+            riser(canvas, net, columns[side, net], RISER, tracks)
+
+    # ---- copy-stack resistor ------------------------------------------------
+    # The body is longer than the switch and cascode rows are high, so it stands
+    # beside the bottom array along the right side of the ptap ring, under the
+    # risers of its own two nets.
+    plus, minus, _, _, w, l, bends = DEVICES["XNCR"]
+    resistor = Resistor(canvas, w, l, bends)
+    x = columns["right", minus] - resistor.width / 2
+    y = (ring_bottom[1] + tap_nmos[0] - resistor.bottom - resistor.top) / 2
+    canvas.place(resistor.cell, x, y)
+    for pad, net in zip(resistor.pads, (plus, minus)):
+        column, track = columns["right", net], dict(right)[net][0]
+        x1, y1, x2, y2 = pad[0] + x, pad[1] + y, pad[2] + x, pad[3] + y
+        canvas.cuts("Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+        canvas.box("Metal2", min(x1, column - RISER / 2), y1, max(x2, column + RISER / 2), y2)
+        canvas.box("Metal2", column - RISER / 2, y1, column + RISER / 2, track.y2)
 
     # supply spines through the centre gaps, on to the ring beside the port
     spines = {}

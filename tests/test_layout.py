@@ -60,14 +60,41 @@ def test_table_matches_schematic():
     cp_core.check_table(ROOT / "spice/cp_core.spice")
 
 
-def test_changed_size_fails(tmp_path):
+def edited(tmp_path, old, new):
     text = (ROOT / "spice/cp_core.spice").read_text()
+    assert old in text
     changed = tmp_path / "cp_core.spice"
-    changed.write_text(text.replace("XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=60u  l=0.6u",
-                                    "XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=60u  l=0.8u"))
-    assert changed.read_text() != text
+    changed.write_text(text.replace(old, new))
+    return changed
+
+
+def test_changed_size_fails(tmp_path):
+    changed = edited(tmp_path, "XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=80u  l=1u",
+                     "XNRC   VBN    VBNC  nrs  VSS  sg13_hv_nmos w=80u  l=1.2u")
     with pytest.raises(SystemExit, match="XNRC"):
         cp_core.check_table(changed)
+
+
+def test_resistor_is_read():
+    devices = cp_core.schematic_devices(ROOT / "spice/cp_core.spice")
+    assert devices["XNCR"] == ("VBP", "ncd", "VSS", "rppd", 1.0, 34.0, 0)
+
+
+def test_bent_resistor_fails(tmp_path):
+    changed = edited(tmp_path, "rppd         w=1u   l=34u", "rppd         w=1u   l=17u  b=1")
+    with pytest.raises(SystemExit, match="XNCR"):
+        cp_core.check_table(changed)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("rppd         w=1u   l=34u", "rhigh        w=1u   l=34u", "model rhigh is not drawn"),
+    ("rppd         w=1u   l=34u", "rppd         w=1u   l=34u  m=2", "parameter m is not drawn"),
+    ("XNCR   VBP    ncd   VSS ", "XNCR   VBP    ncd   VSS   VSS ", "4 nodes, not 3"),
+    ("XNCS   ncs    VDD   ncb  VSS ", "XNCS   ncs    VDD   ncb ", "3 nodes, not 4"),
+])
+def test_unreadable_device_fails(tmp_path, old, new, message):
+    with pytest.raises(SystemExit, match=message):
+        cp_core.check_table(edited(tmp_path, old, new))
 
 
 def test_garbled_line_fails(tmp_path):
