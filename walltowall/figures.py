@@ -275,3 +275,37 @@ def startup_figures(runs, expect=100e-6, tolerance=0.1):
         "vbn_peak_v": max(result["vbn_peak"] for result in results),
         "off_ua": max(result["off"] for result in results) * 1e6,
     }
+
+
+# ------------------------------------------------------------------------------
+# Source-route error of the drawn core
+# ------------------------------------------------------------------------------
+
+def slope_at_middle(x, y, label):
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if np.ptp(x) <= 0:
+        raise DataError(f"{label}: the gate voltage does not move with the reference step")
+    slope, _ = np.polyfit(x, y, 1)
+    return abs(float(slope)), float(np.interp(0.5 * (x.min() + x.max()), np.sort(x), y[np.argsort(x)]))
+
+
+def route_figures(iup, vbp, idn, vbn, routes, label="routes"):
+    """gm/I of each bottom group and the current error of its source-route difference.
+
+    A route difference dR in a group's common source carries the group's current I,
+    so the gate drive moves by I dR and the current by gm I dR: the relative error
+    is gm dR.
+    """
+    for key in ("nmos_difference", "pmos_difference"):
+        if key not in routes:
+            raise DataError(f"{label}: route table has no {key}")
+    gm_n, idn_mid = slope_at_middle(vbn, idn, f"{label} nmos")
+    gm_p, iup_mid = slope_at_middle(vbp, iup, f"{label} pmos")
+    if idn_mid <= 0 or iup_mid <= 0:
+        raise DataError(f"{label}: source currents must be positive")
+    errors = (gm_n * routes["nmos_difference"], gm_p * routes["pmos_difference"])
+    return {
+        "gm_over_i_n": gm_n / idn_mid,
+        "gm_over_i_p": gm_p / iup_mid,
+        "route_error_pct": 100 * max(errors),
+    }

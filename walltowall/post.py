@@ -27,6 +27,25 @@ def load_all(directory, prefix, columns):
     return {str(path): load(path, columns) for path in paths}
 
 
+def read_routes(path):
+    """The name = value lines (Ohm) that the layout script writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: file not found, run make layout first")
+    routes = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            routes[name.strip()] = float(value)
+        except ValueError:
+            raise DataError(f"{path}, line {number}: '{line}' is not name = value") from None
+        if not equals or not name.strip():
+            raise DataError(f"{path}, line {number}: '{line}' is not name = value")
+    return routes
+
+
 def required(directory, name):
     path = directory / name
     if not path.is_file():
@@ -74,6 +93,12 @@ def disable(directory, options):
     return figures.disable_figures(*load(path, ["ref", "ilow", "ihigh", "idd"]), label=str(path))
 
 
+def routes(directory, options):
+    path = required(directory, "routes.dat")
+    _, iup, vbp, idn, vbn = load(path, ["iup", "vbp", "idn", "vbn"])
+    return figures.route_figures(iup, vbp, idn, vbn, read_routes(options.routes), label=str(path))
+
+
 BENCHES = {
     "sources": sources,
     "qnet":    qnet,
@@ -82,6 +107,7 @@ BENCHES = {
     "supply":  supply,
     "startup": startup,
     "disable": disable,
+    "routes":  routes,
 }
 
 
@@ -96,6 +122,8 @@ def parse(argv):
     parser.add_argument("--dir", help="folder of the .dat files (default $SIGNOFF_DIR)")
     parser.add_argument("--expect", type=float, default=100e-6,
                         help="startup: expected bias current in A")
+    parser.add_argument("--routes", default="build/gds/cp_core_routes.txt",
+                        help="routes: source-route resistances from the layout script")
     parser.add_argument("--tolerance", type=float, default=0.1,
                         help="startup: relative tolerance of the bias current")
     return parser.parse_args(argv)
