@@ -29,9 +29,12 @@ Vlow         vcp_low  0  0.5
 Vhigh        vcp_high 0  {vdd-0.5}
 
 * free filter starts at VDD/2
-.ic v(vcp_mid)={vdd/2} v(xmid.xfilter.nz)={vdd/2}
+.param vstart={vdd/2}
+.csparam vstart={vstart}
+.ic v(vcp_mid)={vstart} v(xmid.xfilter.nz)={vstart}
 
 .save v(ref_low) v(fb_low) v(ref_high) v(fb_high) v(ref_mid) v(fb_mid) i(vlow) i(vhigh) v(vcp_mid)
+.save v(xmid.xfilter.nz)
 .save @c.xmid.xfilter.xci1.c1[i] @c.xmid.xfilter.xci2.c1[i] @c.xmid.xfilter.xci3.c1[i]
 .save @c.xmid.xfilter.xci4.c1[i] @c.xmid.xfilter.xcs.c1[i]
 
@@ -53,6 +56,11 @@ wrdata chain_high.dat ref fb icp
 let ref = v(ref_mid)
 let fb = v(fb_mid)
 let icp = @c.xmid.xfilter.xci1.c1[i] + @c.xmid.xfilter.xci2.c1[i] + @c.xmid.xfilter.xci3.c1[i] + @c.xmid.xfilter.xci4.c1[i] + @c.xmid.xfilter.xcs.c1[i]
-wrdata chain_mid.dat ref fb icp
+
+* A failed operating point drops the .ic values, so the start is written for the check.
+let vcp = v(vcp_mid)
+let nz = v(xmid.xfilter.nz)
+let vset = vstart + 0 * vcp
+wrdata chain_mid.dat ref fb icp vcp nz vset
 .endc
 .end

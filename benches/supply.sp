@@ -22,8 +22,12 @@ Rref        ref_s  ref 200
 Vfb         fb_s   0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
 Rfb         fb_s   fb 200
 
-.ic v(vcp)={vdd/2} v(xdut.xfilter.nz)={vdd/2}
-.save v(ref) i(vdd)
+* filter starts at VDD/2
+.param vstart={vdd/2}
+.csparam vstart={vstart}
+.ic v(vcp)={vstart} v(xdut.xfilter.nz)={vstart}
+
+.save v(ref) i(vdd) v(vcp) v(xdut.xfilter.nz)
 
 .control
 set wr_singlescale
@@ -32,6 +36,11 @@ option numdgt=10
 tran 0.1n 430n
 let ref = v(ref)
 let idd = -i(vdd)
-wrdata supply.dat ref idd
+
+* A failed operating point drops the .ic values, so the start is written for the check.
+let vcp = v(vcp)
+let nz = v(xdut.xfilter.nz)
+let vset = vstart + 0 * vcp
+wrdata supply.dat ref idd vcp nz vset
 .endc
 .end

@@ -7,8 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from walltowall.figures import (chain_figures, disable_figures, pm_figures, qnet_figures,
-                                sources_figures, startup_figures, supply_figures)
+from walltowall.figures import (chain_figures, check_start, disable_figures, pm_figures,
+                                qnet_figures, sources_figures, startup_figures,
+                                supply_figures)
 from walltowall.waveform import DataError
 
 NS = 1e-9
@@ -59,6 +60,36 @@ def charge_run(charges, period=100 * NS):
     icp_corners = pulses([rise + 10 * NS for rise in rises], charges)
     time = sampled(cycles * period + 20 * NS, 1 * NS, ref_corners, icp_corners)
     return time, signal(time, ref_corners), signal(time, icp_corners)
+
+
+# ------------------------------------------------------------------------------
+# Start from .ic
+# ------------------------------------------------------------------------------
+
+def settling(start, final=1.65, points=50):
+    return np.linspace(start, final, points)
+
+
+def test_start_where_set_passes():
+    vset = np.full(50, 1.65)
+    check_start(vset, {"vcp": settling(1.652), "nz": settling(1.646)})
+
+
+def test_start_at_zero_fails_on_either_node():
+    vset = np.full(50, 1.65)
+    for nodes in ({"vcp": settling(0.0), "nz": settling(1.65)},
+                  {"vcp": settling(1.65), "nz": settling(0.0)}):
+        name = next(name for name, value in nodes.items() if value[0] == 0)
+        with pytest.raises(DataError, match=rf"run: {name} starts at 0\.0000 V, "
+                                            r"not at the 1\.6500 V set by \.ic"):
+            check_start(vset, nodes, label="run")
+
+
+def test_start_tolerance_is_5_mv():
+    vset = np.full(50, 1.5)
+    check_start(vset, {"vcp": settling(1.504, 1.5)})
+    with pytest.raises(DataError, match="vcp starts at 1.4940 V"):
+        check_start(vset, {"vcp": settling(1.494, 1.5)})
 
 
 # ------------------------------------------------------------------------------

@@ -49,6 +49,16 @@ def write_pulse_run(path, charge, cycles=8, extra=()):
     write_table(path, list(columns), list(columns.values()))
 
 
+def write_supply(folder, start=1.65, names=("time", "ref", "idd", "vcp", "nz", "vset")):
+    """REF at 20 MHz, 1 mA of supply current, filter settling from start to 1.65 V."""
+    time = np.arange(0, 430e-9 + 0.25e-9, 0.5e-9)
+    ref = np.where((time >= 30e-9) & ((time - 30e-9) % 50e-9 < 25e-9), 3.3, 0.0)
+    idd = np.full_like(time, 1e-3)
+    vcp = 1.65 + (start - 1.65) * np.exp(-time / 50e-9)
+    vset = np.full_like(time, 1.65)
+    return write_table(folder / "supply.dat", list(names), [time, ref, idd, vcp, vcp, vset])
+
+
 # ------------------------------------------------------------------------------
 # Normal runs
 # ------------------------------------------------------------------------------
@@ -84,9 +94,52 @@ def test_qnet_reads_current_through_oversized_filter(tmp_path, capsys):
     assert figures_of(capsys.readouterr().out) == {"worst_fc": pytest.approx(100, rel=1e-3)}
 
 
+def test_supply_started_where_set(tmp_path, capsys):
+    write_supply(tmp_path)
+    assert main(["supply", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out) == {"idd_ma": pytest.approx(1.0)}
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
+
+def test_supply_started_at_zero_exits_non_zero(tmp_path):
+    write_supply(tmp_path, start=0.0)
+    result = run_command("supply", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "supply.dat: vcp starts at 0.0000 V, not at the 1.6500 V set by .ic" in result.stderr
+    assert figures_of(result.stdout) == {}
+
+
+def test_supply_without_start_columns_exits_non_zero(tmp_path, capsys):
+    write_supply(tmp_path, names=("time", "ref", "idd", "vcp", "vx", "vset"))
+    assert main(["supply", "--dir", str(tmp_path)]) != 0
+    assert "supply.dat: no column 'nz'" in capsys.readouterr().err
+
+
+def test_chain_free_run_checked_for_its_start(tmp_path, capsys):
+    # The start is checked before any cycle is read, so FB can stay low.
+    def low(time, icp):
+        return np.zeros_like(time)
+
+    def set_point(time, icp):
+        return np.full_like(time, 1.65)
+
+    def start_at_zero(time, icp):
+        return np.where(time < 5e-9, 0.0, 1.65)
+
+    write_pulse_run(tmp_path / "chain_low.dat", 10e-15, extra=[("fb", low)])
+    write_pulse_run(tmp_path / "chain_mid.dat", 10e-15,
+                    extra=[("fb", low), ("vcp", set_point), ("nz", start_at_zero),
+                           ("vset", set_point)])
+    assert main(["chain", "--dir", str(tmp_path)]) != 0
+    assert "chain_mid.dat: nz starts at 0.0000 V" in capsys.readouterr().err
+
+    (tmp_path / "chain_mid.dat").unlink()
+    assert main(["chain", "--dir", str(tmp_path)]) != 0
+    assert "chain_mid.dat: file not found" in capsys.readouterr().err
+
 
 def test_missing_file_exits_non_zero(tmp_path):
     result = run_command("supply", "--dir", str(tmp_path))

@@ -20,6 +20,25 @@ SUPPLY_REACHED = 0.999
 EDGE_START = 0.99
 # gate feedthrough of the EN edge itself is no off current
 EDGE_GUARD = 50e-9
+START_TOLERANCE = 5e-3
+
+
+# ------------------------------------------------------------------------------
+# Start from .ic
+# ------------------------------------------------------------------------------
+
+def check_start(vset, nodes, label="start"):
+    """Raise unless every node of nodes (name to waveform) starts at the .ic value vset.
+
+    ngspice falls back to a transient operating point when gmin and source
+    stepping fail, and that start drops the .ic values without an error.
+    """
+    target = float(np.asarray(vset, float)[0])
+    for name, value in nodes.items():
+        start = float(np.asarray(value, float)[0])
+        if abs(start - target) > START_TOLERANCE:
+            raise DataError(f"{label}: {name} starts at {start:.4f} V, not at the "
+                            f"{target:.4f} V set by .ic")
 
 
 # ------------------------------------------------------------------------------

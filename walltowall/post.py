@@ -34,6 +34,11 @@ def required(directory, name):
     return path
 
 
+def started_as_set(path):
+    _, vcp, nz, vset = load(path, ["vcp", "nz", "vset"])
+    figures.check_start(vset, {"vcp": vcp, "nz": nz}, label=str(path))
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
@@ -48,7 +53,9 @@ def qnet(directory, options):
 
 
 def chain(directory, options):
-    return figures.chain_figures(load_all(directory, "chain", ["ref", "fb", "icp"]))
+    runs = load_all(directory, "chain", ["ref", "fb", "icp"])
+    started_as_set(required(directory, "chain_mid.dat"))
+    return figures.chain_figures(runs)
 
 
 def pm(directory, options):
@@ -57,6 +64,7 @@ def pm(directory, options):
 
 def supply(directory, options):
     path = required(directory, "supply.dat")
+    started_as_set(path)
     return figures.supply_figures(*load(path, ["ref", "idd"]), label=str(path))
 
 
