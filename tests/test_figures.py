@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from walltowall.figures import (chain_figures, check_start, disable_figures, pm_figures,
-                                qnet_figures, sources_figures, startup_figures,
-                                supply_figures)
+                                powerup_figures, qnet_figures, sources_figures,
+                                startup_figures, supply_figures)
 from walltowall.waveform import DataError
 
 NS = 1e-9
@@ -381,3 +381,57 @@ def test_disable_worst_end_in_either_order():
 def test_disable_needs_two_cycles():
     with pytest.raises(DataError, match="short: only 1 cycles in the second half"):
         disable_figures(*disabled_run(0, 0, cycles=2), label="short")
+
+
+# ------------------------------------------------------------------------------
+# Power-up with EN low
+# ------------------------------------------------------------------------------
+
+def powerup_run(low_leak, high_leak, idd=3 * UA, cycles=110, period=50 * NS, top=3.3):
+    """1 us supply ramp, filter charging current after it, then constant leakage."""
+    rises = [30 * NS + k * period for k in range(cycles)]
+    ref_corners = clock(rises, period / 2)
+    vdd_corners = [(0, 0), (1 * US, top), (10 * US, top)]
+    stop = 30 * NS + cycles * period
+    time = sampled(stop, 0.1 * NS, ref_corners, vdd_corners)
+    vdd = signal(time, vdd_corners)
+    ref = vdd * signal(time, ref_corners) / 3.3
+    after = np.clip(time - 1 * US, 0, None)
+    charging = np.where(time < 1 * US, 55 * UA, 55 * UA * np.exp(-after / (0.2 * US)))
+    feedthrough = 5 * UA * np.sin(2 * np.pi * (time - 30 * NS) / period)
+    return (time, vdd, ref, low_leak - charging / 5 + feedthrough,
+            high_leak - charging - feedthrough, idd + charging)
+
+
+def test_powerup_known_leakage_and_supply():
+    figures = powerup_figures(*powerup_run(2e-9, -0.5e-9))
+    assert figures["leak_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_powerup_window_is_20_cycles_from_3_5_us_after_the_ramp():
+    time, vdd, ref, ilow, ihigh, idd = powerup_run(1e-9, 0.0, cycles=130)
+    early = (time > 4.40 * US) & (time < 4.45 * US)
+    late = time > 5.51 * US
+    for mask in (early, late):
+        ilow[mask] += 1 * UA
+        idd[mask] += 1 * UA
+    figures = powerup_figures(time, vdd, ref, ilow, ihigh, idd)
+    assert figures["leak_na"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_powerup_worst_end_in_either_order():
+    for low, high in ((-4e-9, 1e-9), (1e-9, -4e-9)):
+        assert powerup_figures(*powerup_run(low, high))["leak_na"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_powerup_needs_20_cycles_after_the_settling():
+    with pytest.raises(DataError, match="short: only 19 cycles from 3.5 us after the ramp"):
+        powerup_figures(*powerup_run(0, 0, cycles=109), label="short")
+
+
+def test_powerup_needs_a_ramp_from_zero():
+    time, vdd, ref, ilow, ihigh, idd = powerup_run(0, 0)
+    with pytest.raises(DataError, match="flat: supply starts at 3.3000 V, not from zero"):
+        powerup_figures(time, np.full_like(vdd, 3.3), ref, ilow, ihigh, idd, label="flat")

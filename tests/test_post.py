@@ -59,6 +59,19 @@ def write_supply(folder, start=1.65, names=("time", "ref", "idd", "vcp", "nz", "
     return write_table(folder / "supply.dat", list(names), [time, ref, idd, vcp, vcp, vset])
 
 
+def write_powerup(folder, names=("time", "vdd", "ref", "ilow", "ihigh", "idd")):
+    """1 us ramp, REF at 20 MHz from 30 ns, -2 nA and 1 nA at VCP, 5 uA of supply."""
+    # Counted in 0.5 ns samples, 100 to a period
+    sample = np.arange(11060)
+    time = 0.5e-9 * sample
+    vdd = np.minimum(time / 1e-6, 1.0) * 3.3
+    phase = (sample - 60) % 100
+    ref = np.where((sample >= 60) & (phase < 50), vdd, 0.0)
+    columns = [time, vdd, ref, np.full_like(time, -2e-9), np.full_like(time, 1e-9),
+               np.full_like(time, 5e-6)]
+    return write_table(folder / "powerup.dat", list(names), columns)
+
+
 # ------------------------------------------------------------------------------
 # Normal runs
 # ------------------------------------------------------------------------------
@@ -100,9 +113,25 @@ def test_supply_started_where_set(tmp_path, capsys):
     assert figures_of(capsys.readouterr().out) == {"idd_ma": pytest.approx(1.0)}
 
 
+def test_powerup_command_prints_figures(tmp_path):
+    write_powerup(tmp_path)
+    result = run_command("powerup", "--dir", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout) == {"leak_na": pytest.approx(2.0, rel=1e-4),
+                                         "idd_ua": pytest.approx(5.0, rel=1e-4)}
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
+
+def test_powerup_missing_file_or_column(tmp_path, capsys):
+    assert main(["powerup", "--dir", str(tmp_path)]) != 0
+    assert "powerup.dat: file not found" in capsys.readouterr().err
+    write_powerup(tmp_path, names=("time", "vdd", "ref", "ilow", "ivcp", "idd"))
+    assert main(["powerup", "--dir", str(tmp_path)]) != 0
+    assert "powerup.dat: no column 'ihigh'" in capsys.readouterr().err
+
 
 def test_supply_started_at_zero_exits_non_zero(tmp_path):
     write_supply(tmp_path, start=0.0)

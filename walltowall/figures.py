@@ -197,6 +197,11 @@ def supply_figures(time, ref, idd, label="supply"):
 # Disabled macro
 # ------------------------------------------------------------------------------
 
+def worst_cycle_current(time, windows, currents):
+    return max(abs(integrate(time, current, start, end)) / (end - start)
+               for current in currents for _, start, end in windows)
+
+
 def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
     """Worst mean VCP current per cycle at either window end, and the supply current.
 
@@ -208,10 +213,40 @@ def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
     if len(windows) < 2:
         raise DataError(f"{label}: only {len(windows)} cycles in the second half, "
                         f"at least 2 needed")
-    leak = max(abs(integrate(time, current, start, end)) / (end - start)
-               for current in (ilow, ihigh) for _, start, end in windows)
-    return {"leak_na": leak * 1e9,
+    return {"leak_na": worst_cycle_current(time, windows, (ilow, ihigh)) * 1e9,
             "idd_ua": supply_figures(time, ref, idd, label)["idd_ma"] * 1e3}
+
+
+# ------------------------------------------------------------------------------
+# Power-up with EN low
+# ------------------------------------------------------------------------------
+
+# The window opens 3.5 us after the supply is up, because the 20 pF of the filter
+# still charges through its 10 kOhm from the ramp (about 60 uA at the high end, a
+# time constant of up to 0.25 us at slow), and 14 time constants take that below
+# 0.05 nA.
+POWERUP_SETTLE = 3.5e-6
+POWERUP_CYCLES = 20
+RAMP_FLOOR = 0.01
+
+
+def powerup_figures(time, vdd, ref, ilow, ihigh, idd, label="powerup"):
+    """Worst mean VCP current per cycle at either window end, and the supply current,
+    over the 20 cycles that start 3.5 us after the supply is up."""
+    time, vdd = np.asarray(time, float), np.asarray(vdd, float)
+    if vdd[0] > RAMP_FLOOR * np.max(vdd):
+        raise DataError(f"{label}: supply starts at {vdd[0]:.4f} V, not from zero")
+    t_on = first_reach(time, vdd, SUPPLY_REACHED * np.max(vdd))
+
+    windows = [window for window in cycle_windows(time, ref, label)
+               if window[1] >= t_on + POWERUP_SETTLE]
+    if len(windows) < POWERUP_CYCLES:
+        raise DataError(f"{label}: only {len(windows)} cycles from "
+                        f"{POWERUP_SETTLE * 1e6:g} us after the ramp, {POWERUP_CYCLES} needed")
+    windows = windows[:POWERUP_CYCLES]
+    start, end = windows[0][1], windows[-1][2]
+    return {"leak_na": worst_cycle_current(time, windows, (ilow, ihigh)) * 1e9,
+            "idd_ua": mean_over(time, idd, start, end) * 1e6}
 
 
 # ------------------------------------------------------------------------------

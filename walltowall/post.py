@@ -82,6 +82,12 @@ def disable(directory, options):
     return figures.disable_figures(*load(path, ["ref", "ilow", "ihigh", "idd"]), label=str(path))
 
 
+def powerup(directory, options):
+    path = required(directory, "powerup.dat")
+    columns = ["vdd", "ref", "ilow", "ihigh", "idd"]
+    return figures.powerup_figures(*load(path, columns), label=str(path))
+
+
 BENCHES = {
     "sources": sources,
     "qnet":    qnet,
@@ -90,6 +96,7 @@ BENCHES = {
     "supply":  supply,
     "startup": startup,
     "disable": disable,
+    "powerup": powerup,
 }
 
 
