@@ -113,8 +113,8 @@ The bench now lets EN fall at 20 ns, before the first clock edge, so the run sta
 from the enabled operating point. The floating nodes then drift for a few hundred
 ns, and their displacement current into VCP falls as about 1/t (6 nA in the second
 cycle, 1.2 nA in the eighth at fast), so the leakage figure is taken over the second
-half of 12 cycles. A power-up of the whole macro with EN held low is therefore not
-simulated by any bench.
+half of 12 cycles. The power-up with EN held low is run by the powerup bench instead,
+which ramps the supply from zero under uic and so needs no operating point (see 8).
 
 6 First cycle after a step on the free filter
 =============================================
@@ -149,3 +149,36 @@ The enabled segment now ends where EN starts to fall (99 % of its high level), a
 the off current is taken up to 50 ns before EN starts to rise. The same run then
 read 0.07 us and 0.25 nA. A test with a current that collapses inside the EN edge
 and a feedthrough spike on the rising edge holds both rules.
+
+8 Filter charging current after the supply ramp
+===============================================
+
+The powerup bench holds VCP by sources that ramp with the supply, so those sources
+also charge the 20 pF of the filter through its 10 kOhm. In the first powerup run,
+at typical and 7 us long, the high-end source still drove 61 uA into VCP at the end
+of the 1 us ramp. That current fell by the filter time constant (0.20 us at typical,
+0.25 us at slow, 0.24 us at slow_cold) and was still 37 nA 1.5 us after the ramp, far
+above the 5 nA limit and with no leakage in it.
+
+The leakage and supply figures are now taken over the 20 cycles that start 3.5 us
+after the supply is up, which is 14 time constants at slow, and the bench runs 110
+reference cycles. What remains in the window is mostly the drift of the nodes that
+EN leaves floating, as in the disable bench. At the high end it falls from 1.28 nA
+to 1.05 nA across the window at fast and from 1.61 nA to 0.99 nA at slow. At
+slow_cold it falls from 0.052 nA to 0.031 nA, and the part that decays with the
+filter time constant, about 0.02 nA in the first cycle, is the filter charge that
+is left.
+
+9 Operating point lost under .ic
+================================
+
+A run of three macros on free filters, precharged by .ic at ss, 3.0 V and -40 C,
+found no operating point (gmin and source stepping failed). ngspice went on from a
+transient operating point without an error, which drops the .ic values, so every
+VCP started near 0 V instead of its set point and the run still printed figures.
+
+The chain and supply decks, which start from .ic, now write VCP, the filter node
+(xfilter.nz) and the value that they set next to the data. The post script stops
+with an error when either node starts more than 5 mV from that value, and signoff
+then voids the run. The supply deck at typical with its .ic line removed started at
+0.80 V and was stopped this way.

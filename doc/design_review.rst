@@ -99,7 +99,8 @@ was done about it.
      - A disable bench takes EN low on cp_top before REF, leading FB by 5 ns,
        starts to run, holds VCP at both window ends, and prints the mean VCP
        current and the supply current.
-     - disable_leakage, disable_supply; startup.off_ua
+     - disable_leakage, disable_supply, powerup_leakage, powerup_supply;
+       startup.off_ua
    * - S2
      - A bias that never starts settles at once to a final value of zero.
      - passes a dead bias
