@@ -387,11 +387,11 @@ def test_disable_needs_two_cycles():
 # Power-up with EN low
 # ------------------------------------------------------------------------------
 
-def powerup_run(low_leak, high_leak, idd=3 * UA, cycles=110, period=50 * NS, top=3.3):
+def powerup_run(low_leak, high_leak, idd=3 * UA, cycles=110, period=50 * NS):
     """1 us supply ramp, filter charging current after it, then constant leakage."""
     rises = [30 * NS + k * period for k in range(cycles)]
     ref_corners = clock(rises, period / 2)
-    vdd_corners = [(0, 0), (1 * US, top), (10 * US, top)]
+    vdd_corners = [(0, 0), (1 * US, 3.3), (10 * US, 3.3)]
     stop = 30 * NS + cycles * period
     time = sampled(stop, 0.1 * NS, ref_corners, vdd_corners)
     vdd = signal(time, vdd_corners)
