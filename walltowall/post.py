@@ -53,6 +53,11 @@ def required(directory, name):
     return path
 
 
+def started_as_set(path):
+    _, vcp, nz, vset = load(path, ["vcp", "nz", "vset"])
+    figures.check_start(vset, {"vcp": vcp, "nz": nz}, label=str(path))
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
@@ -67,7 +72,9 @@ def qnet(directory, options):
 
 
 def chain(directory, options):
-    return figures.chain_figures(load_all(directory, "chain", ["ref", "fb", "icp"]))
+    runs = load_all(directory, "chain", ["ref", "fb", "icp"])
+    started_as_set(required(directory, "chain_mid.dat"))
+    return figures.chain_figures(runs)
 
 
 def pm(directory, options):
@@ -76,6 +83,7 @@ def pm(directory, options):
 
 def supply(directory, options):
     path = required(directory, "supply.dat")
+    started_as_set(path)
     return figures.supply_figures(*load(path, ["ref", "idd"]), label=str(path))
 
 
@@ -93,6 +101,12 @@ def disable(directory, options):
     return figures.disable_figures(*load(path, ["ref", "ilow", "ihigh", "idd"]), label=str(path))
 
 
+def powerup(directory, options):
+    path = required(directory, "powerup.dat")
+    columns = ["vdd", "ref", "ilow", "ihigh", "idd"]
+    return figures.powerup_figures(*load(path, columns), label=str(path))
+
+
 def routes(directory, options):
     path = required(directory, "routes.dat")
     _, iup, vbp, idn, vbn = load(path, ["iup", "vbp", "idn", "vbn"])
@@ -107,6 +121,7 @@ BENCHES = {
     "supply":  supply,
     "startup": startup,
     "disable": disable,
+    "powerup": powerup,
     "routes":  routes,
 }
 
