@@ -1,6 +1,6 @@
 walltowall_cp pm: buffer loop gain with the idle branch as its load
 * ------------------------------------------------------------------------------
-* pm.sp : loop broken at INN, three VCP points, four steering states
+* pm.sp : loop broken at INN, over VCP and the steering states
 * ------------------------------------------------------------------------------
 .include fixture.spice
 
@@ -37,16 +37,32 @@ Vdnb        dnb_s 0  {vdd}
 Rdnb        dnb_s dnb 200
 Vcp         vcp   0  {vdd/2}
 
+* VCP step of a sweep over the window, 0 for the fixed points
+.param pm_step=0
+Vstep       step  0  {pm_step}
+Rstep       step  0  1k
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 let high = @vmonitor[dc]
-let points = vector(3)
-let points[0] = 0.5
-let points[1] = high / 2
-let points[2] = high - 0.5
+let step = @vstep[dc]
 set high = $&high
+
+* VCP points
+* VDD-1.3 V is where a 0.1 V sweep of the window found the least margin at
+* slow_cold and fast.
+if step eq 0
+  let points = vector(4)
+  let points[0] = 0.5
+  let points[1] = high / 2
+  let points[2] = high - 1.3
+  let points[3] = high - 0.5
+else
+  let points = 0.5 + step * vector(floor((high - 1) / step + 0.5) + 1)
+end
+let count = length(points)
 
 * states: idle (both to VIDLE), UP to VCP, DN to VCP, both to VCP
 let upstate = vector(4)
@@ -55,9 +71,11 @@ let upstate[3] = 1
 let dnstate = vector(4)
 let dnstate[2] = 1
 let dnstate[3] = 1
-foreach point_index 0 1 2
+let point_index = 0
+while point_index < count
   foreach state_index 0 1 2 3
-    let point = const.points[$point_index]
+    setplot const
+    let point = points[point_index]
     let up = const.upstate[$state_index] * const.high
     let dn = const.dnstate[$state_index] * const.high
     let upb = const.high - up
@@ -72,13 +90,25 @@ foreach point_index 0 1 2
     alter vupb dc=$upb
     alter vdn dc=$dn
     alter vdnb dc=$dnb
+
+    * The loop-break inductor closes the loop at DC, so INN must equal VIDLE. A
+    * failed operating point falls back to a transient one, which leaves INN at 0 V.
+    op
+    let offset = v(inn) - v(vidle)
+    set offset = $&offset
     ac dec 20 1k 1g
     let loop = -v(vidle) / v(inn)
     let mag = mag(loop)
     let phase = cph(loop)
-    set file = pm_{$point_index}{$state_index}.dat
-    wrdata $file mag phase
+    let vcp_v = mag * 0 + $point
+    let state = mag * 0 + $state_index
+    let dc_offset = mag * 0 + $offset
+    set point_tag = $&const.point_index
+    set file = pm_{$point_tag}_{$state_index}.dat
+    wrdata $file mag phase vcp_v state dc_offset
   end
+  setplot const
+  let point_index = point_index + 1
 end
 .endc
 .end

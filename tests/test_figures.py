@@ -193,45 +193,58 @@ def test_chain_needs_a_zero_error_cycle():
 # Phase margin
 # ------------------------------------------------------------------------------
 
-def loop(crossover, margin_deg, slope=-0.3):
+def loop(crossover, margin_deg, slope=-0.3, vcp=1.65, state=0, dc_offset=0.0):
     """Integrator magnitude with phase linear in log frequency."""
     frequency = np.logspace(3, 10, 351)
     mag = crossover / frequency
     phase = math.radians(margin_deg - 180) + slope * np.log10(frequency / crossover)
-    return frequency, mag, phase
+    constant = [np.full_like(frequency, value) for value in (vcp, state, dc_offset)]
+    return (frequency, mag, phase, *constant)
 
 
 def test_phase_margin_known_value():
-    figures = pm_figures({"a": loop(10e6, 60)})
+    figures = pm_figures({"a": loop(10e6, 60, vcp=0.5, state=2)})
     assert figures["worst_deg"] == pytest.approx(60, abs=1e-6)
     assert figures["ugf_min_mhz"] == pytest.approx(10, rel=1e-6)
+    assert figures["worst_vcp_v"] == pytest.approx(0.5)
+    assert figures["worst_state"] == 2
 
 
 def test_phase_is_unwrapped_and_shifted():
-    frequency, mag, phase = loop(10e6, 45)
+    frequency, mag, phase, *constant = loop(10e6, 45)
     offset = np.mod(phase, 2 * math.pi)
-    assert pm_figures({"a": (frequency, mag, offset)})["worst_deg"] == pytest.approx(45)
-    unstable = loop(10e6, -9)
-    wrapped = np.angle(np.exp(1j * unstable[2]))
-    assert pm_figures({"a": (unstable[0], unstable[1], wrapped)})["worst_deg"] == \
+    assert pm_figures({"a": (frequency, mag, offset, *constant)})["worst_deg"] == \
+        pytest.approx(45)
+    frequency, mag, phase, *constant = loop(10e6, -9)
+    wrapped = np.angle(np.exp(1j * phase))
+    assert pm_figures({"a": (frequency, mag, wrapped, *constant)})["worst_deg"] == \
         pytest.approx(-9)
 
 
 def test_phase_margin_least_in_either_order():
-    fast = loop(10e6, 60)
-    slow = loop(5e6, 70)
+    fast = loop(10e6, 60, vcp=2.8, state=3)
+    slow = loop(5e6, 70, vcp=0.5, state=1)
     for runs in ({"fast": fast, "slow": slow}, {"slow": slow, "fast": fast}):
         figures = pm_figures(runs)
         assert figures["worst_deg"] == pytest.approx(60)
         assert figures["ugf_min_mhz"] == pytest.approx(5)
+        assert figures["worst_vcp_v"] == pytest.approx(2.8)
+        assert figures["worst_state"] == 3
 
 
 def test_phase_margin_needs_a_crossover():
-    frequency, mag, phase = loop(10e6, 60)
+    frequency, mag, phase, *constant = loop(10e6, 60)
     with pytest.raises(DataError, match="low: loop gain starts below 1"):
-        pm_figures({"low": (frequency, mag / 1e8, phase)})
+        pm_figures({"low": (frequency, mag / 1e8, phase, *constant)})
     with pytest.raises(DataError, match="high: loop gain never falls below 1"):
-        pm_figures({"high": (frequency, mag * 1e8, phase)})
+        pm_figures({"high": (frequency, mag * 1e8, phase, *constant)})
+
+
+def test_phase_margin_needs_the_loop_closed_at_dc():
+    with pytest.raises(DataError, match="open: INN - VIDLE is -2.1980e\\+00 V"):
+        pm_figures({"closed": loop(10e6, 60), "open": loop(10e6, 60, dc_offset=-2.198)})
+    assert pm_figures({"a": loop(10e6, 60, dc_offset=2e-4)})["worst_deg"] == \
+        pytest.approx(60)
 
 
 # ------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ SUPPLY_REACHED = 0.999
 EDGE_START = 0.99
 # gate feedthrough of the EN edge itself is no off current
 EDGE_GUARD = 50e-9
+DC_OFFSET_LIMIT = 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -148,12 +149,31 @@ def phase_margin(frequency, mag, phase, label="pm"):
     return 180 + math.degrees(phase_at), crossover
 
 
+def pm_points(runs):
+    """runs maps a label to (frequency, mag, phase, vcp, state, dc_offset).
+
+    Returns one (vcp, state, margin, crossover) a run, in the order given. The last
+    three columns are constant within a run.
+    """
+    points = []
+    for label, (frequency, mag, phase, vcp, state, dc_offset) in runs.items():
+        if abs(dc_offset[0]) > DC_OFFSET_LIMIT:
+            raise DataError(f"{label}: INN - VIDLE is {dc_offset[0]:.4e} V at the operating "
+                            f"point, so the loop was not closed at DC")
+        margin, crossover = phase_margin(frequency, mag, phase, label=label)
+        points.append((float(vcp[0]), int(round(state[0])), margin, crossover))
+    return points
+
+
 def pm_figures(runs):
-    """runs maps a label to (frequency, mag, phase)."""
-    results = [phase_margin(*arrays, label=label) for label, arrays in runs.items()]
+    """runs maps a label to (frequency, mag, phase, vcp, state, dc_offset)."""
+    points = pm_points(runs)
+    vcp, state, margin, _ = min(points, key=lambda point: point[2])
     return {
-        "worst_deg": min(margin for margin, _ in results),
-        "ugf_min_mhz": min(crossover for _, crossover in results) / 1e6,
+        "worst_deg": margin,
+        "ugf_min_mhz": min(crossover for *_, crossover in points) / 1e6,
+        "worst_vcp_v": vcp,
+        "worst_state": state,
     }
 
 

@@ -52,7 +52,8 @@ def chain(directory, options):
 
 
 def pm(directory, options):
-    return figures.pm_figures(load_all(directory, "pm", ["mag", "phase"]))
+    columns = ["mag", "phase", "vcp_v", "state", "dc_offset"]
+    return figures.pm_figures(load_all(directory, "pm", columns))
 
 
 def supply(directory, options):
