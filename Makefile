@@ -8,7 +8,15 @@ BENCH   ?= chain
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim bench test pytest signoff clocks plots
+CROSSINGS       := crossings/walltowall_cp.toml
+CROSSING_BENCHES = sources pm startup disable qnet
+MISMATCH_CORNERS = tt slow fast
+SWEEP_CORNERS    = slow_cold fast
+SWEEP_STEP       = 0.1
+RECORD_JOBS      = 2
+RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
+
+.PHONY: sim bench test pytest signoff clocks plots crossings mismatch pm-sweep
 
 # whole chain at typical
 sim:
@@ -36,3 +44,22 @@ clocks:
 
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Records, run by hand outside CI
+# ------------------------------------------------------------------------------
+
+# each bench once at each corner that crossings/ adds
+crossings:
+	$(RECORD) --config $(CROSSINGS) --out build/crossings --doc doc/crossings.rst \
+	  crossings --benches $(CROSSING_BENCHES)
+
+# 30-sample mismatch of the sources bench, same seeds at each corner
+mismatch:
+	$(RECORD) --config $(CONFIG) --out build/mismatch --doc doc/mismatch.rst \
+	  mismatch --corners $(MISMATCH_CORNERS)
+
+# pm over the whole VCP window next to its own points
+pm-sweep:
+	$(RECORD) --config $(CONFIG) --out build/pm_sweep --doc doc/pm_sweep.rst \
+	  pm-sweep --corners $(SWEEP_CORNERS) --step $(SWEEP_STEP)

@@ -1,0 +1,693 @@
+# ------------------------------------------------------------------------------
+# records.py : runs signoff sim and writes the record documents
+# ------------------------------------------------------------------------------
+
+import argparse
+import datetime
+import math
+import re
+import shlex
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from walltowall.figures import pm_points
+from walltowall.waveform import DataError, read_table
+
+ROOT = Path(__file__).resolve().parents[1]
+STATES = ["idle", "UP to VCP", "DN to VCP", "both to VCP"]
+PM_COLUMNS = ["mag", "phase", "vcp_v", "state", "dc_offset"]
+
+
+class ParseError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Output of signoff sim
+# ------------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(r"(\w+) (\w+)((?: [\w.]+=[^\s:]+)*): (.*)")
+FIGURE_LIST = re.compile(r"\w+=[^\s,]*(?:, \w+=[^\s,]*)*")
+FIGURE_ITEM = re.compile(rf"(\w+)=({NUMBER})")
+SPREAD_LINE = re.compile(r"(\w+) (\w+) mismatch: (.*)")
+SPREAD_ITEM = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
+ROW_LINE = re.compile(r"row (\w+), ([^:]+): (.*)")
+ROW_VALUE = re.compile(rf"({NUMBER}) (\S+) \(")
+ROW_VALUES = re.compile(rf"(\d+) values from ({NUMBER}) to ({NUMBER})")
+QUIET_LINE = re.compile(r"Not a sign-off\. .*")
+ERROR_LINE = re.compile(r"SIGNOFF ERROR: (.*)")
+
+
+@dataclass
+class Figure:
+    bench: str
+    corner: str
+    point: str
+    name: str
+    value: float
+
+
+@dataclass
+class Spread:
+    bench: str
+    corner: str
+    name: str
+    least: float
+    greatest: float
+    sigma: float
+
+
+@dataclass
+class RowVerdict:
+    row: str
+    status: str
+    text: str
+    value: float | None = None
+    unit: str = ""
+    values: tuple = ()
+
+
+@dataclass
+class Output:
+    figures: list = field(default_factory=list)
+    spreads: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+
+
+def number(text, line):
+    if not re.fullmatch(NUMBER, text):
+        raise ParseError(f"'{text}' is not a number in: {line}")
+    return float(text)
+
+
+def parse_figures(body, line):
+    """Figures of a 'name=value, name=value' body, or None for a message."""
+    if not FIGURE_LIST.fullmatch(body):
+        return None
+    figures = []
+    for item in body.split(", "):
+        name, _, value = item.partition("=")
+        figures.append((name, number(value, line)))
+    return figures
+
+
+def parse_spreads(body, line):
+    spreads = []
+    for item in body.split(", "):
+        match = SPREAD_ITEM.fullmatch(item)
+        if not match:
+            raise ParseError(f"'{item}' is not name=least..greatest(sigma s) in: {line}")
+        spreads.append((match[1], *(float(text) for text in match.groups()[1:])))
+    return spreads
+
+
+def parse_row(match, line):
+    row, status, body = match.groups()
+    verdict = RowVerdict(row, status, body)
+    if status.startswith(("met", "missed")):
+        value = ROW_VALUE.match(body)
+        if not value:
+            raise ParseError(f"no value in: {line}")
+        verdict.value, verdict.unit = number(value[1], line), value[2]
+        values = ROW_VALUES.search(body)
+        verdict.values = ((float(values[2]), float(values[3])) if values
+                          else (verdict.value,))
+    return verdict
+
+
+def parse_output(text):
+    """Read the printed lines of one signoff sim run."""
+    output = Output()
+    for number_, line in enumerate(text.splitlines(), 1):
+        line = line.rstrip()
+        if not line or QUIET_LINE.fullmatch(line):
+            continue
+
+        if match := ERROR_LINE.fullmatch(line):
+            output.failures.append(match[1])
+        elif match := ROW_LINE.fullmatch(line):
+            output.rows.append(parse_row(match, line))
+        elif match := SPREAD_LINE.fullmatch(line):
+            bench, corner, body = match.groups()
+            output.spreads += [Spread(bench, corner, *spread)
+                               for spread in parse_spreads(body, line)]
+        elif match := FIGURE_LINE.fullmatch(line):
+            bench, corner, point, body = match.groups()
+            figures = parse_figures(body, line)
+            if figures is None:
+                output.failures.append(f"{bench} {corner}{point}: {body}")
+            else:
+                output.figures += [Figure(bench, corner, point.strip(), name, value)
+                                   for name, value in figures]
+        else:
+            raise ParseError(f"line {number_} is no line of signoff sim: {line}")
+    return output
+
+
+# ------------------------------------------------------------------------------
+# Rows and limits
+# ------------------------------------------------------------------------------
+
+def load_config(path, seen=None):
+    """The [[spec]] and [[corner]] tables of a configuration and its includes."""
+    seen = seen or set()
+    path = Path(path)
+    if path.resolve() in seen:
+        return {"spec": [], "corner": []}
+    seen.add(path.resolve())
+    data = tomllib.loads((ROOT / path).read_text())
+    merged = {"spec": [], "corner": [], "own_corner": list(data.get("corner", [])),
+              "path": str(path)}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        included = load_config(include, seen)
+        merged["spec"] += included["spec"]
+        merged["corner"] += included["corner"]
+    merged["spec"] += data.get("spec", [])
+    merged["corner"] += data.get("corner", [])
+    return merged
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = " and ".join(parts)
+    if row.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def meets(row, value):
+    if not math.isfinite(value):
+        return False
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def rows_of(rows, bench, name):
+    return [row for row in rows if row.get("figure") == f"{bench}.{name}"]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    bench: str
+    corner: str
+    command: list
+    log: Path
+    returncode: int | None = None
+    text: str = ""
+    seconds: float = 0.0
+    output: Output | None = None
+    failures: list = field(default_factory=list)
+
+    def shown(self):
+        return shlex.join(self.command)
+
+
+def sim_command(config, bench, corner, out, *extra):
+    return ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "2",
+            *extra, "--out", str(out)]
+
+
+def execute(run):
+    run.log.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    result = subprocess.run(run.command, cwd=ROOT, capture_output=True, text=True)
+    run.seconds = time.monotonic() - start
+    run.returncode = result.returncode
+    run.text = result.stdout + result.stderr
+    run.log.write_text(f"$ {run.shown()}\n{run.text}exit {run.returncode}\n")
+    print(f"{run.bench} {run.corner}: exit {run.returncode} after {run.seconds:.0f} s",
+          flush=True)
+    return run
+
+
+def judge_run(run):
+    """Read the output of a finished run and list why it failed, if it did."""
+    run.failures = []
+    try:
+        run.output = parse_output(run.text.replace(str(ROOT) + "/", ""))
+    except ParseError as error:
+        run.output = Output()
+        run.failures.append(f"output not read: {error}")
+        return run
+
+    run.failures += run.output.failures
+    run.failures += [f"row {verdict.row}: {verdict.status}: {verdict.text}"
+                     for verdict in run.output.rows
+                     if not verdict.status.startswith(("met", "missed"))]
+    if not run.output.figures:
+        run.failures.append("no figure was printed")
+    missed = any(verdict.status.startswith("missed") for verdict in run.output.rows)
+    if run.returncode not in (0, 1) or (run.returncode == 1 and not missed
+                                        and not run.failures):
+        run.failures.append(f"signoff sim exited with {run.returncode}")
+    return run
+
+
+def execute_all(runs, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        finished = list(pool.map(execute, runs))
+    return [judge_run(run) for run in finished]
+
+
+# ------------------------------------------------------------------------------
+# reStructuredText
+# ------------------------------------------------------------------------------
+
+def banner(name, description):
+    rule = ".. " + "-" * 78
+    return [rule, f".. {name} : {description}", rule]
+
+
+def title(text, mark="="):
+    return [mark * len(text), text, mark * len(text), ""]
+
+
+def heading(text, mark="="):
+    return [text, mark * len(text), ""]
+
+
+def cell(text):
+    return str(text).replace("|", "\\|").replace("*", "\\*") or " "
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1",
+             "   :widths: " + " ".join(str(width) for width in widths), ""]
+    for row in [header, *rows]:
+        for index, value in enumerate(row):
+            lines.append(("   * - " if index == 0 else "     - ") + cell(value))
+    return lines + [""]
+
+
+def literal(text):
+    return f"``{text}``"
+
+
+def value_text(value):
+    return f"{value:.5g}"
+
+
+def generated(target, date):
+    return [f".. Generated by doc/records.py from `make {target}` on {date}. Do not edit;",
+            f".. run `make {target}` again.", ""]
+
+
+def corner_rows(corners, names):
+    rows = []
+    for corner in corners:
+        if corner["name"] in names:
+            rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
+                         f"{corner['temp']:g}", corner.get("res", "typical"),
+                         corner.get("cap", "typical")])
+    return rows
+
+
+CORNER_HEADER = ["Corner", "MOS", "VDD (V)", "Temperature (C)", "rppd", "cap_cmim"]
+
+
+# ------------------------------------------------------------------------------
+# Crossings record
+# ------------------------------------------------------------------------------
+
+def crossing_entries(run, rows):
+    """Table rows (figure, where, value, limit, result) of one run."""
+    entries = []
+    for failure in run.failures:
+        entries.append(["run failed", run.corner, failure, "", "failed"])
+    for figure in run.output.figures:
+        where = f"{figure.corner} {figure.point}".strip()
+        holding = [row for row in rows_of(rows, figure.bench, figure.name)
+                   if "samples" not in row]
+        if not holding:
+            entries.append([figure.name, where, value_text(figure.value), "no row", ""])
+        for row in holding:
+            result = "met" if meets(row, figure.value) else "missed"
+            entries.append([figure.name, where, value_text(figure.value),
+                            f"{limit_text(row)} ({row['name']})", result])
+    for verdict in run.output.rows:
+        row = next((row for row in rows if row["name"] == verdict.row), None)
+        if row is None or "samples" not in row or not verdict.values:
+            continue
+        name = row["figure"].split(".", 1)[1]
+        result = "met" if all(meets(row, value) for value in verdict.values) else "missed"
+        shown = " to ".join(value_text(value) for value in verdict.values)
+        entries.append([f"{name}, {row.get('statistic', 'every')} of {row['samples']} "
+                        f"samples", run.corner, shown,
+                        f"{limit_text(row)} ({row['name']})", result])
+    return entries
+
+
+def crossings_document(runs, config, corners, benches, date):
+    rows = config["spec"]
+    lines = banner("crossings.rst", "benches at the crossing corners")
+    lines += generated("crossings", date)
+    lines += title("walltowall_cp crossing corners")
+    lines += [
+        "The sign-off corners take the slow process with the low supply and the slow",
+        "passives, and the fast process with the high supply and the fast passives.",
+        "The crossings below take the other combinations that the specification's",
+        "ranges allow, and every block's shortest bench was run once at each of them",
+        f"on {date}. The configuration {config['path']} includes the sign-off",
+        "configuration and adds only these corners, so the benches, cells and rows are",
+        "the ones that CI runs.", ""]
+
+    lines += heading("1 Corners")
+    lines += ["The crossings are listed below. Corners with no rppd or cap_cmim entry use",
+              "the typical passives.", ""]
+    lines += list_table(CORNER_HEADER, corner_rows(config["corner"], corners),
+                        [14, 8, 10, 14, 10, 10])
+
+    lines += heading("2 Results")
+    lines += [
+        "Every printed figure is listed with the limit of each row that holds it. A",
+        "value is compared with that limit at every point printed, including the",
+        "supply and temperature points that the mismatch_sys row adds to the sources",
+        "bench at each corner. Rows with samples are judged on their statistic, as",
+        "signoff sim prints it, and figures that no row holds are recorded only. A",
+        "run that printed no figure or reported an error is listed as failed.", ""]
+    for index, bench in enumerate(benches, 1):
+        lines += heading(f"2.{index} {bench}", "-")
+        bench_runs = [run for run in runs if run.bench == bench]
+        lines += [f"The {bench} bench gave the figures below.", ""]
+        table = []
+        for run in bench_runs:
+            table += [entry + [literal(run.shown())] for entry in crossing_entries(run, rows)]
+        lines += list_table(["Figure", "Corner", "Value", "Limit", "Result", "Command"],
+                            table, [16, 14, 10, 18, 8, 34])
+
+    lines += summary(runs, rows, crossing_entries)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def summary(runs, rows, entries_of):
+    counts = {"met": 0, "missed": 0, "failed": 0}
+    notable = []
+    for run in runs:
+        for entry in entries_of(run, rows):
+            if entry[4] in counts:
+                counts[entry[4]] += 1
+            if entry[4] in ("missed", "failed"):
+                notable.append([run.bench, *entry[:5]])
+    lines = heading("3 Summary")
+    lines += [f"Of the values judged, {counts['met']} met their limit and {counts['missed']} "
+              f"missed it, and {counts['failed']} failures were recorded.", ""]
+    if notable:
+        lines += ["The misses and failures are repeated below.", ""]
+        lines += list_table(["Bench", "Figure", "Corner", "Value", "Limit", "Result"],
+                            notable, [10, 18, 14, 28, 20, 10])
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Mismatch record
+# ------------------------------------------------------------------------------
+
+def mismatch_row(config):
+    rows = [row for row in config["spec"] if row.get("figure") == "sources.mid_mismatch_pct"
+            and "samples" in row]
+    if len(rows) != 1:
+        raise ParseError(f"expected one sampled row on sources.mid_mismatch_pct, "
+                         f"found {len(rows)}")
+    return rows[0]
+
+
+def mismatch_entry(run, row):
+    """Mean, sigma and the mean -+ 3 sigma of the sampled row, from its verdict line."""
+    verdict = next((verdict for verdict in run.output.rows if verdict.row == row["name"]),
+                   None)
+    if verdict is None or len(verdict.values) != 2:
+        return None
+    low, high = verdict.values
+    return (low + high) / 2, (high - low) / 6, low, high
+
+
+def mismatch_document(runs, config, date):
+    row = mismatch_row(config)
+    lines = banner("mismatch.rst", "sampled current mismatch at three corners")
+    lines += generated("mismatch", date)
+    lines += title("walltowall_cp random mismatch")
+    lines += [
+        f"The {row['name']} row is run with {row['samples']} samples of the mismatch",
+        "models at typical. The same run was made on "
+        f"{date} at the slow and fast corners, with signoff's default draw, so sample",
+        "n has the same seed at every corner. The sources bench gives the signed",
+        "mid-window mismatch (I_UP - I_DN)/ICP at VCP = VDD/2, in percent.", ""]
+
+    lines += heading("1 Statistic")
+    lines += [f"The table gives the mean and sigma of mid_mismatch_pct over the samples, and",
+              f"mean minus and plus three sigma against the limit of the row "
+              f"({limit_text(row)} %). The mean and sigma are taken from the two values",
+              "that signoff sim prints for the row.", ""]
+    table = []
+    for run in runs:
+        entry = mismatch_entry(run, row) if not run.failures else None
+        if entry is None:
+            reason = "; ".join(run.failures) or f"no {row['name']} line was printed"
+            table.append([run.corner, reason, "", "", "", "failed", literal(run.shown())])
+            continue
+        mean, sigma, low, high = entry
+        result = "met" if meets(row, low) and meets(row, high) else "missed"
+        table.append([run.corner, value_text(mean), value_text(sigma), value_text(low),
+                      value_text(high), result, literal(run.shown())])
+    lines += list_table(["Corner", "Mean (%)", "Sigma (%)", "Mean - 3 sigma (%)",
+                         "Mean + 3 sigma (%)", "Result", "Command"],
+                        table, [10, 10, 10, 12, 12, 8, 38])
+
+    lines += heading("2 Ranges")
+    lines += ["The ranges over the samples of every figure of the bench are listed below,",
+              "with the sigma that signoff sim prints.", ""]
+    table = []
+    for run in runs:
+        for spread in run.output.spreads:
+            table.append([run.corner, spread.name, value_text(spread.least),
+                          value_text(spread.greatest), f"{spread.sigma:g}"])
+        if not run.output.spreads:
+            table.append([run.corner, "no range printed", "", "", ""])
+    lines += list_table(["Corner", "Figure", "Least (%)", "Greatest (%)", "Sigma (%)"],
+                        table, [14, 26, 20, 20, 20])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Phase margin sweep
+# ------------------------------------------------------------------------------
+
+def sweep_points(folder):
+    """(vcp, state, margin or None, reason) of every pm table under folder."""
+    paths = sorted(Path(folder).glob("spec/pm/*/pm_*.dat"))
+    if not paths:
+        raise DataError(f"{folder}: no pm_*.dat under spec/pm")
+    points = []
+    for path in paths:
+        frequency, table = read_table(path, PM_COLUMNS)
+        vcp, state = float(table["vcp_v"][0]), int(round(table["state"][0]))
+        try:
+            (_, _, margin, _), = pm_points({path.name: (frequency, *table.values())})
+            points.append((vcp, state, margin, ""))
+        except DataError as error:
+            points.append((vcp, state, None, str(error).split(": ", 1)[-1]))
+    return sorted(points)
+
+
+def least_by_vcp(points):
+    """VCP in mV mapped to (margin, state) of its least margin, or to a failure."""
+    table = {}
+    for vcp, state, margin, reason in points:
+        key = round(vcp * 1000)
+        if margin is None:
+            table[key] = (None, f"{STATES[state]}: {reason}")
+        elif key not in table or (table[key][0] is not None and margin < table[key][0]):
+            table[key] = (margin, STATES[state])
+    return table
+
+
+def least_text(run):
+    """Least margin, its VCP and state as printed by a pm run, or None."""
+    figures = {figure.name: figure.value for figure in run.output.figures}
+    if run.failures or not {"worst_deg", "worst_vcp_v", "worst_state"} <= set(figures):
+        return None
+    return figures["worst_deg"], figures["worst_vcp_v"], STATES[int(figures["worst_state"])]
+
+
+def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
+    row = next(row for row in config["spec"] if row.get("figure") == "pm.worst_deg")
+    lines = banner("pm_sweep.rst", "buffer phase margin over the VCP window")
+    lines += generated("pm-sweep", date)
+    lines += title("walltowall_cp buffer phase margin sweep")
+    lines += [
+        "The buffer's NMOS and PMOS input pairs hand over inside the VCP window, between",
+        "the points of the pm bench. The bench was run on "
+        f"{date} from 0.5 V to VDD-0.5 V in",
+        f"{step * 1000:g} mV steps, in all four steering states at each point, and once at",
+        "its own points, at the corners below. The limit of the "
+        f"{row['name']} row is {limit_text(row)}",
+        "degrees.", ""]
+
+    lines += heading("1 Least margin")
+    lines += ["The least margin of each run and where it falls are listed below. A sweep",
+              "whose least margin lies below that of the bench's own points at the same",
+              "corner shows a point that the bench is missing.", ""]
+    table = []
+    for kind, runs in (("bench points", fixed_runs), ("sweep", sweep_runs)):
+        for run in runs:
+            least = least_text(run)
+            if least is None:
+                table.append([run.corner, kind, "", "", "", "failed",
+                              sweep_note(run, sweeps.get(run.corner, [])) if kind == "sweep"
+                              else "; ".join(run.failures), literal(run.shown())])
+                continue
+            margin, vcp, state = least
+            result = "met" if meets(row, margin) else "missed"
+            table.append([run.corner, kind, f"{margin:.2f}", f"{vcp:.2f}", state, result, "",
+                          literal(run.shown())])
+    lines += list_table(["Corner", "Points", "Margin (deg)", "VCP (V)", "State", "Result",
+                         "Note", "Command"], table, [9, 8, 8, 6, 9, 7, 24, 29])
+
+    lines += heading("2 Margin over VCP")
+    lines += ["The least margin over the four steering states at each VCP point of the",
+              "sweep, and the state that gives it, are listed below.", ""]
+    least = {corner: least_by_vcp(points) for corner, points in sweeps.items()}
+    corners = list(sweeps)
+    keys = sorted({key for table in least.values() for key in table})
+    table = []
+    for key in keys:
+        line = [f"{key / 1000:.2f}"]
+        for corner in corners:
+            margin, state = least[corner].get(key, (None, "outside the window"))
+            line.append(f"{margin:.2f}, {state}" if margin is not None else state)
+        table.append(line)
+    lines += list_table(["VCP (V)", *corners], table, [10, *[45] * len(corners)])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def sweep_note(run, points):
+    reason = "; ".join(run.failures) or "no least margin was printed"
+    good = [point for point in points if point[2] is not None]
+    if not good:
+        return reason
+    vcp, state, margin, _ = min(good, key=lambda point: point[2])
+    return (f"{len(points) - len(good)} of {len(points)} points failed, the least margin "
+            f"of the others is {margin:.2f} deg at {vcp:.2f} V, {STATES[state]}. {reason}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def today():
+    return datetime.datetime.now(datetime.timezone.utc).date().isoformat()
+
+
+def write(path, text):
+    Path(path).write_text(text)
+    print(f"wrote {path}")
+
+
+def failed(runs):
+    count = sum(1 for run in runs if run.failures)
+    if count:
+        print(f"error: {count} runs failed, see the record", file=sys.stderr)
+    return 1 if count else 0
+
+
+def crossings_main(options):
+    config = load_config(options.config)
+    corners = options.corners or [corner["name"] for corner in config["own_corner"]]
+    if not corners:
+        raise ParseError(f"{options.config} adds no corner of its own")
+    runs = [Run(bench, corner,
+                sim_command(options.config, bench, corner, Path(options.out) / bench / corner),
+                Path(options.out) / f"{bench}.{corner}.log")
+            for corner in corners for bench in options.benches]
+    date = today()
+    execute_all(runs, options.jobs)
+    write(options.doc, crossings_document(runs, config, corners, options.benches, date))
+    return failed(runs)
+
+
+def mismatch_main(options):
+    config = load_config(options.config)
+    runs = [Run("sources", corner,
+                sim_command(options.config, "sources", corner, Path(options.out) / corner),
+                Path(options.out) / f"sources.{corner}.log")
+            for corner in options.corners]
+    date = today()
+    execute_all(runs, options.jobs)
+    write(options.doc, mismatch_document(runs, config, date))
+    return failed(runs)
+
+
+def pm_sweep_main(options):
+    config = load_config(options.config)
+    out = Path(options.out)
+    fixed_runs = [Run("pm", corner,
+                      sim_command(options.config, "pm", corner, out / corner / "bench"),
+                      out / f"pm.{corner}.bench.log")
+                  for corner in options.corners]
+    sweep_runs = [Run("pm", corner,
+                      sim_command(options.config, "pm", corner, out / corner / "sweep",
+                                  "--at", f"pm_step={options.step:g}"),
+                      out / f"pm.{corner}.sweep.log")
+                  for corner in options.corners]
+    date = today()
+    execute_all(fixed_runs + sweep_runs, options.jobs)
+    sweeps = {}
+    for run in sweep_runs:
+        try:
+            sweeps[run.corner] = sweep_points(out / run.corner / "sweep")
+        except DataError as error:
+            run.failures.append(f"tables not read: {error}")
+            sweeps[run.corner] = []
+    write(options.doc, pm_sweep_document(fixed_runs, sweep_runs, sweeps, config,
+                                         options.step, date))
+    return failed(fixed_runs + sweep_runs)
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="doc/records.py",
+                                     description="Run benches and write a record.")
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--out", required=True, help="folder of the runs")
+    parser.add_argument("--doc", required=True, help="document to write")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at a time")
+    commands = parser.add_subparsers(dest="record", required=True)
+    crossings = commands.add_parser("crossings")
+    crossings.add_argument("--benches", nargs="+", required=True)
+    crossings.add_argument("--corners", nargs="*",
+                           help="default: the corners that the configuration adds")
+    mismatch = commands.add_parser("mismatch")
+    mismatch.add_argument("--corners", nargs="+", required=True)
+    sweep = commands.add_parser("pm-sweep")
+    sweep.add_argument("--corners", nargs="+", required=True)
+    sweep.add_argument("--step", type=float, default=0.1, help="VCP step in V")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    records = {"crossings": crossings_main, "mismatch": mismatch_main,
+               "pm-sweep": pm_sweep_main}
+    try:
+        return records[options.record](options)
+    except (ParseError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
