@@ -9,6 +9,7 @@ import re
 import shlex
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -245,11 +246,14 @@ def judge_run(run):
         run.failures.append(f"output not read: {error}")
         return run
 
+    # A failed run is also reported by each of its rows, so those come in only
+    # when nothing else explains the failure.
     run.failures += run.output.failures
-    run.failures += [f"row {verdict.row}: {verdict.status}: {verdict.text}"
-                     for verdict in run.output.rows
-                     if not verdict.status.startswith(("met", "missed"))]
-    if not run.output.figures:
+    if not run.failures:
+        run.failures += [f"row {verdict.row}: {verdict.status}: {verdict.text}"
+                         for verdict in run.output.rows
+                         if not verdict.status.startswith(("met", "missed"))]
+    if not run.output.figures and not run.failures:
         run.failures.append("no figure was printed")
     missed = any(verdict.status.startswith("missed") for verdict in run.output.rows)
     if run.returncode not in (0, 1) or (run.returncode == 1 and not missed
@@ -271,6 +275,10 @@ def execute_all(runs, jobs):
 def banner(name, description):
     rule = ".. " + "-" * 78
     return [rule, f".. {name} : {description}", rule]
+
+
+def paragraph(*sentences):
+    return textwrap.wrap(" ".join(sentences), 84) + [""]
 
 
 def title(text, mark="="):
@@ -357,33 +365,33 @@ def crossings_document(runs, config, corners, benches, date):
     lines = banner("crossings.rst", "benches at the crossing corners")
     lines += generated("crossings", date)
     lines += title("walltowall_cp crossing corners")
-    lines += [
+    lines += paragraph(
         "The sign-off corners take the slow process with the low supply and the slow",
         "passives, and the fast process with the high supply and the fast passives.",
         "The crossings below take the other combinations that the specification's",
-        "ranges allow, and every block's shortest bench was run once at each of them",
-        f"on {date}. The configuration {config['path']} includes the sign-off",
+        "ranges allow, and the shortest bench of every block was run once at each of",
+        f"them on {date}. The configuration {config['path']} includes the sign-off",
         "configuration and adds only these corners, so the benches, cells and rows are",
-        "the ones that CI runs.", ""]
+        "the ones that CI runs.")
 
     lines += heading("1 Corners")
-    lines += ["The crossings are listed below. Corners with no rppd or cap_cmim entry use",
-              "the typical passives.", ""]
+    lines += paragraph("The crossings are listed below. Corners with no rppd or cap_cmim",
+                       "entry use the typical passives.")
     lines += list_table(CORNER_HEADER, corner_rows(config["corner"], corners),
                         [14, 8, 10, 14, 10, 10])
 
     lines += heading("2 Results")
-    lines += [
+    lines += paragraph(
         "Every printed figure is listed with the limit of each row that holds it. A",
         "value is compared with that limit at every point printed, including the",
         "supply and temperature points that the mismatch_sys row adds to the sources",
         "bench at each corner. Rows with samples are judged on their statistic, as",
         "signoff sim prints it, and figures that no row holds are recorded only. A",
-        "run that printed no figure or reported an error is listed as failed.", ""]
+        "run that printed no figure or reported an error is listed as failed.")
     for index, bench in enumerate(benches, 1):
         lines += heading(f"2.{index} {bench}", "-")
         bench_runs = [run for run in runs if run.bench == bench]
-        lines += [f"The {bench} bench gave the figures below.", ""]
+        lines += paragraph(f"The {bench} bench gave the figures below.")
         table = []
         for run in bench_runs:
             table += [entry + [literal(run.shown())] for entry in crossing_entries(run, rows)]
@@ -404,10 +412,11 @@ def summary(runs, rows, entries_of):
             if entry[4] in ("missed", "failed"):
                 notable.append([run.bench, *entry[:5]])
     lines = heading("3 Summary")
-    lines += [f"Of the values judged, {counts['met']} met their limit and {counts['missed']} "
-              f"missed it, and {counts['failed']} failures were recorded.", ""]
+    lines += paragraph(f"Of the values judged, {counts['met']} met their limit and",
+                       f"{counts['missed']} missed it, and {counts['failed']} failures",
+                       "were recorded.")
     if notable:
-        lines += ["The misses and failures are repeated below.", ""]
+        lines += paragraph("The misses and failures are repeated below.")
         lines += list_table(["Bench", "Figure", "Corner", "Value", "Limit", "Result"],
                             notable, [10, 18, 14, 28, 20, 10])
     return lines
@@ -441,18 +450,20 @@ def mismatch_document(runs, config, date):
     lines = banner("mismatch.rst", "sampled current mismatch at three corners")
     lines += generated("mismatch", date)
     lines += title("walltowall_cp random mismatch")
-    lines += [
+    corners = [run.corner for run in runs]
+    lines += paragraph(
         f"The {row['name']} row is run with {row['samples']} samples of the mismatch",
-        "models at typical. The same run was made on "
-        f"{date} at the slow and fast corners, with signoff's default draw, so sample",
-        "n has the same seed at every corner. The sources bench gives the signed",
-        "mid-window mismatch (I_UP - I_DN)/ICP at VCP = VDD/2, in percent.", ""]
+        "models at typical. The sources bench gives the signed mid-window mismatch",
+        "(I_UP - I_DN)/ICP at VCP = VDD/2, in percent. The same run was made on",
+        f"{date} at the corners {', '.join(corners)}, each with the default draw of",
+        "signoff sim, so every sample has the same seed at every corner.")
 
     lines += heading("1 Statistic")
-    lines += [f"The table gives the mean and sigma of mid_mismatch_pct over the samples, and",
-              f"mean minus and plus three sigma against the limit of the row "
-              f"({limit_text(row)} %). The mean and sigma are taken from the two values",
-              "that signoff sim prints for the row.", ""]
+    lines += paragraph(
+        "The table gives the mean and sigma of mid_mismatch_pct over the samples, and",
+        "the mean minus and plus three sigma against the limit of the row",
+        f"({limit_text(row)} %). The mean and sigma are taken from the two values that",
+        "signoff sim prints for the row.")
     table = []
     for run in runs:
         entry = mismatch_entry(run, row) if not run.failures else None
@@ -469,8 +480,8 @@ def mismatch_document(runs, config, date):
                         table, [10, 10, 10, 12, 12, 8, 38])
 
     lines += heading("2 Ranges")
-    lines += ["The ranges over the samples of every figure of the bench are listed below,",
-              "with the sigma that signoff sim prints.", ""]
+    lines += paragraph("The ranges over the samples of every figure of the bench are",
+                       "listed below, with the sigma that signoff sim prints.")
     table = []
     for run in runs:
         for spread in run.output.spreads:
@@ -529,19 +540,18 @@ def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
     lines = banner("pm_sweep.rst", "buffer phase margin over the VCP window")
     lines += generated("pm-sweep", date)
     lines += title("walltowall_cp buffer phase margin sweep")
-    lines += [
-        "The buffer's NMOS and PMOS input pairs hand over inside the VCP window, between",
-        "the points of the pm bench. The bench was run on "
-        f"{date} from 0.5 V to VDD-0.5 V in",
-        f"{step * 1000:g} mV steps, in all four steering states at each point, and once at",
-        "its own points, at the corners below. The limit of the "
-        f"{row['name']} row is {limit_text(row)}",
-        "degrees.", ""]
+    lines += paragraph(
+        "The NMOS and PMOS input pairs of the buffer hand over inside the VCP window,",
+        f"between the points of the pm bench. On {date} the bench was run from 0.5 V",
+        f"to VDD-0.5 V in {step * 1000:g} mV steps, in all four steering states at each",
+        "point, and once at its own points, at the corners below. The limit of the",
+        f"{row['name']} row is {limit_text(row)} degrees.")
 
     lines += heading("1 Least margin")
-    lines += ["The least margin of each run and where it falls are listed below. A sweep",
-              "whose least margin lies below that of the bench's own points at the same",
-              "corner shows a point that the bench is missing.", ""]
+    lines += paragraph(
+        "The least margin of each run and where it falls are listed below. A sweep",
+        "whose least margin lies below that of the bench's own points at the same",
+        "corner shows a point that the bench is missing.")
     table = []
     for kind, runs in (("bench points", fixed_runs), ("sweep", sweep_runs)):
         for run in runs:
@@ -559,8 +569,9 @@ def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
                          "Note", "Command"], table, [9, 8, 8, 6, 9, 7, 24, 29])
 
     lines += heading("2 Margin over VCP")
-    lines += ["The least margin over the four steering states at each VCP point of the",
-              "sweep, and the state that gives it, are listed below.", ""]
+    lines += paragraph(
+        "The least margin over the four steering states at each VCP point of the",
+        "sweep, and the state that gives it, are listed below.")
     least = {corner: least_by_vcp(points) for corner, points in sweeps.items()}
     corners = list(sweeps)
     keys = sorted({key for table in least.values() for key in table})

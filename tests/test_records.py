@@ -4,7 +4,7 @@
 
 import pytest
 
-from doc.records import ParseError, Run, judge_run, meets, parse_output
+from doc.records import ParseError, Run, judge_run, least_by_vcp, meets, parse_output
 
 SOURCES = """\
 sources ss_cold temp=125 vdd=3.6: mismatch_pct=1.1821, deviation_pct=0.66508, mid_mismatch_pct=0.50984
@@ -57,8 +57,7 @@ def test_error_message_is_a_failure_not_a_figure():
 def test_run_without_figure_fails_even_with_exit_zero():
     run = Run("nofig", "tt", ["signoff"], None, returncode=0,
               text="nofig tt: no line 'name = number' was printed\n")
-    assert judge_run(run).failures == ["nofig tt: no line 'name = number' was printed",
-                                      "no figure was printed"]
+    assert judge_run(run).failures == ["nofig tt: no line 'name = number' was printed"]
     run = Run("pm", "tt", ["signoff"], None, returncode=0, text="")
     assert judge_run(run).failures == ["no figure was printed"]
 
@@ -77,3 +76,12 @@ def test_limits_in_both_directions():
     assert not meets(row, 6.1) and not meets(row, -6.1)
     assert meets({"min": 55}, 63.5) and not meets({"min": 55}, 27.5)
     assert not meets({"max": 15}, float("nan"))
+
+
+def test_least_margin_a_point_in_either_order():
+    points = [(1.7, 0, 63.5, ""), (1.7, 3, 64.1, ""), (1.8, 1, 70.0, ""), (1.8, 2, 69.0, "")]
+    for ordered in (points, points[::-1]):
+        assert least_by_vcp(ordered) == {1700: (63.5, "idle"), 1800: (69.0, "DN to VCP")}
+    failed = points + [(1.7, 1, None, "loop gain starts below 1")]
+    for ordered in (failed, failed[::-1]):
+        assert least_by_vcp(ordered)[1700] == (None, "UP to VCP: loop gain starts below 1")
