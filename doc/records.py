@@ -35,7 +35,6 @@ class ParseError(Exception):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"(\w+) (\w+)((?: [\w.]+=[^\s:]+)*): (.*)")
 FIGURE_LIST = re.compile(r"\w+=[^\s,]*(?:, \w+=[^\s,]*)*")
-FIGURE_ITEM = re.compile(rf"(\w+)=({NUMBER})")
 SPREAD_LINE = re.compile(r"(\w+) (\w+) mismatch: (.*)")
 SPREAD_ITEM = re.compile(rf"(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)")
 ROW_LINE = re.compile(r"row (\w+), ([^:]+): (.*)")
@@ -126,7 +125,7 @@ def parse_row(match, line):
 def parse_output(text):
     """Read the printed lines of one signoff sim run."""
     output = Output()
-    for number_, line in enumerate(text.splitlines(), 1):
+    for index, line in enumerate(text.splitlines(), 1):
         line = line.rstrip()
         if not line or QUIET_LINE.fullmatch(line):
             continue
@@ -148,7 +147,7 @@ def parse_output(text):
                 output.figures += [Figure(bench, corner, point.strip(), name, value)
                                    for name, value in figures]
         else:
-            raise ParseError(f"line {number_} is no line of signoff sim: {line}")
+            raise ParseError(f"line {index} is no line of signoff sim: {line}")
     return output
 
 

@@ -117,6 +117,16 @@ last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit un
 `make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `.ci/run` installs
 the Python packages of `requirements.txt` and runs `make test`.
 
+Three records are made by hand, outside CI, and each rewrites its document in doc/
+with the date and command of every run. A run that fails is recorded as failed and
+makes the target exit non-zero.
+
+| Target | Runs | Record |
+|---|---|---|
+| make crossings | sources, pm, startup, disable and qnet at each corner of `crossings/walltowall_cp.toml` | doc/crossings.rst |
+| make mismatch | the 30-sample sources run at tt, slow and fast | doc/mismatch.rst |
+| make pm-sweep | pm from 0.5 V to VDD-0.5 V in 0.1 V steps at slow_cold and fast, and at its own points | doc/pm_sweep.rst |
+
 ## 5 Files
 
 | Folder | Contents |
@@ -124,6 +134,7 @@ the Python packages of `requirements.txt` and runs `make test`.
 | spice/ | the blocks and cp_top |
 | benches/ | one ngspice deck a bench, the bench fixture, and `clocks.py`, which writes `chain_clocks.spice` |
 | walltowall/ | the measurement scripts that turn the benches' tables into figures |
-| tests/ | pytest tests of the measurement scripts |
+| tests/ | pytest tests of the measurement scripts and of the record reader |
 | signoff/ | the configuration, the locked limits and the list of open items (`signoff/pending`) |
-| doc/ | the design review table and the design notes |
+| crossings/ | the configuration of the crossing corners, which includes the sign-off one |
+| doc/ | the design review table, the design notes, the plots and the generated records with their generator `records.py` |
