@@ -318,7 +318,7 @@ def corner_rows(corners, names):
     rows = []
     for corner in corners:
         if corner["name"] in names:
-            rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}",
+            rows.append([corner["name"], corner["process"], f"{corner['vdd']:.1f}",
                          f"{corner['temp']:g}", corner.get("res", "typical"),
                          corner.get("cap", "typical")])
     return rows
