@@ -514,6 +514,16 @@ class Core:
             widths.append(max(switch_width, self.devices[cascode].shape.width))
         return widths
 
+    def fill_columns(self, columns, centres, switch_row, cascode_row):
+        """Switches side by side under the centre of their cascode, one column a branch."""
+        for (names, cascode), centre in zip(columns, centres):
+            devices = [self.devices[name] for name in names]
+            x = centre - (sum(device.shape.width for device in devices) + GAP * (len(devices) - 1)) / 2
+            for device in devices:
+                switch_row.add(device, x)
+                x += device.shape.width + GAP
+            cascode_row.add(self.devices[cascode], centre - self.devices[cascode].shape.width / 2)
+
     def column_x(self, widths):
         width = max(widths)
         pitch = width + GAP
@@ -566,13 +576,7 @@ def build(canvas):
 
     switch_row = Row(canvas, y_switch, False, [*switch_tracks, *segments])
     cascode_row = Row(canvas, y_cascode, False, [*segments, vbnc, vbn_top, vcp, vidle, ncd, vbp])
-    for (names, cascode), centre in zip(NMOS_COLUMNS, centres):
-        width = sum(d[name].shape.width for name in names) + GAP * (len(names) - 1)
-        x = centre - width / 2
-        for name in names:
-            switch_row.add(d[name], x)
-            x += d[name].shape.width + GAP
-        cascode_row.add(d[cascode], centre - d[cascode].shape.width / 2)
+    core.fill_columns(NMOS_COLUMNS, centres, switch_row, cascode_row)
     switch_row.draw()
     cascode_row.draw()
 
@@ -587,13 +591,7 @@ def build(canvas):
     pswitch_tracks, edge = core.stack(["UP", "UPB", "VSS", "pb", "prb"], y_pswitch + GATE_CLEAR)
     pcascode_row.tracks.update({track.net: track for track in [vbpc, *psegments]})
     pswitch_row = Row(canvas, y_pswitch, True, [*psegments, *pswitch_tracks])
-    for (names, cascode), centre in zip(PMOS_COLUMNS, centres):
-        width = sum(d[name].shape.width for name in names) + GAP * (len(names) - 1)
-        x = centre - width / 2
-        for name in names:
-            pswitch_row.add(d[name], x)
-            x += d[name].shape.width + GAP
-        pcascode_row.add(d[cascode], centre - d[cascode].shape.width / 2)
+    core.fill_columns(PMOS_COLUMNS, centres, pswitch_row, pcascode_row)
     pcascode_row.draw()
     pswitch_row.draw()
 
