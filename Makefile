@@ -7,7 +7,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= chain
 CORNER  ?= tt
 PYTHON  ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
 
 CROSSINGS       := crossings/walltowall_cp.toml
 CROSSING_BENCHES = sources pm startup disable qnet
@@ -20,11 +19,11 @@ RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
 .PHONY: sim bench test pytest signoff clocks plots layout layout-png crossings mismatch pm-sweep
 
 # whole chain at typical
-sim:
+sim: layout
 	signoff sim $(CONFIG) chain --corner tt
 
 # one bench at one corner: make bench BENCH=qnet CORNER=slow
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
@@ -48,26 +47,26 @@ plots:
 
 # cp_core drawn from the kit's PCells, with its source-route resistance
 layout:
-	$(PYTHON_EXE) layout/cp_core.py
+	$(PYTHON) layout/cp_core.py
 
 layout-png:
-	$(PYTHON_EXE) layout/cp_core.py --png doc/cp_core_layout.png
+	$(PYTHON) layout/cp_core.py --png doc/cp_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Records, run by hand outside CI
 # ------------------------------------------------------------------------------
 
-# each bench once at each corner that crossings/ adds
-crossings:
+# each bench once at each corner that crossings/ adds, on the extracted core
+crossings: layout
 	$(RECORD) --config $(CROSSINGS) --out build/crossings --doc doc/crossings.rst \
 	  crossings --benches $(CROSSING_BENCHES)
 
 # 30-sample mismatch of the sources bench, same seeds at each corner
-mismatch:
+mismatch: layout
 	$(RECORD) --config $(CONFIG) --out build/mismatch --doc doc/mismatch.rst \
 	  mismatch --corners $(MISMATCH_CORNERS)
 
 # pm over the whole VCP window next to its own points
-pm-sweep:
+pm-sweep: layout
 	$(RECORD) --config $(CONFIG) --out build/pm_sweep --doc doc/pm_sweep.rst \
 	  pm-sweep --corners $(SWEEP_CORNERS) --step $(SWEEP_STEP)
