@@ -42,7 +42,7 @@ Vhigh        vcp_high 0  {vdd-0.5}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1n 1230n
+tran 0.1n 1330n
 
 * charge into VCP, from the holding sources and the filter capacitors
 let ref = v(ref_low)

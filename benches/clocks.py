@@ -12,12 +12,13 @@ PERIOD = 50.0
 FIRST = 30.0
 EDGE = 0.5
 
-# four cycles at zero error, then four at each step (ns)
+# six cycles at zero error, of which the first two leave the operating point,
+# then four at each step (ns)
 STEPS = [1.0] * 4 + [-1.0] * 4 + [5.0] * 4 + [-5.0] * 4
-MAIN = [0.0] * 4 + STEPS
+MAIN = [0.0] * 6 + STEPS
 # The run at VDD/2 adds two cycles each at +-0.1 ns, to see a dead zone near lock.
 # They come straight after zero error, so that no large pulse is still settling.
-FINE = [0.0] * 4 + [0.1] * 2 + [-0.1] * 2 + STEPS
+FINE = [0.0] * 6 + [0.1] * 2 + [-0.1] * 2 + STEPS
 
 
 def points(delays):

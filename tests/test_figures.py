@@ -173,10 +173,12 @@ def test_charge_is_integrated_not_read_from_the_filter_voltage():
 # Detector and pump gain
 # ------------------------------------------------------------------------------
 
-STEPS_NS = [0, 0, 0, 0.1, 0.1, -0.1, -0.1, 1, 1, -1, -1, 5, 5, -5, -5]
+# two cycles from the operating point, then settled zero error
+STEPS_NS = [0, 0, 0, 0, 0.1, 0.1, -0.1, -0.1, 1, 1, -1, -1, 5, 5, -5, -5]
 
 
-def chain_run(gain=100.0, q0=3.0, low_gain=None, first_charge=500.0, period=100 * NS):
+def chain_run(gain=100.0, q0=3.0, low_gain=None, first_charge=500.0, second_charge=-20.0,
+              period=100 * NS):
     """REF high 50 ns, FB high 30 ns, each FB edge late by the cycle's step."""
     rises = [period / 2 + k * period for k in range(len(STEPS_NS))]
     charges = []
@@ -185,6 +187,7 @@ def chain_run(gain=100.0, q0=3.0, low_gain=None, first_charge=500.0, period=100 
         settling = k > 0 and step != STEPS_NS[k - 1]
         charges.append((q0 + slope * step + 7.0 * settling) * FC)
     charges[0] = first_charge * FC
+    charges[1] = second_charge * FC
 
     ref_corners = clock(rises, period / 2)
     fb_corners = clock([rise + step * NS for rise, step in zip(rises, STEPS_NS)], 30 * NS)

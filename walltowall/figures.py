@@ -14,6 +14,7 @@ FEMTO = 1e15
 NANO = 1e9
 
 ZERO_ERROR_NS = 0.005
+START_CYCLES = 2
 FINAL_WINDOW = 0.2e-6
 SETTLE_BAND = 0.01
 SUPPLY_REACHED = 0.999
@@ -96,9 +97,11 @@ def qnet_figures(runs):
 def chain_cycles(time, ref, fb, icp, label="chain"):
     """Phase error (ns) and charge (fC) of every settled cycle.
 
-    The first cycle, and the first cycle after each change of phase error, are
-    dropped: the charge that the VCP node's own capacitance still holds at the end
-    of such a window reaches the filter capacitors only in the next cycle.
+    The first START_CYCLES cycles, and the first cycle after each change of phase
+    error, are dropped: the charge that the VCP node's own capacitance still holds
+    at the end of such a window reaches the filter capacitors only in the next
+    cycle, and the switched nodes of the core need more than one cycle to leave the
+    operating point for their periodic state.
     """
     fb_edges = rising_edges(time, fb)
     if fb_edges.size == 0:
@@ -112,6 +115,7 @@ def chain_cycles(time, ref, fb, icp, label="chain"):
     errors, charges = np.array(errors), np.array(charges)
     settled = np.zeros(errors.size, bool)
     settled[1:] = np.abs(np.diff(errors)) < ZERO_ERROR_NS
+    settled[:START_CYCLES] = False
     return errors[settled], charges[settled]
 
 
