@@ -46,12 +46,6 @@ Rstep       step  0  1k
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-
-* At slow_cold, VCP = 2.2 V with UP on VCP, Newton, gmin and source stepping all
-* fail without a shunt. 1 TOhm to ground at every node converges there and moves no
-* other margin by 0.01 degree.
-option rshunt=1e12
-
 let high = @vmonitor[dc]
 let step = @vstep[dc]
 set high = $&high

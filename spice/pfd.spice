@@ -88,7 +88,7 @@ Xrst_en_n2       rst0_stack     EN             VSS            VSS  sg13_hv_nmos 
 
 * reset driver
 Xrst_drv_p       rstb           rst0           VDD            VDD  sg13_hv_pmos  w=2.5u  l=0.5u  ng=1  ; weak on purpose, trims t_rst
-Xrst_drv_n       rstb           rst0           VSS            VSS  sg13_hv_nmos  w=1.5u  l=0.6u  ng=1  ; weak on purpose, trims t_rst
+Xrst_drv_n       rstb           rst0           VSS            VSS  sg13_hv_nmos  w=1u    l=1u    ng=1  ; weak on purpose, sets t_rst (0.95 ns at fast, 2.2 ns at slow)
 
 * ------------------------------------------------------------------------------
 * UP and UPB drivers
