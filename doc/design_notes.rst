@@ -182,3 +182,164 @@ The chain and supply decks, which start from .ic, now write VCP, the filter node
 with an error when either node starts more than 5 mV from that value, and signoff
 then voids the run. The supply deck at typical with its .ic line removed started at
 0.80 V and was stopped this way.
+
+10 Systematic mismatch of the NMOS stacks
+=========================================
+
+The sources bench at ss with bcs passives, 3.6 V and 125 C read a systematic
+mismatch of 1.60 % on the schematic, against the 2 % limit and before any route
+resistance of the drawn core. I_DN rose by 1.6 uA over the window, and I_UP sat
+1.6 uA above the reference. An operating point there showed each NMOS bottom device
+at a VDS of 0.24 V against a VDSAT of 0.22 V, with a gm/gds of only 66 in the
+60/0.6 cascode, so each NMOS stack had about 1.6 MOhm of output resistance. The NMOS
+copy stack works into VBP, near VDD-0.75 V, and so carried the current that the DN
+sink gives at the top of the window. I_UP copied that current and was high at every
+VCP.
+
+Two changes were made. The drain of the copy stack now reaches VBP through 34
+squares of rppd (0.9 V at 100 uA), which sets the copy at about mid-window, and the
+four NMOS cascodes are 80/1 instead of 60/0.6, with the cascode-gate replica in
+cp_bias scaled to match (8/1). The bottom-device VDS was left at 0.25 V, because the
+DN cascode at VCP = 0.5 V has only its VDSAT to spare at the slow corner.
+
+Each step was run with `signoff sim` of the sources bench and `--samples 0`, on the
+schematic, at the four sign-off corners and the crossings ss_rc_fast, ff_rc_slow and
+ff_hot of crossings/walltowall_cp.toml. The worst figure over those seven corners is
+listed below with the chain bench's least gain at fast, which the larger cascode
+source capacitance lowers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Variant
+     - mismatch_sys (%)
+     - chain gain_lo at fast (fC/ns)
+   * - first built circuit
+     - 1.60
+     - 98.3
+   * - copy-stack resistor alone
+     - 1.17
+     - 98.0
+   * - resistor, NMOS bottom units 4 x 120/4
+     - 1.02
+     - not run
+   * - resistor, NMOS cascodes 60/1
+     - 1.18
+     - not run
+   * - resistor, NMOS cascodes 80/1 (built)
+     - 0.85
+     - 97.2
+   * - resistor, NMOS cascodes 100/1
+     - 0.76
+     - 96.8
+
+The 100/1 cascode was not taken, because it gave up another 0.4 fC/ns of chain gain
+at fast for 0.09 percentage points. On the extracted core the sign-off run gave
+0.72 % at fast, 125 C and 3.6 V, inside the 1 % aimed at. The drawn source routes of
+matched groups differ by at most 0.14 Ohm (NMOS) and 0.08 Ohm (PMOS) by the layout
+script's own sums, which the routes bench turns into at most 0.02 % of current.
+
+11 First cycles of the chain run on the extracted core
+======================================================
+
+The chain bench at fast on the extracted cp_core read a least gain of 66.7 fC/ns
+(the -0.1 ns step) and a greatest of 125.9 fC/ns (+0.1 ns), and the +1 and -1 ns
+steps at VCP = 0.5 V read 104.7 and 92.7 fC/ns. The schematic gave 97.2 to 101.0
+fC/ns at the same corner, and the extracted core at tt and slow stayed within 98.3
+to 103.1 fC/ns.
+
+The charge of each cycle showed the cause. At VCP = 0.5 V the second zero-error
+cycle of the run read -23.2 fC against -4.6 and -4.7 fC in the third and fourth,
+so the zero-error charge, averaged over cycles two to four, was 6 fC off, and every
+gain moved by 6 fC over its step. The switched nodes of the core still had not left
+the operating point for their periodic state. At tt the second cycle read -3.0 fC,
+as the later ones did.
+
+The slow start comes from the extraction. It gives each antiphase dummy switch,
+whose drain and source are the cascode source node, a source area of the whole
+node's diffusion (as=57p, ps=211u on XPDO, against 3.4p and 20.7u drawn). Magic's
+extraction knows a device's terminals by net, so it writes one terminal that holds
+the dummy's own diffusion and one empty one, and ext2spice then gives the empty one
+all the diffusion of the net, which the other devices on it already carry. Each
+cascode source node gains about 60 fF that is not drawn. The same netlist with each
+tied device given its drain area on the source side too read 97.1 to 101.5 fC/ns at
+fast (first drawn core, before note 10), with the second cycle settled. No drawing
+of a device with drain and source on one net avoids it, and the dummies stay,
+because without them the gain at fast fell to 92 fC/ns (note 4).
+
+The chain bench now starts each run with six zero-error cycles instead of four, and
+the script drops the first two cycles of a run as well as the first cycle after each
+change of phase error. The bench runs 70 reference cycles. Every row is judged on
+the extraction as signoff makes it, which errs on the slow side, and the doubled
+area stands in signoff/pending as a 'tool:' item.
+
+12 No operating point in the pm sweep at slow_cold
+==================================================
+
+The first pm sweep over the window at slow_cold lost 2 of its 84 points (VCP = 2.2
+V with UP steered to VCP). Newton, gmin and source stepping failed, and ngspice went
+on from a transient operating point, which the 1 MH loop-break inductor leaves at
+INN near 0 V. The pm tables now carry the INN - VIDLE offset at the operating point,
+and the post script refuses a run whose offset is over 1 mV, which caught both
+points. A 1 TOhm shunt from every node to ground (option rshunt) lets every point
+converge. The two points then read 76.2 degrees, and no other margin moved by 0.01
+degrees. The shunt is now set for every bench (note 14).
+
+13 Gain near lock at the fast corner
+====================================
+
+With the start of the chain run settled (note 11), the bench at fast on the
+extracted core read 95.1 fC/ns for the +0.1 ns step, 0.1 fC/ns above the limit,
+while the +1 ns steps read 97.3 to 98.6 fC/ns. The reset pulse of the PFD was
+0.76 ns long at fast, and the UP current had not yet reached 100 uA at its end, so
+the extra 0.1 ns of a leading REF carried less than 10 fC.
+
+The NMOS of the reset driver (Xrst_drv_n) was made weaker, 1/1 instead of 1.5/0.6,
+which lengthens the reset pulse. A pfd run with REF = FB and 135 fF on each output
+gave the widths below (same deck for both drivers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Reset driver NMOS
+     - tt (ns)
+     - slow (ns)
+     - fast (ns)
+   * - 1.5/0.6 (first built)
+     - 1.08
+     - 1.68
+     - 0.76
+   * - 1/1 (built)
+     - 1.38
+     - 2.19
+     - 0.95
+   * - 1/1.5 (tried)
+     - 1.62
+     - 2.59
+     - 1.09
+
+A chain run of the VDD/2 macro alone at fast on the same extraction read 95.7
+fC/ns for the +0.1 ns step with the first driver, 97.5 fC/ns with 1/1 and 98.4
+fC/ns with 1/1.5. The 1/1 driver was taken, because the longer pulse also lengthens
+the time both sources are on. The reset pulse at slow is then 2.19 ns, above the
+2 ns that the plan budgeted for the net charge, where it multiplies the current
+mismatch. With the systematic mismatch of note 10 that term is at most 1.6 fC, and
+qnet stays the row that holds it.
+
+14 No operating point for the chain and supply runs at slow_cold
+================================================================
+
+After the changes of notes 10 and 13, the chain bench at slow_cold stopped with no
+result. Gmin stepping, source stepping and then the transient operating point all
+failed (timestep too small), and the supply deck run at the same corner started
+with VCP at 3.0 V instead of the 1.5 V set by .ic, which its start check caught.
+Three macros with their switch nodes held only by leakage at -40 C leave the
+solver nearly singular matrices.
+
+The [spice] options of both configurations now add a 1 TOhm shunt from every node to
+ground (rshunt=1e12). With it the operating point of the chain deck at slow_cold
+converged in dynamic gmin stepping, where it failed with either reset driver
+before. The shunt draws 3.6 pA at most from a node at 3.6 V, which is 0.2 aC per
+reference cycle and under a thousandth of the 5 nA limit of the leakage rows.

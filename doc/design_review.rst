@@ -111,7 +111,9 @@ was done about it.
      - Steps of 1 ns and 5 ns cannot see a dead zone near lock.
      - hides a dead zone
      - The run at VDD/2 adds two cycles each at +0.1 ns and -0.1 ns, held to the
-       same gain limits, so the bench runs 64 reference cycles in all, not 60.
+       same gain limits. With two more zero-error cycles at the start of each
+       run, which let the core leave its operating point (design note 11), the
+       bench runs 70 reference cycles in all, not 60.
      - chain_gain_lo, chain_gain_hi
    * - S4
      - No block run supplies the model's injected charge, so the model either
@@ -123,9 +125,11 @@ was done about it.
    * - S5
      - Capacitance-only extraction hides source-route resistance that shifts I_DN.
      - risks mismatch_sys
-     - The resistance of the drawn source and supply routes is to be added to the
-       extracted netlist of the sources bench.
-     - not built yet (signoff/pending)
+     - Extraction gives capacitance only, so the layout script computes the
+       source-route resistance of each matched group from its own shapes and the
+       kit's sheet and via resistances, and the routes bench turns the largest
+       difference between groups that share a mirror into current through gm.
+     - route_error (signoff/cp_core.toml)
 
 Cases S1 and S2 were each run once on a copy of the design with the fault made by
 hand, at typical. With EN cut from the PFD and from cp_bias (both tied to VDD), the
@@ -134,3 +138,40 @@ rows failed. With the PMOS mirror of the NMOS cascode-gate generator turned off,
 startup script stopped with a bias current of 3 nA after power-up, outside 100 uA
 +-10 %. These copies are not part of the project and no [[fault]] entry was made for
 them.
+
+3 Review of the first built circuit
+==================================
+
+The schematics, benches and figures of the first built circuit were read, and the
+sources bench was run again at nine corners (the four sign-off corners, the
+crossings, and sf and fs). Two findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - No bench powers the macro up with EN held low, because with EN low from
+       t = 0 ngspice finds no operating point at the cold corners. A PLL that is
+       powered with EN low could pump VCP or draw bias current unseen.
+     - risks the disabled state
+     - A powerup bench ramps the supply over 1 us from zero, with EN held low and
+       REF leading FB by 5 ns, so no operating point is needed. VCP is held at both
+       window ends, and the VCP and supply currents are held to the disable limits.
+     - powerup_leakage, powerup_supply, every corner
+   * - R10
+     - Systematic mismatch at ss with bcs resistors, 3.6 V and 125 C read 1.60 %
+       on the schematic against the 2 % limit. The DN sink had about 1.6 MOhm of
+       output resistance, and I_UP sat 1.6 % above the reference, before any route
+       resistance of the drawn core.
+     - risks mismatch_sys on the extracted core
+     - NMOS cascodes 80/1 instead of 60/0.6, and 34 squares of rppd in the drain
+       of the NMOS copy stack, which sets the copy at the VDS of the DN sink at
+       mid-window. The drawn source routes of matched groups are computed by the
+       layout script and turned into current (design note 10).
+     - mismatch_sys and core_mismatch_sys on the extracted core; route_error
