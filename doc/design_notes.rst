@@ -326,7 +326,9 @@ fC/ns with 1/1.5. The 1/1 driver was taken, because the longer pulse also length
 the time both sources are on. The reset pulse at slow is then 2.19 ns, above the
 2 ns that the plan budgeted for the net charge, where it multiplies the current
 mismatch. With the systematic mismatch of note 10 that term is at most 1.6 fC, and
-qnet stays the row that holds it.
+qnet stays the row that holds it. The whole chain bench at fast on the extracted
+core then read a least gain of 96.5 fC/ns, and 97.5 fC/ns once the node shunt of
+note 14 was added (`signoff run signoff/walltowall_cp.toml`, 2026-12-22).
 
 14 No operating point for the chain and supply runs at slow_cold
 ================================================================
