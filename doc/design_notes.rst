@@ -345,3 +345,14 @@ ground (rshunt=1e12). With it the operating point of the chain deck at slow_cold
 converged in dynamic gmin stepping, where it failed with either reset driver
 before. The shunt draws 3.6 pA at most from a node at 3.6 V, which is 0.2 aC per
 reference cycle and under a thousandth of the 5 nA limit of the leakage rows.
+
+15 Latch-up spacing in the first layout
+=======================================
+
+The first drawing of cp_core had a ptap ring around the NMOS and an ntap ring around
+the PMOS and nothing inside them. The kit's DRC deck reported devices more than
+20 um from a tap of their well or substrate (rules LU.a and LU.b), in the middle
+of the two arrays of bottom units and of the switch and cascode block. Each ring
+now has one tap strip across its inside, between the array of bottom units and the
+switches, drawn with the ring and joined to it in Activ and Metal1. The layout then
+passed DRC with no violation.

@@ -86,9 +86,9 @@ cp_bias resistor entered as 9.6 um (tests/faults/bias_resistor_short.patch) fail
 mismatch_sys at 6.07 %, and the gate stubs drawn without their Via2
 (tests/faults/gate_stub_via.patch) failed LVS.
 
-Run: `make test` on 2026-12-22 (RUN_PLACEHOLDER). Verdicts: SIGNOFF OPEN for
-walltowall_cp, whose only failing rows are the ones not built yet, and SIGNOFF PASS
-for cp_core.
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-22, 25 min
+39 s of wall time on 8 cores. Verdicts: SIGNOFF OPEN for walltowall_cp, whose only
+failing rows are the ones not built yet, and SIGNOFF PASS for cp_core.
 
 The model (model_agreement), the PFD logic view and its flow (pfd_bench, pfd_reset,
 pfd_setup_slack, pfd_hold_slack, pfd_route) and the two planted faults of the model
@@ -201,7 +201,7 @@ makes the target exit non-zero.
 | benches/ | one ngspice deck a bench, the bench fixture, and `clocks.py`, which writes `chain_clocks.spice` |
 | walltowall/ | the measurement scripts that turn the benches' tables into figures |
 | layout/ | the klayout.db script that draws cp_core, and the route-resistance arithmetic |
-| tests/ | pytest tests of the measurement scripts, the layout script's arithmetic and the record reader |
+| tests/ | pytest tests of the measurement scripts, the layout script's arithmetic and the record reader, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off one |
 | doc/ | the design review table, the design notes, the plots and the generated records with their generator `records.py` |
