@@ -264,8 +264,9 @@ the dummy's own diffusion and one empty one, and ext2spice then gives the empty 
 all the diffusion of the net, which the other devices on it already carry. Each
 cascode source node gains about 60 fF that is not drawn. The same netlist with each
 tied device given its drain area on the source side too read 97.1 to 101.5 fC/ns at
-fast (first drawn core, before note 10), with the second cycle settled. No drawing
-of a device with drain and source on one net avoids it, and the dummies stay,
+fast (first drawn core, before note 10), with the second cycle settled. Magic
+writes the same two terminals for any drawing of such a device, so the layout
+cannot avoid it, and the dummies stay,
 because without them the gain at fast fell to 92 fC/ns (note 4).
 
 The chain bench now starts each run with six zero-error cycles instead of four, and
@@ -297,7 +298,7 @@ the extra 0.1 ns of a leading REF carried less than 10 fC.
 
 The NMOS of the reset driver (Xrst_drv_n) was made weaker, 1/1 instead of 1.5/0.6,
 which lengthens the reset pulse. A pfd run with REF = FB and 135 fF on each output
-gave the widths below (same deck for both drivers).
+gave the widths below (one ngspice deck of the pfd alone, the same for each driver).
 
 .. list-table::
    :header-rows: 1
