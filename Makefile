@@ -16,7 +16,7 @@ SWEEP_STEP       = 0.1
 RECORD_JOBS      = 2
 RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
 
-.PHONY: sim bench test pytest signoff clocks plots layout layout-png crossings mismatch pm-sweep
+.PHONY: sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep
 
 # whole chain at typical
 sim: layout
@@ -51,6 +51,14 @@ layout:
 
 layout-png:
 	$(PYTHON) layout/cp_core.py --png doc/cp_core_layout.png
+
+# pfd testbench and reset test in Icarus
+rtl:
+	tb/run.sh
+
+# pfd through the stock OpenROAD flow, with its slack and violations
+flow:
+	flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Records, run by hand outside CI

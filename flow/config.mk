@@ -43,5 +43,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells are left out of the fill, which the detailed router keeps clean.
+# filler without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -32,7 +32,7 @@ module pfd_reset_tb;
     checks++;
     unknowns += found;
     if (found != 0)
-      $display("unknown: %0t ps UP = %b UPB = %b DN = %b DNB = %b", $time, UP, UPB, DN, DNB);
+      $display("unknown: %t UP = %b UPB = %b DN = %b DNB = %b", $realtime, UP, UPB, DN, DNB);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -60,6 +60,8 @@ module pfd_reset_tb;
   endtask
 
   initial begin
+    $timeformat(-9, 2, " ns", 0);
+
     // power-up: inputs and both flip-flops unknown
     REF = 1'bx;
     FB  = 1'bx;

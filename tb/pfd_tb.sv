@@ -105,7 +105,7 @@ module pfd_tb;
     if (actual !== expected) begin
       failures++;
       if (failures <= REPORTED)
-        $display("fail: %0t ps %s = %b, model %b", $time, name, actual, expected);
+        $display("fail: %t %s = %b, model %b", $realtime, name, actual, expected);
     end
   endtask
 
@@ -193,6 +193,7 @@ module pfd_tb;
   endtask
 
   initial begin
+    $timeformat(-9, 2, " ns", 0);
     REF = 1'b0;
     FB  = 1'b0;
     EN  = 1'b0;
