@@ -1,0 +1,51 @@
+walltowall_cp model: PFD pulse widths at zero phase error
+* ------------------------------------------------------------------------------
+* pfd.sp : REF = FB, outputs loaded by the core's switch gates
+* ------------------------------------------------------------------------------
+.include ../fixture.spice
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+* The core, with its bias and buffer running, is the load that the PFD drives in
+* the macro. Only the gate waveforms are read from this run.
+Xreference  iref vdd                                            reference
+Xpfd        ref  fb   en   up   upb  dn   dnb  vdd  0           pfd
+Xbias       en   iref vbnc vbp  vbpc ibuf vdd  0                cp_bias
+Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
+Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
+
+* wire loads of cp_top
+Cw_up       up     0  15f
+Cw_upb      upb    0  15f
+Cw_dn       dn     0  15f
+Cw_dnb      dnb    0  15f
+Cw_vidle    vidle  0  15f
+
+* ------------------------------------------------------------------------------
+* Supply, enable, clocks and VCP
+* ------------------------------------------------------------------------------
+Vdd         vdd    0  {vdd}
+Ven         en_s   0  {vdd}
+Ren         en_s   en 200
+Vref        ref_s  0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
+Rref        ref_s  ref 200
+Vfb         fb_s   0  pulse(0 {vdd} 30n 0.5n 0.5n 24.5n 50n)
+Rfb         fb_s   fb 200
+Vcp         vcp    0  {vdd/2}
+
+.save v(ref) v(up) v(upb) v(dn) v(dnb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 0.05n 280n
+let ref = v(ref)
+let up = v(up)
+let upb = v(upb)
+let dn = v(dn)
+let dnb = v(dnb)
+wrdata pfd.dat ref up upb dn dnb
+.endc
+.end
