@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 * 110 reference cycles: 20 in the ramp, 70 while the filter charges, 20 measured
-tran 0.1n 5530n uic
+tran 0.5n 5530n uic
 
 * VCP currents of both copies; supply current of both macros, halved
 let vdd = v(vdd)

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
 # plots.py : datasheet curves from the last signoff run
 # ------------------------------------------------------------------------------
-"""Draw doc/sources.png and doc/chain.png from build/signoff/walltowall_cp/spec.
+"""Draw the datasheet's curves in doc/ from build/signoff/walltowall_cp/spec.
 
 Run `make plots` after `make test`; the figures are those of that run.
 """
+import json
 from pathlib import Path
 
 import matplotlib
@@ -66,6 +67,42 @@ def chain():
     figure.savefig(OUT / "chain.png", dpi=80)
 
 
+def charge():
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    for corner in CORNERS:
+        time, table = read_table(RUN / "chain" / corner / "chain_mid.dat", ["ref", "fb", "icp"])
+        errors, charges = chain_cycles(time, table["ref"], table["fb"], table["icp"])
+        axis.plot(errors, charges, "o", ms=3, label=corner)
+    axis.set(xlabel="phase error, REF leading (ns)", ylabel="charge per cycle (fC)",
+             title="charge per cycle over phase error, VCP = VDD/2")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "charge.png", dpi=80)
+
+
+def model():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        record = json.loads((RUN / "model" / corner / "model.json").read_text())
+        line, = axes[0].plot(record["vcp_v"], record["offset_ps"], "o-", ms=3, label=corner)
+        axes[1].plot(record["vcp_v"], record["charge_model_fc"], "o-", ms=3,
+                     color=line.get_color(), label=f"{corner} model")
+        axes[1].plot(record["vcp_v"], record["charge_transistor_fc"], "x--", ms=5,
+                     color=line.get_color(), label=f"{corner} transistors")
+    axes[0].set(xlabel="VCP (V)", ylabel="offset (ps)", title="static phase offset (model)")
+    axes[1].set(xlabel="VCP (V)", ylabel="charge per cycle (fC)",
+                title="net charge at zero phase error")
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=6, ncol=2)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "model.png", dpi=80)
+
+
 if __name__ == "__main__":
     sources()
     chain()
+    charge()
+    model()
