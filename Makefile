@@ -31,11 +31,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# every configuration, after cp_core is drawn, then the open items
+# every configuration at once, after cp_core is drawn, then the open items
+# The runs share the cores, so each log is printed once its run has ended.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 

@@ -357,3 +357,47 @@ of the two arrays of bottom units and of the switch and cascode block. Each ring
 now has one tap strip across its inside, between the array of bottom units and the
 switches, drawn with the ring and joined to it in Activ and Metal1. The layout then
 passed DRC with no violation.
+
+16 Model charge missed the PFD's true and complement timing
+===========================================================
+
+The first model bench drove cp_core in its injection run with exact complements
+(UPB the inverse of UP, DNB of DN) of the PFD's mean pulse width, and took the UP and
+DN widths at the mid-level of UP and DN. At typical its net charge over the window
+was -0.1 to -1.3 fC, while the macro on transistors gave -3.1 to -4.3 fC, a nearly
+constant 3.1 fC apart, at the edge of the 3 fC limit.
+
+The pfd run showed why. At typical UPB's low pulse lies 23 ps inside UP's high pulse
+at its start and 18 ps inside at its end, and DNB's low pulse lies as far inside DN's
+high pulse. The UP source reaches VCP through the switch that UPB drives and the DN
+sink through the one that DN drives, so the UP current flows for 1.332 ns and the DN
+current for 1.374 ns. The model had seen two equal widths.
+
+The model now takes the UP width from UPB's low pulse and the DN width from DN's high
+pulse (-41.7 ps apart at typical, -30.2 ps at fast), and the injection run gives UPB
+and DN one width while UP and DNB keep the offsets and edges that the pfd run shows.
+The worst difference from the transistors became 0.24 fC at typical and 0.29 fC at
+fast (model bench, run by `signoff sim` at those corners). The fit of the filter was
+also limited to 1 GHz, because above it the admittance of the kit's rppd and cmim
+models has a real part that the three-element filter does not hold (0.7 % at 10 GHz).
+
+17 Run time of the powerup bench
+================================
+
+The powerup bench, two macros over 5.53 us, took 1027 s at fast in the clean-clone
+CI run after the core was drawn, and it set the wall time of CI. Its tran step of
+0.1 ns also capped the time step, although with EN low the macro only sees the
+clock inputs move. With a cap of 0.5 ns the same run took 735 s, and its figures
+moved from 1.3154 to 1.3155 nA of leakage and from 9.3702 to 9.3709 uA of supply
+current (signoff sim at fast, once with each cap). Each clock edge is still resolved
+by the integrator's own step control.
+
+18 Reset delay of the logic view in synthesis
+=============================================
+
+The logic view of the PFD models the reset path of the transistor PFD with a 1.4 ns
+delay on the clear signal, so that a simulation of the detector PLL sees pulses of
+the right width. The slang front end of Yosys stopped on that delay as
+unsynthesisable. The delay now sits in a branch that synthesis does not read, and
+the flow synthesises the plain assignment, so its netlist and slack are those of the
+gates alone.

@@ -68,7 +68,7 @@ foreach index 1 2 3 4 5
   let point = const.points[$index - 1]
   set point = $&point
   alter vcp dc=$point
-  tran 0.1n 330n
+  tran 0.2n 330n
   let mark = v(mark)
   let icp = i(vcp)
   set file = injection_{$index}.dat
