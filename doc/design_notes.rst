@@ -381,16 +381,31 @@ fast (model bench, run by `signoff sim` at those corners). The fit of the filter
 also limited to 1 GHz, because above it the admittance of the kit's rppd and cmim
 models has a real part that the three-element filter does not hold (0.7 % at 10 GHz).
 
-17 Run time of the powerup bench
-================================
+17 Run time of CI
+=================
 
-The powerup bench, two macros over 5.53 us, took 1027 s at fast in the clean-clone
-CI run after the core was drawn, and it set the wall time of CI. Its tran step of
-0.1 ns also capped the time step, although with EN low the macro only sees the
-clock inputs move. With a cap of 0.5 ns the same run took 735 s, and its figures
-moved from 1.3154 to 1.3155 nA of leakage and from 9.3702 to 9.3709 uA of supply
-current (signoff sim at fast, once with each cap). Each clock edge is still resolved
-by the integrator's own step control.
+With the model bench and the logic added, a full `make test` on the working tree
+took 35 min 11 s on 8 cores, above the 30 minutes that CI aims at. The spec rows took
+26 min 18 s, because the own rows, powerup (about 9.5 min a corner) among them, run
+after every locked row, and the faults took 8 min 15 s, because signoff ran each of
+the three faults of signoff/walltowall_cp.toml on two cores and the PFD fault reruns
+qnet at four corners.
+
+Four changes were made. The powerup rows now come before the disable rows, so the
+longest runs start first. The cp_bias fault moved to signoff/cp_core.toml, whose
+sources bench holds the core with its bias and catches it in core_mismatch_sys, so
+the PFD fault runs on four cores. Both configurations run at once. The time step of
+the powerup run is capped at 0.5 ns and that of the qnet and injection runs at
+0.2 ns, where 0.1 ns capped all three. With EN low the macro only sees the clock
+inputs move, and elsewhere the edges are resolved by the integrator's own step
+control.
+
+The caps moved the figures little. At fast the powerup run read 1.3154 nA of
+leakage and 9.3702 uA of supply current with 0.1 ns and 1.3155 nA and 9.3709 uA with
+0.5 ns. qnet read 4.304 fC at typical and 5.401 fC at fast with 0.1 ns and 4.202 and
+5.300 fC with 0.2 ns, and the model's worst difference from the transistors went
+from 0.29 to 0.40 fC (signoff sim at each step, same corners). The chain bench keeps
+its 0.1 ns cap, because its gain rows have the least margin.
 
 18 Reset delay of the logic view in synthesis
 =============================================

@@ -323,7 +323,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    (directory / "model.json").write_text(json.dumps({**record, **results}, indent=1) + "\n")
+    (directory / "model.json").write_text(json.dumps({**record, "figures": results}, indent=1) + "\n")
     for name, value in results.items():
         print(f"{name} = {value:.4e}")
     return 0

@@ -1,0 +1,630 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst : walltowall_cp charge-pump macro datasheet
+.. ------------------------------------------------------------------------------
+
+=======================
+walltowall_cp datasheet
+=======================
+
+walltowall_cp is a PLL charge-pump macro on IHP SG13G2 for the main-clock PLL of a
+column-parallel CMOS X-ray detector. A tristate phase-frequency detector compares
+two 20 MHz clocks and steers a 100 uA cascode UP source and DN sink into an on-chip
+loop filter. Both currents are copied from one 100 uA reference by a wide-swing
+current-copy bias, and they stay equal over a control window of 0.5 V to VDD-0.5 V,
+from 3.0 to 3.6 V and from -40 to 125 C. Every device is sg13_hv MOS, rppd or
+cap_cmim.
+
+1 Description
+=============
+
+Each source steers its current below its cascodes, either to VCP or to an idle node
+VIDLE. A unity-gain buffer holds VIDLE at VCP, so the drain of each bottom device
+does not move when its current changes branch, and no node is switched between VCP
+and VIDLE. Each bottom device of the bias has its gate on the drain of its own
+cascode and carries an always-on twin of the steering switch, so it sits at the VDS
+of the output device that it copies. The cascode gates are set by generators that
+track the hv thresholds, which keeps every bottom device just in saturation at the
+window ends.
+
+The macro holds five blocks, each a hand-written SPICE subcircuit. cp_core, which
+holds every transistor whose match sets I_UP and I_DN, is drawn in common centroid
+and simulated from its extracted layout. The other blocks are simulated from their
+schematics with estimated wire loads.
+
+::
+
+   REF ─┐                 ┌────────────────────────── cp_core ───────────────────────┐
+        ├─ pfd ─ UP,UPB ──┤ PMOS replica ─ bottom ─┬─ sw(UPB) ─ cascode ─┬── VCP ────┼─ cp_filter
+   FB  ─┘   │    DN,DNB ──┤                        └─ sw(UP)  ─ cascode ─┼── VIDLE ─┐│
+   EN  ─────┤             │ NMOS replica ─ bottom ─┬─ sw(DN)  ─ cascode ─┘          ││
+   IREF ────┼─────────────┤  (IREF at VBN)         └─ sw(DNB) ─ cascode ─── VIDLE   ││
+            │             └──────── VBN VBNC VBP VBPC ─ cp_bias ─ IBUF              ││
+            └──────────────────────────────────── cp_buffer  OUT = INN ────────────┘│
+                                                             INP = VCP ◄────────────┘
+
+The blocks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Block
+     - File
+     - Contents
+   * - pfd
+     - spice/pfd.spice
+     - two resettable flip-flops with D high, AND reset through a sized driver, EN low
+       holds reset, matched true and complement output drivers
+   * - cp_bias
+     - spice/cp_bias.spice
+     - cascode-gate generators, 10 uA buffer bias, power-down pulls
+   * - cp_core
+     - spice/cp_core.spice
+     - NMOS replica, NMOS copy and PMOS replica stacks, UP source and DN sink, four
+       steering switches with half-size dummies, output and idle cascodes
+   * - cp_buffer
+     - spice/cp_buffer.spice
+     - two-stage Miller follower with complementary input pairs and class-A output
+   * - cp_filter
+     - spice/cp_filter.spice
+     - 10 kOhm rppd in series with 20 pF cap_cmim, 2 pF cap_cmim across
+   * - cp_top
+     - spice/cp_top.spice
+     - the macro, the five blocks and the wire loads between them
+
+The PFD also has a synthesisable logic view (rtl/pfd.sv) for digital simulation of
+the detector PLL, and the macro has a Python model (walltowall/model.py) of its net
+charge, static phase offset, ripple and noise. Sections 5 and 8 describe them.
+
+2 Pins
+======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - REF, FB
+     - in
+     - 20 MHz CMOS clocks, rising edges compared; REF leading gives UP pulses and
+       raises VCP
+   * - EN
+     - in
+     - high enables; low holds the PFD in reset, turns both currents off and leaves
+       VCP high-impedance
+   * - IREF
+     - in
+     - sinks the 100 uA reference at about 0.75 V, near 0 V while EN is low
+   * - VCP
+     - out
+     - loop-filter node, window 0.5 V to VDD-0.5 V
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+3 Operating conditions
+======================
+
+Every figure of section 4 holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - supply VDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - reference current into IREF
+     -
+     - 100 uA
+     -
+   * - REF and FB frequency
+     -
+     - 20 MHz
+     -
+   * - REF, FB and EN edges (10 to 90 %), from 200 Ohm
+     -
+     - 0.4 ns
+     -
+   * - VCP window
+     - 0.5 V
+     -
+     - VDD-0.5 V
+
+Note that 3.6 V lies above the kit's 3.3 V rating of sg13_hv devices. Every device
+that sees the full supply has at least the length that the process specification
+rates for 3.3 V (0.6 um NMOS, 0.5 um PMOS), and the figures at 3.6 V are simulated,
+not rated.
+
+4 Electrical characteristics
+============================
+
+The table gives every figure of the specification and the project's own rows, each
+the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, slow
+passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
+fast passives) unless a corner is named. "Extracted core" means the macro with
+cp_core simulated from its extracted layout (capacitance only) and the other blocks
+from their schematics. Every figure comes from run A unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source
+   * - mismatch_sys, systematic \|I_UP - I_DN\| / ICP over the window, no mismatch models
+     - at most 2 %
+     - 0.72 %
+     - fast, 125 C, 3.6 V
+     - extracted core
+   * - core_mismatch_sys, the same on cp_core with its bias and buffer (signoff/cp_core.toml)
+     - at most 2 %
+     - 0.72 %
+     - fast, 125 C, 3.6 V
+     - extracted core
+   * - icp_deviation, I_UP or I_DN over the window from its value at VDD/2
+     - at most 3 %
+     - 0.53 %
+     - fast
+     - extracted core
+   * - mismatch_random, mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2, 30 samples
+     - within +-6 %
+     - -1.89 % to 2.31 %
+     - tt
+     - extracted core, mismatch models
+   * - qnet, net charge per cycle at zero phase error over the window
+     - at most 15 fC
+     - 5.30 fC
+     - fast
+     - extracted core
+   * - chain_gain_lo_tt, least charge per cycle over phase error
+     - at least 95 fC/ns
+     - 98.50 fC/ns
+     - tt
+     - extracted core
+   * - chain_gain_hi_tt, greatest charge per cycle over phase error
+     - at most 105 fC/ns
+     - 100.51 fC/ns
+     - tt
+     - extracted core
+   * - chain_gain_lo
+     - at least 95 fC/ns
+     - 97.51 fC/ns
+     - fast
+     - extracted core
+   * - chain_gain_hi
+     - at most 105 fC/ns
+     - 100.94 fC/ns
+     - slow
+     - extracted core
+   * - supply_current at 20 MHz, reference branch included
+     - at most 1.6 mA
+     - 0.887 mA
+     - tt
+     - extracted core
+   * - buffer_pm, buffer phase margin with the idle branch
+     - at least 55 deg
+     - 63.2 deg
+     - fast
+     - extracted core
+   * - startup, settling of I_UP and I_DN to 1 %
+     - at most 10 us
+     - 0.119 us
+     - slow
+     - extracted core
+   * - noise (stretch), output noise current at 1 MHz, both sources on
+     - at most 10 pA/rtHz
+     - 8.16 pA/rtHz
+     - slow
+     - extracted core, estimate from .noise
+   * - model_agreement, worst \|model - transistors\| of the net charge
+     - at most 3 fC
+     - 0.40 fC
+     - slow
+     - model against extracted core
+   * - pfd_bench, failures of the logic view against its reference model
+     - 0
+     - 0
+     - none
+     - logic (Icarus)
+   * - pfd_reset, unknown outputs after reset
+     - 0
+     - 0
+     - none
+     - logic (Icarus)
+   * - pfd_setup_slack, routed PFD, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 39.28 ns
+     - slow Liberty
+     - logic (OpenROAD)
+   * - pfd_hold_slack
+     - at least 0 ns
+     - 0.15 ns
+     - fast Liberty
+     - logic (OpenROAD)
+   * - pfd_route, routing and DRC violations
+     - 0
+     - 0
+     - none
+     - logic (OpenROAD)
+   * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
+     - at most 5 nA
+     - 1.63 nA
+     - slow
+     - extracted core
+   * - powerup_supply (own row), supply current in the same window
+     - at most 20 uA
+     - 9.37 uA
+     - fast
+     - extracted core
+   * - disable_leakage (own row), VCP current with EN low
+     - at most 5 nA
+     - 1.50 nA
+     - slow
+     - extracted core
+   * - disable_supply (own row), supply current with EN low
+     - at most 20 uA
+     - 9.38 uA
+     - fast
+     - extracted core
+   * - startup_off (own row), source current with EN low
+     - at most 0.1 uA
+     - 0.00042 uA
+     - tt
+     - extracted core
+   * - startup_vbn_peak (own row), peak of VBN at the supply ramp and EN edges
+     - at most 3.3 V
+     - 1.44 V
+     - slow_cold
+     - extracted core
+   * - route_error (own row, signoff/cp_core.toml), current error of the drawn source routes
+     - at most 0.2 %
+     - 0.017 %
+     - fast
+     - layout script and extracted core
+
+The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - Command and date
+   * - A
+     - ``bash .ci/run`` in a clean clone, which runs ``make test`` (pytest, then
+       ``signoff run`` on signoff/walltowall_cp.toml and signoff/cp_core.toml), on
+       2026-12-22, 27 min 56 s on 8 cores; SIGNOFF PASS for both configurations
+   * - B
+     - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
+       2026-12-22 (supply current 0.887 mA at both, start check passed)
+
+5 Model
+=======
+
+The model (walltowall/model.py) takes its parameters from block runs at one corner
+and predicts the macro's net charge per cycle, static phase offset, VCP ripple and
+output noise over the window. The model bench (walltowall/model_bench.py) makes
+those runs and the comparison at each sign-off corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Parameter
+     - Block run
+   * - I_UP(VCP), I_DN(VCP)
+     - the sources bench's circuit (cp_bias, cp_core, cp_buffer), DC sweep of VCP
+   * - UP and DN widths
+     - pfd with REF = FB, loaded by cp_core with its bias and buffer; the UP width is
+       the low time of UPB and the DN width the high time of DN, the gates of the
+       two output switches
+   * - injected charge
+     - cp_core with its bias and buffer, UPB and DN driven by pulses of one width
+       with the pfd's edges, UP and DNB with the pfd's offsets from them, VCP held
+       at five points; the static mismatch charge is taken off
+   * - loop filter
+     - cp_filter's admittance from 1 kHz to 1 GHz, fitted with R, C1 and C2
+   * - noise density
+     - .noise of the sources bench's circuit with both sources on, at 1 MHz
+
+With w_UP and w_DN the two widths, Q_inj the injected charge and T the reference
+period, the model computes the following, at each VCP.
+
+* Net charge per cycle at zero phase error,
+  Q0 = I_UP w_UP - I_DN w_DN + Q_inj.
+* Charge at a phase error t (REF leading is positive),
+  Q = Q0 + K t, where the gain K is I_UP for t > 0 and I_DN for t < 0, or a gain
+  that a loop model hands in.
+* Static phase offset, the error at which Q is zero, t_spo = -Q0 / K.
+* Ripple, the peak-to-peak VCP over one cycle at lock. The UP and DN pulses at the
+  static phase offset, with Q_inj at the end of the reset pulse and the mean current
+  taken off, drive Z(s) = (1 + s R C1) / (s (C1 + C2) + s^2 R C1 C2) of the fitted
+  filter (scipy.signal) for six cycles.
+* Output noise, an estimate from .noise, since ngspice has no periodic noise
+  analysis. The density with both sources on is scaled by the root of the share of
+  the period in which a source is on, (t_rst + \|t_spo\|) / T.
+
+The bench then simulates the whole macro at the same five points (the qnet deck)
+and prints the worst difference of the net charge. No result of the whole macro is
+a model input. The predictions of run A are listed below. The charges are the worst over
+the window, with their sign, and the offset is given over the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 12 12 10 12 11 11
+
+   * - Corner
+     - t_rst (ns)
+     - w_UP - w_DN (ps)
+     - Q0 model (fC)
+     - Q0 transistors (fC)
+     - difference (fC)
+     - offset (ps)
+     - ripple (mV)
+     - noise (pA/rtHz)
+   * - tt
+     - 1.353
+     - -41.7
+     - -4.02
+     - -4.20
+     - 0.35
+     - 26.6 to 40.1
+     - 2.12
+     - 1.31
+   * - slow
+     - 2.136
+     - -73.0
+     - -3.80
+     - -3.96
+     - 0.40
+     - 9.0 to 37.9
+     - 2.22
+     - 1.70
+   * - slow_cold
+     - 1.306
+     - -25.9
+     - -2.58
+     - -2.79
+     - 0.32
+     - 18.5 to 25.8
+     - 1.23
+     - 1.20
+   * - fast
+     - 0.926
+     - -30.2
+     - -4.99
+     - -5.30
+     - 0.40
+     - 43.0 to 49.7
+     - 2.90
+     - 1.04
+
+The offset is positive, REF leading FB, at every corner, because the UP pulse is
+shorter than the DN pulse. The ripple and noise columns are the worst over the
+window. The filter fitted at each corner ranges from 8.91 kOhm, 18.0 pF and 1.81 pF
+at fast to 11.2 kOhm, 22.0 pF and 2.21 pF at slow.
+
+6 Typical characteristics
+=========================
+
+Every curve below comes from run A and is drawn by ``make plots`` (doc/plots.py).
+The first figure shows I_UP and I_DN over VCP and their systematic mismatch at each
+corner (sources bench, extracted core).
+
+.. image:: sources.png
+
+The next figure shows the charge per cycle of the chain bench's free-filter macro at
+VCP = VDD/2 over its phase steps.
+
+.. image:: charge.png
+
+The gain of every phase step of the chain bench, at the three VCP points, after the
+zero-error charge of its run is taken off, is shown next.
+
+.. image:: chain.png
+
+The model's static phase offset over VCP, and its net charge at zero phase error
+beside the transistors', are shown next. The model records of run A were written
+before a fix that keeps their per-point columns, so they were written again from the
+block-run files of the same run folder, which gave every printed figure exactly.
+
+.. image:: model.png
+
+7 Layout of cp_core
+===================
+
+cp_core is the one block that is drawn. ``layout/cp_core.py`` places the kit's
+nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
+against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
+measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
+deck, and its layout matches the schematic in 39 devices and 12 ports (run A,
+signoff/cp_core.toml).
+
+The arrangement is listed below, NMOS at the bottom and PMOS at the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Group
+     - Arrangement
+   * - NMOS bottom units (4 replica R, 4 copy C, 4 DN sink O, each 40/2)
+     - two rows, R C O O C R over O C R R C O, dummies at both row ends, every group
+       centred on the array
+   * - PMOS bottom units (4 replica R, 4 UP source O, each 60/1)
+     - two rows, R O O R over O R R O, dummies at both row ends
+   * - switches, dummy switches and cascodes
+     - one column a branch (replica, output, idle, copy), each switch under its own
+       cascode, twins side by side in one orientation
+   * - copy-stack resistor (rppd, 34 sq)
+     - along the right side of the ptap ring
+   * - taps
+     - a ptap ring around the NMOS and an ntap ring around the PMOS, each with one
+       strip inside
+
+Extraction gives capacitance only, so the layout script sums the resistance of each
+group's source route from its own shapes and the kit's sheet and via resistances.
+The largest difference between groups that share a mirror is 0.142 Ohm (NMOS) and
+0.076 Ohm (PMOS), which the routes bench turns into a current error of 0.017 %
+(route_error, at most 0.2 %).
+
+.. image:: cp_core_layout.png
+
+8 Logic view of the PFD
+=======================
+
+rtl/pfd.sv describes the PFD for digital simulation of the detector PLL. REF rising
+sets UP, FB rising sets DN, both set clear both after the reset delay, and EN low
+holds both clear. UPB and DNB are the complements. The reset delay of the transistor
+PFD at typical (1.4 ns) is modelled in simulation only, and synthesis reads the
+plain reset logic.
+
+tb/pfd_tb.sv checks the view against a reference model of its own over directed and
+random phase sequences (REF leading and lagging, equal edges, missing edges, EN
+toggling, EN falling during a pulse), with a fixed seed and 4000 random cycles.
+tb/pfd_reset_tb.sv starts from unknown state, applies EN low and counts every output
+that is unknown at each check. flow/run.sh takes rtl/pfd.sv through the kit's stock
+OpenROAD flow for ihp-sg13g2 with its slow and fast Liberty corners, REF and FB as
+20 MHz clocks and a 5 % timing derate, and reads the slack of the routed result with
+one corner loaded at a time. The results of run A are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Limit
+     - Run A
+   * - testbench failures (43020 checks)
+     - 0
+     - 0
+   * - unknown outputs in the reset test (1024 checks)
+     - 0
+     - 0
+   * - worst setup slack (EN to a flip-flop's reset, slow Liberty)
+     - at least 0 ns
+     - 39.28 ns
+   * - worst hold slack (flip-flop output to the reset pins, fast Liberty)
+     - at least 0 ns
+     - 0.15 ns
+   * - routing and DRC violations
+     - 0
+     - 0
+
+9 Application notes
+===================
+
+9.1 Loop filter
+---------------
+
+The filter is on chip: 10 kOhm of rppd (38.5 squares at 2 um) in series with 20 pF
+of cap_cmim, shunted by 2 pF. Its zero lies at 0.80 MHz and its second pole at
+8.8 MHz at typical. The rppd moves by about 10 % and the cap_cmim by 10 % with their
+corners, and the model takes the filter's values from the corner. VCP drives the
+VCO's control input directly, and any load on VCP adds to the 2 pF.
+
+9.2 Power-down
+--------------
+
+EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD,
+and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
+filter holds the control voltage. The disable and powerup benches hold the mean VCP
+current below 5 nA (section 4), which moves VCP on the 22 pF filter by less than
+0.23 mV per ms. After EN rises the currents settle within 1 % in the startup figure
+of section 4. EN may be held low through a supply ramp.
+
+9.3 Reference current
+---------------------
+
+IREF sinks the reference at the gate of the NMOS replica, about 0.75 V at 100 uA.
+ICP equals IREF by design, so the gain of the detector and pump scales with the
+reference. The benches feed IREF from a 100 uA source on the same supply with 10
+MOhm across, clamped to VDD by a kit diode, as a reference that shares the supply
+behaves. While EN is low the bias pulls IREF to near 0 V, so the reference must
+work into 0 V.
+
+9.4 Simulating the macro in a loop
+----------------------------------
+
+At zero phase error, between pulses both sources steer to the idle branch, so VCP on
+a free filter is a node with no DC path. An operating point must be given to it,
+and ngspice's own stepping fails at the cold corners on the floating switch nodes.
+These settings reached an operating point at every sign-off corner and at sf and fs.
+
+* Load the kit's models and the cells as the sign-off header does, and set
+  ``.options method=gear reltol=1e-4 rshunt=1e12``. The shunt of 1 TOhm from every
+  node lets the operating point converge at slow_cold; it draws at most 3.6 pA.
+* Set the filter's two nodes with ``.ic v(vcp)=V v(xdut.xfilter.nz)=V``, V inside the
+  window, and start the transient without uic, so the operating point is solved with
+  VCP held there.
+* Ramp nothing. The supply, EN, REF and FB can start at their levels, with REF and
+  FB low.
+
+ngspice falls back to a transient operating point when gmin and source stepping
+fail, and that start drops the .ic values without an error. A run must therefore
+write VCP and the filter's inner node at t = 0 and compare them with V: the chain
+and supply benches do so and fail when either is more than 5 mV away
+(walltowall/figures.py, check_start). The supply bench passed that check at sf and
+fs (run B).
+
+10 Changes from the 350 nm design
+=================================
+
+The technique follows the wide-operating-range cascode charge pump of "A Charge
+Pump Circuit in a Phase Locked Loop for a CMOS X-Ray Detector" (J.-S. Hwang, Y.-M.
+Lee, J.-M. Cheon, 2020), sections 2.3 and 3. There every mirror and source device
+had one size per type (PMOS 90/0.35 um, NMOS 30/0.45 um, five fingers each), and the
+simulated window at 3.3 V was 0.4 V to 2.5 V with 3.84 % of current mismatch (Table
+2). The table lists what changed on sg13_hv and why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 30 34
+
+   * - Item
+     - 350 nm design
+     - walltowall_cp
+     - Reason
+   * - bottom device length
+     - 0.35 um (P), 0.45 um (N)
+     - 1 um (P), 2 um (N), 240 and 320 um2
+     - sg13_hv has little output resistance below 1 um, and the random-mismatch row
+       needs the area
+   * - cascode length
+     - as the bottom devices
+     - 0.5 um (P), the kit's floor for a full 3.3 V across the device, and 1 um (N)
+     - small gate area, because the charge on the cascode source node reaches VCP on
+       every pulse, except in the NMOS cascodes, which need the output resistance
+   * - cascode bias point
+     - one size for all devices
+     - VGS of a tenth-size cascode plus 10 uA in 24.7 kOhm of rppd, so each bottom
+       device sits at a VDS of 0.25 V
+     - sets the bottom devices just past saturation at every corner, whatever the hv
+       threshold
+   * - steering
+     - current steering with a unity-gain buffer on the idle branch
+     - switches below the cascodes, always-on twins in the replica stacks, half-size
+       dummy switches
+     - no node moves between VCP and VIDLE, and the switch charge cancels at the
+       cascode sources
+   * - output window
+     - 0.4 V to 2.5 V at 3.3 V
+     - 0.5 V to VDD-0.5 V at 3.0 V, 125 C and the slow process
+     - the wide-swing bias keeps the hv threshold (0.6 to 0.75 V) out of the headroom
