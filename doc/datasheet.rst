@@ -546,9 +546,11 @@ VCO's control input directly, and any load on VCP adds to the 2 pF.
 EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD,
 and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
 filter holds the control voltage. The disable and powerup benches hold the mean VCP
-current below 5 nA (section 4), which moves VCP on the 22 pF filter by less than
-0.23 mV per ms. After EN rises the currents settle within 1 % in the startup figure
-of section 4. EN may be held low through a supply ramp.
+current below 5 nA (section 4). On the 22 pF filter that limit moves VCP by at most
+0.23 V per ms, and the worst figure, 1.63 nA, by 74 mV per ms, so the time held in
+power-down sets how far the loop must relock. After EN rises the currents settle
+within 1 % in the startup figure of section 4. EN may be held low through a supply
+ramp.
 
 9.3 Reference current
 ---------------------
