@@ -73,9 +73,12 @@ severity, the fix now in the design and the row or run that shows the fix.
    * - R8
      - The model had no PFD pulse widths, which can miss 5 fC at slow.
      - risks model_agreement
-     - The model bench is to read t_rst and the UP-DN width difference from a
-       pfd run at each corner.
-     - not built yet (signoff/pending)
+     - The model bench reads t_rst and the UP-DN width difference from a run of
+       the pfd loaded by cp_core with its bias and buffer, at each corner
+       (benches/model/pfd.sp).
+     - model_agreement, every corner (0.40 fC at worst, run A of the datasheet);
+       the fault pfd_pass_gate_rail, which moves the width difference, is caught
+       by qnet
 
 2 Second review
 ===============
@@ -119,9 +122,10 @@ was done about it.
      - No block run supplies the model's injected charge, so the model either
        omits it or is fitted to qnet.
      - risks model_agreement
-     - A cp_core run with equal UP and DN pulses is to give the injection, and qnet
+     - A cp_core run with equal UP and DN pulses gives the injection, with the
+       static mismatch charge taken off (benches/model/injection.sp), and qnet
        results are never a model input.
-     - not built yet (signoff/pending)
+     - model_agreement, every corner (0.40 fC at worst, run A of the datasheet)
    * - S5
      - Capacitance-only extraction hides source-route resistance that shifts I_DN.
      - risks mismatch_sys
@@ -140,7 +144,7 @@ startup script stopped with a bias current of 3 nA after power-up, outside 100 u
 them.
 
 3 Review of the first built circuit
-==================================
+===================================
 
 The schematics, benches and figures of the first built circuit were read, and the
 sources bench was run again at nine corners (the four sign-off corners, the
