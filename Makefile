@@ -6,7 +6,8 @@ CONFIG  := signoff/walltowall_cp.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= chain
 CORNER  ?= tt
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
 CROSSINGS       := crossings/walltowall_cp.toml
 CROSSING_BENCHES = sources pm startup disable qnet
@@ -16,7 +17,16 @@ SWEEP_STEP       = 0.1
 RECORD_JOBS      = 2
 RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
 
-.PHONY: sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep
+.PHONY: venv sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep
+
+# Python packages in a virtual environment, so that a distribution's own
+# interpreter, which refuses pip installs, can be the first python3 on PATH
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # whole chain at typical
 sim: layout
@@ -28,12 +38,12 @@ bench: layout
 
 test: pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
 # every configuration at once, after cp_core is drawn, then the open items
 # The runs share the cores, so each log is printed once its run has ended.
-signoff: layout
+signoff: venv layout
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
@@ -44,17 +54,17 @@ signoff: layout
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status
 
-clocks:
+clocks: venv
 	$(PYTHON) benches/clocks.py
 
-plots:
+plots: venv
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # cp_core drawn from the kit's PCells, with its source-route resistance
-layout:
+layout: venv
 	$(PYTHON) layout/cp_core.py
 
-layout-png:
+layout-png: venv
 	$(PYTHON) layout/cp_core.py --png doc/cp_core_layout.png
 
 # pfd testbench and reset test in Icarus

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from tests.tables import write_table
-from walltowall import model_bench
+from walltowall import decks, model_bench
 from walltowall.model import (ChargePumpModel, Injection, LoopFilter, NoiseDensity,
                               PulseWidths, Sources, worst_difference)
 from walltowall.waveform import DataError
@@ -298,12 +298,12 @@ def test_pfd_run_without_a_column_fails(tmp_path):
 @pytest.mark.parametrize("text, value", [("330n", 330e-9), ("1meg", 1e6), ("2.5", 2.5),
                                          ("10M", 10e-3), ("4ps", 4e-12)])
 def test_spice_numbers(text, value):
-    assert model_bench.spice_number(text) == pytest.approx(value)
+    assert decks.spice_number(text) == pytest.approx(value)
 
 
 def test_spice_number_refuses_text():
     with pytest.raises(DataError):
-        model_bench.spice_number("fast")
+        decks.spice_number("fast")
 
 
 def test_compose_makes_includes_absolute_and_sets_parameters(tmp_path):
@@ -311,36 +311,36 @@ def test_compose_makes_includes_absolute_and_sets_parameters(tmp_path):
     deck.parent.mkdir()
     deck.write_text("title\n.include ../fixture.spice\n.param width=1n rise=0.3n\n"
                     "tran 0.1n 330n\n.end\n")
-    text = model_bench.compose(deck, "/h.spice", "/c.spice", {"width": 1.5e-9, "rise": 2e-10})
+    text = decks.compose(deck, "/h.spice", "/c.spice", {"width": 1.5e-9, "rise": 2e-10})
     lines = text.splitlines()
     assert lines[:3] == ["title", ".include /h.spice", ".include /c.spice"]
     assert f".include {tmp_path / 'fixture.spice'}" in lines
     assert ".param width=1.500000e-09 rise=2.000000e-10" in lines
-    assert model_bench.tran_stop(text, "deck") == pytest.approx(330e-9)
+    assert decks.tran_stop(text, "deck") == pytest.approx(330e-9)
 
 
 def test_compose_refuses_other_parameters(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.param width=1n\n.end\n")
     with pytest.raises(DataError, match="sets"):
-        model_bench.compose(deck, "/h", "/c", {"length": 1e-6})
+        decks.compose(deck, "/h", "/c", {"length": 1e-6})
 
 
 def test_decks_of_the_bench_have_one_tran_each():
     for name in ("pfd", "injection", "transistors"):
         deck = model_bench.DECKS[name]
-        assert model_bench.tran_stop(deck.read_text(), name) > 0
+        assert decks.tran_stop(deck.read_text(), name) > 0
 
 
 def test_continuation_lines_join():
-    lines = model_bench.logical_lines("title\n.param a=1\n+ b=2\nR1 a b 1k\n")
+    lines = decks.logical_lines("title\n.param a=1\n+ b=2\nR1 a b 1k\n")
     assert lines == ["title", ".param a=1 b=2", "R1 a b 1k"]
 
 
 def test_injection_deck_takes_the_pfd_timing(tmp_path):
     write_pfd(tmp_path / "pfd.dat", 1.4e-9, 1.4e-9)
     widths, timing, _ = model_bench.read_pfd(tmp_path, 0.3e-6)
-    text = model_bench.compose(model_bench.DECKS["injection"], "/h", "/c",
+    text = decks.compose(model_bench.DECKS["injection"], "/h", "/c",
                                {"width": widths.reset, **timing})
     assert ".param width=1.400000e-09" in text
     assert "\n+" not in text.split(".param", 1)[1].split("\n", 1)[0]

@@ -4,15 +4,14 @@
 
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from walltowall import figures
+from walltowall.decks import SettingsError, check_end, corner_settings, simulate, tran_stop
 from walltowall.model import (ChargePumpModel, Injection, LoopFilter, NoiseDensity,
                               PulseWidths, Sources, worst_difference)
 from walltowall.waveform import DataError, crossings, cycle_windows, read_table
@@ -34,79 +33,6 @@ DECKS = {
 POINTS = 5
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
 SETTLE_CYCLES = 2
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
-            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not match:
-        raise DataError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def tran_stop(text, label):
-    stops = re.findall(r"^\s*tran\s+\S+\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
-    if len(stops) != 1:
-        raise DataError(f"{label}: expected one tran line, found {len(stops)}")
-    return spice_number(stops[0])
-
-
-def logical_lines(text):
-    """Lines of a deck with their '+' continuations joined on."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and len(lines) > 1:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def compose(deck, header, netlist, parameters=None):
-    """The deck with the corner's header and cells, its own includes made absolute,
-    and its .param line replaced where parameters are given."""
-    lines = logical_lines(deck.read_text())
-    body = []
-    for line in lines[1:]:
-        include = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.IGNORECASE)
-        if include:
-            line = f".include {(deck.parent / include.group(1)).resolve()}"
-        elif parameters and re.match(r"^\s*\.param\s", line, flags=re.IGNORECASE):
-            names = re.findall(r"(\w+)\s*=", line)
-            if sorted(names) != sorted(parameters):
-                raise DataError(f"{deck}: .param line sets {names}, the bench sets "
-                                f"{sorted(parameters)}")
-            line = ".param " + " ".join(f"{name}={value:.6e}"
-                                        for name, value in parameters.items())
-        body.append(line)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ""])
-
-
-def simulate(name, directory, header, netlist, parameters=None):
-    deck = directory / f"{name}.sp"
-    deck.write_text(compose(DECKS[name], header, netlist, parameters))
-    log = directory / f"{name}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise DataError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*error\b|\berror:|timestep too small|simulation\s+aborted", line, re.I)]
-    if bad:
-        raise DataError(f"{name}: ngspice reported '{bad[0].strip()}' (see {log})")
-    return text
-
-
-def check_end(time, stop, label):
-    if time[-1] < stop * (1 - 1e-6):
-        raise DataError(f"{label}: transient ended at {time[-1]:.4e} s, before {stop:.4e} s")
 
 
 # ------------------------------------------------------------------------------
@@ -216,18 +142,19 @@ def run_charges(directory, prefix, column, stop, points):
 
 def build_model(directory, header, netlist, points):
     """The model from block runs alone; no run of the whole macro goes in."""
-    simulate("sources", directory, header, netlist)
+    simulate(DECKS["sources"], "sources", directory, header, netlist)
     sources = read_sources(directory)
 
-    simulate("pfd", directory, header, netlist)
+    simulate(DECKS["pfd"], "pfd", directory, header, netlist)
     widths, timing, period = read_pfd(directory, tran_stop(DECKS["pfd"].read_text(), "pfd"))
 
-    simulate("filter", directory, header, netlist)
+    simulate(DECKS["filter"], "filter", directory, header, netlist)
     loop_filter = read_filter(directory)
 
-    noise = read_noise(simulate("noise", directory, header, netlist), points)
+    noise = read_noise(simulate(DECKS["noise"], "noise", directory, header, netlist), points)
 
-    simulate("injection", directory, header, netlist, {"width": widths.reset, **timing})
+    simulate(DECKS["injection"], "injection", directory, header, netlist,
+             {"width": widths.reset, **timing})
     stop = tran_stop(DECKS["injection"].read_text(), "injection")
     run_charge = run_charges(directory, "injection", "mark", stop, points)
     injection = Injection.from_run(points, run_charge, widths.reset, sources)
@@ -237,7 +164,7 @@ def build_model(directory, header, netlist, points):
 
 
 def transistor_charges(directory, header, netlist, points):
-    simulate("transistors", directory, header, netlist)
+    simulate(DECKS["transistors"], "transistors", directory, header, netlist)
     stop = tran_stop(DECKS["transistors"].read_text(), "transistors")
     return run_charges(directory, "qnet", "ref", stop, points)
 
@@ -297,28 +224,16 @@ def parse(argv):
 
 def main(argv=None):
     options = parse(argv)
-    settings = {
-        "dir": options.dir or os.environ.get("SIGNOFF_DIR"),
-        "header": options.header or os.environ.get("SIGNOFF_HEADER"),
-        "netlist": options.netlist or os.environ.get("SIGNOFF_NETLIST"),
-        "vdd": options.vdd or os.environ.get("SIGNOFF_VDD"),
-    }
-    missing = [name for name, value in settings.items() if not value]
-    if missing:
-        print(f"error: no {', '.join(missing)} given", file=sys.stderr)
-        return 2
-
-    directory = Path(settings["dir"]).resolve()
-    header = Path(settings["header"]).resolve()
-    netlist = Path(settings["netlist"]).resolve()
-    points = window_points(float(settings["vdd"]))
     try:
-        for path in (header, netlist):
-            if not path.is_file():
-                raise DataError(f"{path}: file not found")
+        directory, header, netlist, vdd = corner_settings(options.dir, options.header,
+                                                          options.netlist, options.vdd)
+        points = window_points(vdd)
         model, timing = build_model(directory, header, netlist, points)
         transistors = transistor_charges(directory, header, netlist, points)
         results, record = report(model, timing, points, transistors)
+    except SettingsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

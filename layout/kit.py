@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# kit.py : SG13G2 layers, cut rules and PCell canvas for the layout scripts
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "PolyRes": (128, 0),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+
+CUT_RULES = {   # size, space, and space in arrays over 3 x 3
+    "Cont": (0.16, 0.18, 0.20),
+    "Via1": (0.19, 0.22, 0.29),
+    "Via2": (0.19, 0.22, 0.29),
+    "Via3": (0.19, 0.22, 0.29),
+    "Via4": (0.19, 0.22, 0.29),
+    "TopVia1": (0.42, 0.42, 0.42),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# models drawn, their node counts and parameter defaults
+MODELS = {
+    "sg13_hv_nmos": ("nmos", 4, {"w": None, "l": None, "ng": None}),
+    "sg13_hv_pmos": ("pmos", 4, {"w": None, "l": None, "ng": None}),
+    "rppd":         ("rppd", 3, {"w": None, "l": None, "b": "0"}),
+    "cap_cmim":     ("cmim", 2, {"w": None, "l": None}),
+}
+
+
+def schematic_devices(path):
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(";")[0].split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        name = words[0]
+        params = [word for word in words[1:] if "=" in word]
+        places = words[1:len(words) - len(params)]
+        if not places or words[len(words) - len(params):] != params:
+            raise SystemExit(f"{path}:{number}: cannot read {name}: parameters are not last")
+        *nodes, model = places
+        if model not in MODELS:
+            raise SystemExit(f"{path}:{number}: {name}: model {model} is not drawn here")
+        kind, count, defaults = MODELS[model]
+        try:
+            values = {**defaults, **dict(word.split("=", 1) for word in params)}
+            extra = sorted(set(values) - set(defaults))
+            missing = sorted(key for key, value in values.items() if value is None)
+            if extra:
+                raise ValueError(f"parameter {', '.join(extra)} is not drawn")
+            if missing:
+                raise ValueError(f"no {', '.join(missing)}")
+            if len(nodes) != count:
+                raise ValueError(f"{len(nodes)} nodes, not {count}")
+            size = [float(values[key].rstrip("u")) for key in ("w", "l")]
+            fingers = int(values.get("b" if kind == "rppd" else "ng", 0))
+        except ValueError as problem:
+            raise SystemExit(f"{path}:{number}: cannot read {name}: {problem}")
+        found[name] = (*(nodes + [""])[:3], kind, *size, fingers)
+    return found
+
+
+class Canvas:
+    def __init__(self, name):
+        tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
+        sys.path.insert(0, tech + "/python")
+        sys.path.insert(0, tech + "/python/pycell4klayout-api/source/python")
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pcells = {}
+        self.placed_cuts = {layer: {} for layer in CUT_RULES}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.layers[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        """Fill the box (the room for cut bodies) with a centred array and return the count."""
+        size, space, wide = CUT_RULES[layer]
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        columns = int((x2 - x1 + space) / (size + space) + 1e-6)
+        rows = int((y2 - y1 + space) / (size + space) + 1e-6)
+        if columns > 3 and rows > 3:
+            columns = int((x2 - x1 + wide) / (size + wide) + 1e-6)
+            rows = int((y2 - y1 + wide) / (size + wide) + 1e-6)
+            space = wide
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {layer} in {x1:.3f},{y1:.3f} {x2:.3f},{y2:.3f}")
+        pitch = size + space
+        x0 = math.ceil((x1 + x2 - columns * pitch + space) / 2 / GRID - 1e-6) * GRID
+        y0 = math.ceil((y1 + y2 - rows * pitch + space) / 2 / GRID - 1e-6) * GRID
+        count = 0
+        for column in range(columns):
+            for row in range(rows):
+                x, y = snap(x0 + column * pitch), snap(y0 + row * pitch)
+                if self.crowded(layer, x, y, size, space):
+                    continue
+                self.box(layer, x, y, x + size, y + size)
+                self.placed_cuts[layer].setdefault((int(x), int(y)), []).append((x, y))
+                count += 1
+        return count
+
+    def crowded(self, layer, x, y, size, space):
+        """Two strips of one net can land on one track with overlapping cuts, and the first cut is kept."""
+        for cell_x in (int(x) - 1, int(x), int(x) + 1):
+            for cell_y in (int(y) - 1, int(y), int(y) + 1):
+                for other_x, other_y in self.placed_cuts[layer].get((cell_x, cell_y), ()):
+                    if abs(other_x - x) < size + space - 1e-6 and abs(other_y - y) < size + space - 1e-6:
+                        return True
+        return False
+
+    def text(self, layer, name, x, y):
+        self.top.shapes(self.layers[layer + ".text"]).insert(db.DText(name, snap(x), snap(y)))
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"PCell {name} of SG13_dev is missing")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def place(self, cell, x, y, mirrored=False):
+        trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def region(self, cell, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def write_png(gds, png, width=700, height=860):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), width, height)

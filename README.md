@@ -13,6 +13,17 @@ steering switch. Each source steers its current below its cascodes, either to VC
 to an idle node VIDLE that a unity-gain buffer holds at VCP, so no node moves
 between the two when the current changes branch.
 
+```
+ REF ─┐                 ┌────────────────────────── cp_core ───────────────────────┐
+      ├─ pfd ─ UP,UPB ──┤ PMOS replica ─ bottom ─┬─ sw(UPB) ─ cascode ─┬── VCP ────┼─ cp_filter
+ FB  ─┘   │    DN,DNB ──┤                        └─ sw(UP)  ─ cascode ─┼── VIDLE ─┐│
+ EN  ─────┤             │ NMOS replica ─ bottom ─┬─ sw(DN)  ─ cascode ─┘          ││
+ IREF ────┼─────────────┤  (IREF at VBN)         └─ sw(DNB) ─ cascode ─── VIDLE   ││
+          │             └──────── VBN VBNC VBP VBPC ─ cp_bias ─ IBUF              ││
+          └──────────────────────────────────── cp_buffer  OUT = INN ────────────┘│
+                                                           INP = VCP ◄────────────┘
+```
+
 ## 1 Results
 
 Every figure below comes from one run of `make test`, the command that CI runs
