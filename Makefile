@@ -41,7 +41,7 @@ test: pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# every configuration at once, after cp_core is drawn, then the open items
+# every configuration at once, after the blocks are drawn, then the open items
 # The runs share the cores, so each log is printed once its run has ended.
 signoff: venv layout
 	@mkdir -p build; status=0; pids=""; \
@@ -60,12 +60,14 @@ clocks: venv
 plots: venv
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
-# cp_core drawn from the kit's PCells, with its source-route resistance
+# drawn blocks from the kit's PCells; cp_core also writes its source-route resistance
+DRAWN := cp_core cp_bias cp_buffer
+
 layout: venv
-	$(PYTHON) layout/cp_core.py
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
 layout-png: venv
-	$(PYTHON) layout/cp_core.py --png doc/cp_core_layout.png
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py --png doc/$${block}_layout.png || exit 1; done
 
 # pfd testbench and reset test in Icarus
 rtl:

@@ -7,47 +7,47 @@
 * ------------------------------------------------------------------------------
 * Enable inverter
 * ------------------------------------------------------------------------------
-XIEP   enb    EN    VDD  VDD  sg13_hv_pmos w=2u   l=0.5u
-XIEN   enb    EN    VSS  VSS  sg13_hv_nmos w=1u   l=0.6u
+XIEP   enb    EN    VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
+XIEN   enb    EN    VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
 
 * ------------------------------------------------------------------------------
 * Sinks mirrored from VBN, 10 uA each
 * ------------------------------------------------------------------------------
 * 16/2 is a tenth of the 160/2 output bottom device
-XNA    pd     VBN   VSS  VSS  sg13_hv_nmos w=16u  l=2u   ng=2
-XNB    VBPC   VBN   VSS  VSS  sg13_hv_nmos w=16u  l=2u   ng=2
-XNI    IBUF   VBN   VSS  VSS  sg13_hv_nmos w=16u  l=2u   ng=2
+XNA    pd     VBN   VSS  VSS  sg13_hv_nmos w=16u l=2u   ng=2
+XNB    VBPC   VBN   VSS  VSS  sg13_hv_nmos w=16u l=2u   ng=2
+XNI    IBUF   VBN   VSS  VSS  sg13_hv_nmos w=16u l=2u   ng=2
 
 * ------------------------------------------------------------------------------
 * PMOS mirror for the NMOS cascode generator
 * ------------------------------------------------------------------------------
-XPD    pd     pd    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2
-XPB    VBNC   pd    VDD  VDD  sg13_hv_pmos w=16u  l=1u   ng=2
+XPD    pd     pd    VDD  VDD  sg13_hv_pmos w=16u l=1u   ng=2
+XPB    VBNC   pd    VDD  VDD  sg13_hv_pmos w=16u l=1u   ng=2
 
 * ------------------------------------------------------------------------------
 * NMOS cascode gate: VGS(cascode) + 10 uA x 24.7 kOhm
 * ------------------------------------------------------------------------------
 * a tenth of the 80/1 cascode, so VGS tracks it over corners
-XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=8u   l=1u
+XMCN   VBNC   VBNC  nx   VSS  sg13_hv_nmos w=8u  l=1u   ng=1
 * 0.25 V sets VDS of every NMOS bottom device; rppd 96 sq
-XRN    nx     VSS   VSS       rppd         w=1u   l=96u
+XRN    nx     VSS   VSS       rppd         w=1u  l=96u
 
 * ------------------------------------------------------------------------------
 * PMOS cascode gate: VSG(cascode) + 10 uA x 24.7 kOhm
 * ------------------------------------------------------------------------------
-XRP    VDD    px    VSS       rppd         w=1u   l=96u
+XRP    VDD    px    VSS       rppd         w=1u  l=96u
 * a tenth of the 120/0.5 cascode
-XMCP   VBPC   VBPC  px   VDD  sg13_hv_pmos w=12u  l=0.5u ng=2
+XMCP   VBPC   VBPC  px   VDD  sg13_hv_pmos w=12u l=0.5u ng=2
 
 * ------------------------------------------------------------------------------
 * Power-down pulls (EN low)
 * ------------------------------------------------------------------------------
 * VBN pull sinks all of IREF, so IREF rests near 0 V while disabled
-XOFN   VBN    enb   VSS  VSS  sg13_hv_nmos w=10u  l=0.6u
-XOFC   VBNC   enb   VSS  VSS  sg13_hv_nmos w=2u   l=0.6u
-XOFP   VBP    EN    VDD  VDD  sg13_hv_pmos w=4u   l=0.5u
-XOFQ   VBPC   EN    VDD  VDD  sg13_hv_pmos w=4u   l=0.5u
-XOFD   pd     EN    VDD  VDD  sg13_hv_pmos w=2u   l=0.5u
+XOFN   VBN    enb   VSS  VSS  sg13_hv_nmos w=10u l=0.6u ng=1
+XOFC   VBNC   enb   VSS  VSS  sg13_hv_nmos w=2u  l=0.6u ng=1
+XOFP   VBP    EN    VDD  VDD  sg13_hv_pmos w=4u  l=0.5u ng=1
+XOFQ   VBPC   EN    VDD  VDD  sg13_hv_pmos w=4u  l=0.5u ng=1
+XOFD   pd     EN    VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Rail decoupling
@@ -60,12 +60,6 @@ XCDC   VBNC   VSS         cap_cmim     w=36.5u l=36.5u
 XCDP   VBP    VDD         cap_cmim     w=36.5u l=36.5u
 XCDQ   VBPC   VDD         cap_cmim     w=36.5u l=36.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_enb  enb  VSS  3f
-Cw_pd   pd   VSS  4f
-Cw_nx   nx   VSS  3f
-Cw_px   px   VSS  3f
+* The extraction of the drawn layout replaces the estimated wire loads.
 
 .ends cp_bias

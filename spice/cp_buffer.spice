@@ -96,22 +96,6 @@ XC_C      ZERO  OUT         cap_cmim  w=20u  l=20u                     ; 0.6 pF,
 * and the DN idle cascode carries that dip into its bottom node.
 XC_OUT    OUT   VSS         cap_cmim  w=25.8u  l=25.8u                 ; 1 pF
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-Cw_ENB    ENB   VSS   6f
-Cw_PCAS   PCAS  VSS   5f
-Cw_NCAS   NCAS  VSS   5f
-Cw_NBIAS  NBIAS VSS   5f
-Cw_PTAIL  PTAIL VSS   3f
-Cw_NTAIL  NTAIL VSS   3f
-Cw_FTA    FTA   VSS   3f
-Cw_FTB    FTB   VSS   3f
-Cw_FBA    FBA   VSS   3f
-Cw_FBB    FBB   VSS   3f
-Cw_MIRR   MIRR  VSS   4f
-Cw_GATE   GATE  VSS   6f
-Cw_ZERO   ZERO  VSS   2f
+* Wire loads come from the extraction of the drawn layout.
 
 .ends cp_buffer
