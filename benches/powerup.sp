@@ -1,21 +1,26 @@
 walltowall_cp powerup: VCP current and supply current after a ramp with EN low
 * ------------------------------------------------------------------------------
-* powerup.sp : supply ramp from zero, EN held low, VCP held at both window ends
+* powerup.sp : supply ramp from zero, EN held low, VCP held at one window end
 * ------------------------------------------------------------------------------
 .include fixture.spice
 .include ../spice/cp_top.spice
 
 * ------------------------------------------------------------------------------
-* Two macros, one a window end; the references have a supply of their own
+* Circuit; the reference has a supply of its own
 * ------------------------------------------------------------------------------
-Xref_low    iref_low  vref                         reference_ramp
-Xref_high   iref_high vref                         reference_ramp
-Xlow        ref fb en iref_low  vcp_low  vdd 0     cp_top
-Xhigh       ref fb en iref_high vcp_high vdd 0     cp_top
+Xreference  iref vref                              reference_ramp
+Xdut        ref fb en iref vcp vdd 0               cp_top
 
 * ------------------------------------------------------------------------------
-* 1 us supply ramp, EN low, clocks and the held VCP points
+* 1 us supply ramp, EN low, clocks and the held VCP point (the bench sets both)
 * ------------------------------------------------------------------------------
+* VCP goes from start to hold with the supply ramp, and the filter starts charged
+* to start. At the low end it holds 0.5 V throughout, so the filter is charged
+* from the start; at the high end it follows the supply, since above it a drain
+* junction would conduct. With uic the capacitors' own inner nodes need the start
+* too, or their series resistor empties nz at once.
+.param hold=0.5 start=0.5 stop=3.5u
+.csparam stop={stop}
 Vdd         vdd        0  pwl(0 0 1u {vdd})
 Vref        vref       0  pwl(0 0 1u {vdd})
 Ven         en_s       0  0
@@ -29,24 +34,26 @@ Vphase_fb   phase_fb   0  pulse(0 1 35n 0.5n 0.5n 24.5n 50n)
 Bclock_fb   fb_s       0  v = v(vdd) * v(phase_fb)
 Rclock_fb   fb_s       fb 200
 
-Vlow        vcp_low    0  pwl(0 0 1u 0.5)
-Vhigh       vcp_high   0  pwl(0 0 1u {vdd-0.5})
+Vhold       vcp        0  pwl(0 {start} 1u {hold})
+.ic v(xdut.xfilter.nz)={start} v(xdut.xfilter.xci1.1)={start} v(xdut.xfilter.xci2.1)={start}
+.ic v(xdut.xfilter.xci3.1)={start} v(xdut.xfilter.xci4.1)={start} v(xdut.xfilter.xcs.1)={start}
+.csparam start={start}
 
-.save v(vdd) v(ref) i(vlow) i(vhigh) i(vdd)
+.save v(vdd) v(ref) v(vcp) v(xdut.xfilter.nz) i(vhold) i(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* 110 reference cycles: 20 in the ramp, 70 while the filter charges, 20 measured
-tran 0.5n 5530n uic
+* The low end is measured from 3 us, the high end from 4.5 us, 8 cycles each.
+tran 0.5n $&stop uic
 
-* VCP currents of both copies; supply current of both macros, halved
 let vdd = v(vdd)
 let ref = v(ref)
-let ilow = i(vlow)
-let ihigh = i(vhigh)
-let idd = -i(vdd) / 2
-wrdata powerup.dat vdd ref ilow ihigh idd
+let ivcp = i(vhold)
+let idd = -i(vdd)
+let nz = v(xdut.xfilter.nz)
+let vset = start + 0 * nz
+wrdata powerup.dat vdd ref vcp ivcp idd nz vset
 .endc
 .end

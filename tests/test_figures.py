@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from walltowall.figures import (chain_figures, check_start, disable_figures, pm_figures,
-                                powerup_figures, qnet_figures, sources_figures,
-                                startup_figures, supply_figures)
+                                powerup_figures, qnet_figures, reenable_figures,
+                                sources_figures, startup_figures, supply_figures)
 from walltowall.waveform import DataError
 
 NS = 1e-9
@@ -403,8 +403,9 @@ def test_disable_needs_two_cycles():
 # Power-up with EN low
 # ------------------------------------------------------------------------------
 
-def powerup_run(low_leak, high_leak, idd=3 * UA, cycles=110, period=50 * NS):
-    """1 us supply ramp, filter charging current after it, then constant leakage."""
+def powerup_run(leak, idd=3 * UA, ramped=False, cycles=100, period=50 * NS):
+    """1 us supply ramp, then constant leakage. A ramped VCP goes to 2.8 V with the
+    supply and leaves a filter charging current; a held one stays at 0.5 V."""
     rises = [30 * NS + k * period for k in range(cycles)]
     ref_corners = clock(rises, period / 2)
     vdd_corners = [(0, 0), (1 * US, 3.3), (10 * US, 3.3)]
@@ -412,42 +413,106 @@ def powerup_run(low_leak, high_leak, idd=3 * UA, cycles=110, period=50 * NS):
     time = sampled(stop, 0.1 * NS, ref_corners, vdd_corners)
     vdd = signal(time, vdd_corners)
     ref = vdd * signal(time, ref_corners) / 3.3
-    after = np.clip(time - 1 * US, 0, None)
-    charging = np.where(time < 1 * US, 55 * UA, 55 * UA * np.exp(-after / (0.2 * US)))
     feedthrough = 5 * UA * np.sin(2 * np.pi * (time - 30 * NS) / period)
-    return (time, vdd, ref, low_leak - charging / 5 + feedthrough,
-            high_leak - charging - feedthrough, idd + charging)
+    if ramped:
+        vcp = signal(time, [(0, 0), (1 * US, 2.8), (10 * US, 2.8)])
+        after = np.clip(time - 1 * US, 0, None)
+        charging = np.where(time < 1 * US, 55 * UA, 55 * UA * np.exp(-after / (0.2 * US)))
+    else:
+        vcp = np.full_like(time, 0.5)
+        charging = np.zeros_like(time)
+    return time, vdd, ref, vcp, leak - charging + feedthrough, idd + charging
 
 
 def test_powerup_known_leakage_and_supply():
-    figures = powerup_figures(*powerup_run(2e-9, -0.5e-9))
+    figures = powerup_figures({"low": powerup_run(2e-9), "high": powerup_run(-0.5e-9, ramped=True)})
     assert figures["leak_na"] == pytest.approx(2.0, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
-def test_powerup_window_is_20_cycles_from_3_5_us_after_the_ramp():
-    time, vdd, ref, ilow, ihigh, idd = powerup_run(1e-9, 0.0, cycles=130)
-    early = (time > 4.40 * US) & (time < 4.45 * US)
-    late = time > 5.51 * US
+@pytest.mark.parametrize("ramped, opening", [(False, 3.0 * US), (True, 4.5 * US)])
+def test_powerup_window_is_8_cycles_from_its_opening(ramped, opening):
+    time, vdd, ref, vcp, ivcp, idd = powerup_run(1e-9, ramped=ramped)
+    early = (time > opening - 0.1 * US) & (time < opening - 0.05 * US)
+    late = time > opening + 0.45 * US
     for mask in (early, late):
-        ilow[mask] += 1 * UA
+        ivcp[mask] += 1 * UA
         idd[mask] += 1 * UA
-    figures = powerup_figures(time, vdd, ref, ilow, ihigh, idd)
+    figures = powerup_figures({"run": (time, vdd, ref, vcp, ivcp, idd)})
     assert figures["leak_na"] == pytest.approx(1.0, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(3.0, rel=1e-3)
 
 
 def test_powerup_worst_end_in_either_order():
     for low, high in ((-4e-9, 1e-9), (1e-9, -4e-9)):
-        assert powerup_figures(*powerup_run(low, high))["leak_na"] == pytest.approx(4.0, rel=1e-3)
+        runs = {"low": powerup_run(low), "high": powerup_run(high, ramped=True)}
+        assert powerup_figures(runs)["leak_na"] == pytest.approx(4.0, rel=1e-3)
 
 
-def test_powerup_needs_20_cycles_after_the_settling():
-    with pytest.raises(DataError, match="short: only 19 cycles from 3.5 us after the ramp"):
-        powerup_figures(*powerup_run(0, 0, cycles=109), label="short")
+def test_powerup_supply_worst_in_either_order():
+    for first, second in ((3 * UA, 5 * UA), (5 * UA, 3 * UA)):
+        runs = {"low": powerup_run(0, idd=first), "high": powerup_run(0, idd=second, ramped=True)}
+        assert powerup_figures(runs)["idd_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_powerup_needs_8_cycles_after_the_settling():
+    with pytest.raises(DataError, match="short: only 7 cycles from 4.5 us"):
+        powerup_figures({"short": powerup_run(0, ramped=True, cycles=97)})
 
 
 def test_powerup_needs_a_ramp_from_zero():
-    time, vdd, ref, ilow, ihigh, idd = powerup_run(0, 0)
+    time, vdd, ref, vcp, ivcp, idd = powerup_run(0)
     with pytest.raises(DataError, match="flat: supply starts at 3.3000 V, not from zero"):
-        powerup_figures(time, np.full_like(vdd, 3.3), ref, ilow, ihigh, idd, label="flat")
+        powerup_figures({"flat": (time, np.full_like(vdd, 3.3), ref, vcp, ivcp, idd)})
+
+
+# ------------------------------------------------------------------------------
+# Re-enable under running clocks
+# ------------------------------------------------------------------------------
+
+def reenable_run(drift=-0.2e-3, bump=0.0, step=0.0, cycles=37, rise=828 * NS):
+    """VCP drifting by drift at each enabled REF edge, EN low from 328 ns to rise,
+    a bump of VCP alone 40 ns after EN rises and a lasting step of both nodes."""
+    edges = np.array([30 * NS + k * 50 * NS for k in range(cycles)])
+    ref_corners = clock(edges, 25 * NS)
+    en_corners = [(0, 3.3), (328 * NS, 3.3), (328.5 * NS, 0), (rise, 0), (rise + 0.5 * NS, 3.3)]
+    time = sampled(30 * NS + cycles * 50 * NS, 0.1 * NS, ref_corners, en_corners)
+    enabled = ((edges < 328 * NS) | (edges > rise)).astype(float)
+    counted = np.array([np.sum(enabled[edges <= t]) for t in time])
+    course = 1.65 + drift * counted
+    after = time > rise + 60 * NS
+    nz = course + step * after
+    vcp = nz + bump * np.exp(-((time - rise - 40 * NS) / (3 * NS)) ** 2)
+    return time, signal(time, ref_corners), signal(time, en_corners), vcp, nz
+
+
+def test_reenable_known_peak_and_step():
+    figures = reenable_figures(*reenable_run(bump=8e-3, step=1.5e-3))
+    assert figures["peak_mv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["step_mv"] == pytest.approx(1.5, abs=0.01)
+    assert figures["drift_uv"] == pytest.approx(-200.0, rel=1e-3)
+
+
+def test_reenable_drift_alone_is_no_step():
+    figures = reenable_figures(*reenable_run(drift=0.3e-3))
+    assert figures["peak_mv"] < 0.35
+    assert figures["step_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_reenable_either_sign():
+    for sign in (1, -1):
+        figures = reenable_figures(*reenable_run(bump=sign * 12e-3, step=-sign * 3e-3))
+        assert figures["peak_mv"] == pytest.approx(12.0, abs=0.05)
+        assert figures["step_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_reenable_needs_20_cycles_after_en_rises():
+    with pytest.raises(DataError, match="short: 19 REF edges after en rises, 20 needed"):
+        reenable_figures(*reenable_run(cycles=35), label="short")
+
+
+def test_reenable_needs_en_to_rise_again():
+    time, ref, en, vcp, nz = reenable_run()
+    en = np.where(time > 328.5 * NS, 0.0, en)
+    with pytest.raises(DataError, match="stuck: expected one rising edge of en"):
+        reenable_figures(time, ref, en, vcp, nz, label="stuck")

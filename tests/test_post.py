@@ -59,17 +59,20 @@ def write_supply(folder, start=1.65, names=("time", "ref", "idd", "vcp", "nz", "
     return write_table(folder / "supply.dat", list(names), [time, ref, idd, vcp, vcp, vset])
 
 
-def write_powerup(folder, names=("time", "vdd", "ref", "ilow", "ihigh", "idd")):
-    """1 us ramp, REF at 20 MHz from 30 ns, -2 nA and 1 nA at VCP, 5 uA of supply."""
+def write_powerup(folder, name, leak, nz=0.5,
+                  names=("time", "vdd", "ref", "vcp", "ivcp", "idd", "nz", "vset")):
+    """1 us ramp, REF at 20 MHz from 30 ns, VCP held at 0.5 V, leak at VCP, 5 uA of
+    supply, the filter node at nz after its first 1 ns."""
     # Counted in 0.5 ns samples, 100 to a period
-    sample = np.arange(11060)
+    sample = np.arange(7260)
     time = 0.5e-9 * sample
     vdd = np.minimum(time / 1e-6, 1.0) * 3.3
     phase = (sample - 60) % 100
     ref = np.where((sample >= 60) & (phase < 50), vdd, 0.0)
-    columns = [time, vdd, ref, np.full_like(time, -2e-9), np.full_like(time, 1e-9),
-               np.full_like(time, 5e-6)]
-    return write_table(folder / "powerup.dat", list(names), columns)
+    filter_node = np.where(time < 1e-9, 0.5, nz)
+    columns = [time, vdd, ref, np.full_like(time, 0.5), np.full_like(time, leak),
+               np.full_like(time, 5e-6), filter_node, np.full_like(time, 0.5)]
+    return write_table(folder / f"{name}.dat", list(names), columns)
 
 
 # ------------------------------------------------------------------------------
@@ -114,7 +117,8 @@ def test_supply_started_where_set(tmp_path, capsys):
 
 
 def test_powerup_command_prints_figures(tmp_path):
-    write_powerup(tmp_path)
+    write_powerup(tmp_path, "powerup_low", -2e-9)
+    write_powerup(tmp_path, "powerup_high", 1e-9)
     result = run_command("powerup", "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures_of(result.stdout) == {"leak_na": pytest.approx(2.0, rel=1e-4),
@@ -127,10 +131,17 @@ def test_powerup_command_prints_figures(tmp_path):
 
 def test_powerup_missing_file_or_column(tmp_path, capsys):
     assert main(["powerup", "--dir", str(tmp_path)]) != 0
-    assert "powerup.dat: file not found" in capsys.readouterr().err
-    write_powerup(tmp_path, names=("time", "vdd", "ref", "ilow", "ivcp", "idd"))
+    assert "powerup_*.dat: no such file" in capsys.readouterr().err
+    write_powerup(tmp_path, "powerup_low", 0,
+                  names=("time", "vdd", "ref", "vcp", "ilow", "idd", "nz", "vset"))
     assert main(["powerup", "--dir", str(tmp_path)]) != 0
-    assert "powerup.dat: no column 'ihigh'" in capsys.readouterr().err
+    assert "powerup_low.dat: no column 'ivcp'" in capsys.readouterr().err
+
+
+def test_powerup_filter_that_lost_its_start_fails(tmp_path, capsys):
+    write_powerup(tmp_path, "powerup_low", 0, nz=0.0)
+    assert main(["powerup", "--dir", str(tmp_path)]) != 0
+    assert "powerup_low.dat: nz starts at 0.0000 V" in capsys.readouterr().err
 
 
 def test_supply_started_at_zero_exits_non_zero(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from walltowall.waveform import (DataError, crossings, cycle_windows, integrate,
-                                 mean_over, rising_edges, values_within)
+                                 mean_over, period, rising_edges, values_within)
 
 FEMTO = 1e15
 NANO = 1e9
@@ -41,6 +41,17 @@ def check_start(vset, nodes, label="start"):
         if abs(start - target) > START_TOLERANCE:
             raise DataError(f"{label}: {name} starts at {start:.4f} V, not at the "
                             f"{target:.4f} V set by .ic")
+
+
+# A run from uic starts where .ic says, so the start of a node that must hold is
+# read a little later, after a capacitor's series resistor has shared its charge.
+START_READ = 10e-9
+
+
+def after_start(time, value):
+    """value from START_READ on."""
+    time = np.asarray(time, float)
+    return np.asarray(value, float)[time >= START_READ]
 
 
 # ------------------------------------------------------------------------------
@@ -245,32 +256,43 @@ def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
 # Power-up with EN low
 # ------------------------------------------------------------------------------
 
-# The window opens 3.5 us after the supply is up, because the 20 pF of the filter
-# still charges through its 10 kOhm from the ramp (about 60 uA at the high end, a
-# time constant of up to 0.25 us at slow), and 14 time constants take that below
-# 0.05 nA.
-POWERUP_SETTLE = 3.5e-6
-POWERUP_CYCLES = 20
+# The window opens 2 us after the supply is up, when the charge that the ramp
+# moved through the junctions at VCP has left the filter. Where VCP itself was
+# ramped, it opens 3.5 us after VCP stops, because the 20 pF of the filter still charges
+# through its 10 kOhm from the ramp (about 60 uA at the high end, a time constant
+# of up to 0.25 us at slow), and 14 time constants take that below 0.05 nA.
+SUPPLY_SETTLE = 2.0e-6
+FILTER_SETTLE = 3.5e-6
+POWERUP_CYCLES = 8
 RAMP_FLOOR = 0.01
+HOLD_BAND = 1e-3
 
 
-def powerup_figures(time, vdd, ref, ilow, ihigh, idd, label="powerup"):
-    """Worst mean VCP current per cycle at either window end, and the supply current,
-    over the 20 cycles that start 3.5 us after the supply is up."""
-    time, vdd = np.asarray(time, float), np.asarray(vdd, float)
+def powerup_run(time, vdd, ref, vcp, ivcp, idd, label="powerup"):
+    """Worst mean VCP current per cycle and mean supply current over the 8 cycles
+    from the window's opening."""
+    time, vdd, vcp = (np.asarray(array, float) for array in (time, vdd, vcp))
     if vdd[0] > RAMP_FLOOR * np.max(vdd):
         raise DataError(f"{label}: supply starts at {vdd[0]:.4f} V, not from zero")
-    t_on = first_reach(time, vdd, SUPPLY_REACHED * np.max(vdd))
+    opening = first_reach(time, vdd, SUPPLY_REACHED * np.max(vdd)) + SUPPLY_SETTLE
+    away = np.flatnonzero(np.abs(vcp - vcp[-1]) > HOLD_BAND * abs(vcp[-1]))
+    if away.size:
+        opening = max(opening, float(time[away[-1]]) + FILTER_SETTLE)
 
-    windows = [window for window in cycle_windows(time, ref, label)
-               if window[1] >= t_on + POWERUP_SETTLE]
+    windows = [window for window in cycle_windows(time, ref, label) if window[1] >= opening]
     if len(windows) < POWERUP_CYCLES:
-        raise DataError(f"{label}: only {len(windows)} cycles from "
-                        f"{POWERUP_SETTLE * 1e6:g} us after the ramp, {POWERUP_CYCLES} needed")
+        raise DataError(f"{label}: only {len(windows)} cycles from {opening * 1e6:.3g} us, "
+                        f"{POWERUP_CYCLES} needed")
     windows = windows[:POWERUP_CYCLES]
     start, end = windows[0][1], windows[-1][2]
-    return {"leak_na": worst_cycle_current(time, windows, (ilow, ihigh)) * 1e9,
-            "idd_ua": mean_over(time, idd, start, end) * 1e6}
+    return worst_cycle_current(time, windows, (ivcp,)), mean_over(time, idd, start, end)
+
+
+def powerup_figures(runs):
+    """runs maps a label to (time, vdd, ref, vcp, ivcp, idd), one run a window end."""
+    results = [powerup_run(*arrays, label=label) for label, arrays in runs.items()]
+    return {"leak_na": max(leak for leak, _ in results) * 1e9,
+            "idd_ua": max(idd for _, idd in results) * 1e6}
 
 
 # ------------------------------------------------------------------------------
@@ -353,6 +375,67 @@ def startup_figures(runs, expect=100e-6, tolerance=0.1):
         "vbn_peak_v": max(result["vbn_peak"] for result in results),
         "off_ua": max(result["off"] for result in results) * 1e6,
     }
+
+
+# ------------------------------------------------------------------------------
+# Re-enable under running clocks
+# ------------------------------------------------------------------------------
+
+# Filter voltage that holds the charge: both capacitors are cap_cmim, so their
+# 20 pF to 2 pF ratio holds at every cap corner.
+INTEGRATING_SHARE = 20.0 / 22.0
+# VCP is sampled this long before each REF edge, when the last pulses have settled.
+SAMPLE_LEAD = 2e-9
+REENABLE_CYCLES = 20
+DRIFT_SAMPLES = 3
+
+
+def reenable_figures(time, ref, en, vcp, nz, label="reenable"):
+    """Peak excursion of VCP from its course before EN fell, and the step that is
+    left 20 cycles after EN rises, both in V.
+
+    VCP drifts by the net charge of each enabled cycle, so the course before EN
+    fell is carried on by that drift for every REF edge after EN rises.
+    """
+    time, ref, en, vcp, nz = (np.asarray(array, float) for array in (time, ref, en, vcp, nz))
+    level = 0.5 * np.max(en)
+    falls = crossings(time, en, level, rising=False)
+    if falls.size != 1:
+        raise DataError(f"{label}: expected one falling edge of en, found {falls.size}")
+    rises = crossings(time, en, level, rising=True)
+    rises = rises[rises > falls[0]]
+    if rises.size != 1:
+        raise DataError(f"{label}: expected one rising edge of en after it falls, "
+                        f"found {rises.size}")
+    t_fall, t_rise = float(falls[0]), float(rises[0])
+
+    edges = rising_edges(time, ref)
+    held = INTEGRATING_SHARE * nz + (1 - INTEGRATING_SHARE) * vcp
+    before = edges[START_CYCLES:][edges[START_CYCLES:] - SAMPLE_LEAD <= t_fall]
+    if before.size < DRIFT_SAMPLES:
+        raise DataError(f"{label}: {before.size} settled cycles before en falls, "
+                        f"at least {DRIFT_SAMPLES} needed")
+    samples = np.interp(before - SAMPLE_LEAD, time, held)
+    drift = float(np.polyfit(np.arange(samples.size), samples, 1)[0])
+    start = float(samples[-1])
+
+    after = edges[edges > t_rise]
+    if after.size < REENABLE_CYCLES:
+        raise DataError(f"{label}: {after.size} REF edges after en rises, "
+                        f"{REENABLE_CYCLES} needed")
+    end = float(after[REENABLE_CYCLES - 1] + period(edges, label) - SAMPLE_LEAD)
+    if end > time[-1]:
+        raise DataError(f"{label}: data end at {time[-1]:.4e} s, before the last "
+                        f"sample at {end:.4e} s")
+
+    # course: the start carried on by one drift step at each REF edge after EN rises
+    inside = (time >= t_fall) & (time <= end)
+    steps = np.searchsorted(after, time[inside], side="right")
+    excursion = vcp[inside] - start - drift * steps
+    step = float(np.interp(end, time, held)) - start - drift * REENABLE_CYCLES
+    return {"peak_mv": float(np.max(np.abs(excursion))) * 1e3,
+            "step_mv": abs(step) * 1e3,
+            "drift_uv": drift * 1e6}
 
 
 # ------------------------------------------------------------------------------

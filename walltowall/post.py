@@ -103,9 +103,16 @@ def disable(directory, options):
 
 
 def powerup(directory, options):
-    path = required(directory, "powerup.dat")
-    columns = ["vdd", "ref", "ilow", "ihigh", "idd"]
-    return figures.powerup_figures(*load(path, columns), label=str(path))
+    runs = load_all(directory, "powerup", ["vdd", "ref", "vcp", "ivcp", "idd", "nz", "vset"])
+    for label, (time, *arrays, nz, vset) in runs.items():
+        figures.check_start(vset, {"nz": figures.after_start(time, nz)}, label=label)
+    return figures.powerup_figures({label: arrays[:6] for label, arrays in runs.items()})
+
+
+def reenable(directory, options):
+    path = required(directory, "reenable.dat")
+    started_as_set(path)
+    return figures.reenable_figures(*load(path, ["ref", "en", "vcp", "nz"]), label=str(path))
 
 
 def routes(directory, options):
@@ -123,6 +130,7 @@ BENCHES = {
     "startup": startup,
     "disable": disable,
     "powerup": powerup,
+    "reenable": reenable,
     "routes":  routes,
 }
 

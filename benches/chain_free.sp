@@ -1,0 +1,48 @@
+walltowall_cp chain_free: charge per cycle over phase error on the free filter
+* ------------------------------------------------------------------------------
+* chain_free.sp : phase steps with VCP on the filter from VDD/2
+* ------------------------------------------------------------------------------
+.include fixture.spice
+.include chain_clocks.spice
+.include ../spice/cp_top.spice
+
+* ------------------------------------------------------------------------------
+* Circuit
+* ------------------------------------------------------------------------------
+Xclock      ref  fb                                   clock_free
+Xreference  iref vdd                                  reference
+Xdut        ref  fb  en  iref vcp vdd 0               cp_top
+
+* ------------------------------------------------------------------------------
+* Supply and enable
+* ------------------------------------------------------------------------------
+Vdd         vdd    0   {vdd}
+Ven         en_s   0   {vdd}
+Ren         en_s   en  200
+
+* free filter starts at VDD/2
+.param vstart={vdd/2}
+.csparam vstart={vstart}
+.ic v(vcp)={vstart} v(xdut.xfilter.nz)={vstart}
+
+.save v(ref) v(fb) v(vcp) v(xdut.xfilter.nz)
+.save @c.xdut.xfilter.xci1.c1[i] @c.xdut.xfilter.xci2.c1[i] @c.xdut.xfilter.xci3.c1[i]
+.save @c.xdut.xfilter.xci4.c1[i] @c.xdut.xfilter.xcs.c1[i]
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 0.1n 1130n
+
+* charge into VCP, from the filter capacitors
+let ref = v(ref)
+let fb = v(fb)
+let icp = @c.xdut.xfilter.xci1.c1[i] + @c.xdut.xfilter.xci2.c1[i] + @c.xdut.xfilter.xci3.c1[i] + @c.xdut.xfilter.xci4.c1[i] + @c.xdut.xfilter.xcs.c1[i]
+
+* A failed operating point drops the .ic values, so the start is written for the check.
+let nz = v(xdut.xfilter.nz)
+let vset = vstart + 0 * vcp
+wrdata chain.dat ref fb icp vcp nz vset
+.endc
+.end

@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# split_bench.py : one bench as several single-macro runs of one corner
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from walltowall import post
+from walltowall.decks import SettingsError, corner_settings, simulate
+from walltowall.waveform import DataError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# Each run: its name, its deck, and the parameters of the deck's .param line at
+# the supply vdd. A run writes BENCH.dat in a folder of its own, and the table
+# is kept as RUN.dat beside the others for the bench's figures.
+RUNS = {
+    "chain": [
+        ("chain_low",  "chain_held.sp", lambda vdd: {"hold": 0.5}),
+        ("chain_high", "chain_held.sp", lambda vdd: {"hold": vdd - 0.5}),
+        ("chain_mid",  "chain_free.sp", lambda vdd: None),
+    ],
+    "powerup": [
+        ("powerup_low",  "powerup.sp", lambda vdd: {"hold": 0.5, "start": 0.5, "stop": 3.5e-6}),
+        ("powerup_high", "powerup.sp", lambda vdd: {"hold": vdd - 0.5, "start": 0.0,
+                                                    "stop": 5.0e-6}),
+    ],
+}
+
+
+def run(bench, name, deck, parameters, directory, header, netlist):
+    folder = directory / name
+    folder.mkdir(exist_ok=True)
+    simulate(BENCHES / deck, name, folder, header, netlist, parameters)
+    table = folder / f"{bench}.dat"
+    if not table.is_file():
+        raise DataError(f"{name}: {table} was not written")
+    table.replace(directory / f"{name}.dat")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walltowall.split_bench",
+                                     description="Run a bench's single-macro decks at one "
+                                                 "corner at once and print its figures.")
+    parser.add_argument("bench", choices=RUNS)
+    options = parser.parse_args(argv)
+    try:
+        directory, header, netlist, vdd = corner_settings()
+        runs = RUNS[options.bench]
+        with ThreadPoolExecutor(len(runs)) as pool:
+            jobs = [pool.submit(run, options.bench, name, deck, parameters(vdd),
+                                directory, header, netlist)
+                    for name, deck, parameters in runs]
+            for job in jobs:
+                job.result()
+        results = post.BENCHES[options.bench](directory, None)
+    except SettingsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.4e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
