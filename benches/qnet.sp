@@ -38,7 +38,7 @@ foreach index 1 2 3 4 5
   let point = const.points[$index - 1]
   set point = $&point
   alter vcp dc=$point
-  tran 0.2n 430n
+  tran 0.2n 330n
   let ref = v(ref)
   let icp = i(vcp)
   set file = qnet_{$index}.dat

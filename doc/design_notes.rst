@@ -416,3 +416,56 @@ the right width. The slang front end of Yosys stopped on that delay as
 unsynthesisable. The delay now sits in a branch that synthesis does not read, and
 the flow synthesises the plain assignment, so its netlist and slack are those of the
 gates alone.
+
+19 Generator resistors drawn in segments
+========================================
+
+The 96-square rppd of each cascode-gate generator in cp_bias is drawn as five
+straight segments of 19.2 um joined in Metal1, beside its MOS. Segments shortened to
+make up for the extra contact heads (94.925 um in all) failed LVS, which compares the
+merged length within 1 %. The segments keep the schematic's length, and each joint
+adds two contact heads, so the extracted chain reads about 280 Ohm (1.1 %) more than
+the schematic's one resistor: 25.01 against 24.73 kOhm at typical, 27.48 against
+27.20 kOhm at wcs. That raises the VDS of the bottom devices by about 3 mV, and
+bias_mismatch_sys on the drawn bias reads 0.696 % at its worst (fast, 125 C, 3.6 V)
+against 0.72 % with the schematic bias.
+
+The first layout of cp_bias also broke V2.c1 in 16 places on the mirrored PMOS row,
+where the test for the far edge of a track picked the near one, so the Metal2 stopped
+at the via. The test now compares the track centre with the row edge. The MIM
+decoupling capacitors follow the PCell, which draws the top plate on TopMetal1 and
+the bottom plate on Metal5.
+
+20 Buffer phase margin lost to the first floorplan
+==================================================
+
+The first drawn cp_buffer read a phase margin of 51.7 deg at fast against the 55 deg
+of buffer_pm_drawn. Long Metal3 tracks and Metal2 risers at close spacing coupled the
+high-impedance nodes of the folded stage (FTA to FTB 19 fF, FBB to PTAIL 24 fF, GATE
+to MIRR 12 fF). With the wiring capacitance removed from the extracted netlist the
+margin was 68.5 deg, and removing one net's wiring at a time showed MIRR, FTA, FTB
+and FBB costing the most. No device was resized. The NMOS and PMOS summing rows were
+placed next to each other with the input quads above and below, each riser moved to
+the side of its devices, the track spacing went from 0.4 to 0.6 um and the riser
+pitch from 1.2 to 1.6 um, and bias nets were placed between signal nets. The margin
+came back to 59.2 deg at fast (63.8 at typical).
+
+Two faults of that layout were found by LVS and not by DRC. Quad rows that faced
+each other across one routing channel put their drain strips in the same columns and
+shorted FTA to FTB and FBA to FBB, so both quad rows now face the same way. The cut
+array of Canvas.cuts skips a cut that crowds an earlier one, which left a source strip
+of XMN_PC open; the cascodes now sit where no strip below them shares their column.
+
+21 Filter left uncharged under uic
+==================================
+
+The power-up run at the low window end was meant to hold VCP at 0.5 V from the start
+with the filter charged to the same voltage by .ic, so that no charging current would
+be left after the supply ramp. It still read 3.49 nA at typical, decaying with the
+filter's 0.2 us time constant. With uic, .ic sets nz but not the inner node of each
+cap_cmim, which sits behind the model's 55 mOhm series resistor and starts at 0 V,
+so nz was emptied at once. The deck now sets the inner nodes too, and the bench
+checks that nz still holds its start 10 ns into the run. The charge that the supply
+ramp itself moves through the junctions at VCP (about 300 nA during the ramp) leaves
+the filter with the same time constant, so the low end is read from 2 us after the
+ramp (0.75 nA at typical).
