@@ -27,9 +27,10 @@ track the hv thresholds, which keeps every bottom device just in saturation at t
 window ends.
 
 The macro holds five blocks, each a hand-written SPICE subcircuit. cp_core, which
-holds every transistor whose match sets I_UP and I_DN, is drawn in common centroid
-and simulated from its extracted layout. The other blocks are simulated from their
-schematics with estimated wire loads.
+holds every transistor whose match sets I_UP and I_DN, is drawn in common centroid.
+cp_bias and cp_buffer are drawn too, and the three are simulated from their extracted
+layouts. The PFD and the filter are simulated from their schematics with estimated
+wire loads.
 
 ::
 
@@ -447,10 +448,40 @@ block-run files of the same run folder, which gave every printed figure exactly.
 
 .. image:: model.png
 
-7 Layout of cp_core
-===================
+7 Layout
+========
 
-cp_core is the one block that is drawn. ``layout/cp_core.py`` places the kit's
+Three blocks are drawn, each by its own klayout.db script in layout/ from the kit's
+PCells, with routing placed by hand in Metal1 to Metal3 (the MIM plates in Metal5 and
+TopMetal1). Each script reads or checks its sizes against the block's SPICE file.
+Each block has no DRC error in the kit's KLayout deck and matches its schematic in
+LVS, in its own configuration (run A). The sizes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Block
+     - Size
+     - Area
+     - LVS
+   * - cp_core
+     - 108.7 um x 143.0 um
+     - 15,547 um2
+     - 39 devices, 12 ports
+   * - cp_bias
+     - 76.6 um x 119.2 um
+     - 9,131 um2
+     - 20 devices, 8 ports
+   * - cp_buffer
+     - 119.6 um x 125.2 um
+     - 15,256 um2
+     - 33 devices, 7 ports
+
+7.1 cp_core
+-----------
+
+``layout/cp_core.py`` places the kit's
 nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
 against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
 measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
@@ -486,6 +517,36 @@ The largest difference between groups that share a mirror is 0.142 Ohm (NMOS) an
 (route_error, at most 0.2 %).
 
 .. image:: cp_core_layout.png
+
+7.2 cp_bias
+-----------
+
+The NMOS row (enable inverter, pull-downs, the three 10 uA sinks XNA, XNB and XNI
+side by side in one orientation between dummies, and the NMOS generator XMCN) faces
+a ptap strip and the VSS rail. The mirrored PMOS row (pull-ups, the mirror pair XPD
+and XPB between dummies, and the PMOS generator XMCP) faces an ntap strip and the
+VDD rail under one NWell. Each generator's rppd sits beside its MOS, drawn as five
+straight segments of 19.2 um joined in Metal1, which extract about 1.1 % above the
+schematic's single resistor (design note 19). The decoupling MIMs sit beyond the
+rails, those of VBN and VBNC below the NMOS row and those of VBP and VBPC above the
+PMOS row. bias_mismatch_sys, the systematic mismatch with the drawn bias and the
+other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %).
+
+.. image:: cp_bias_layout.png
+
+7.3 cp_buffer
+-------------
+
+Both input pairs are common-centroid quads of two rows, D A B D over D B A D, with
+shorted dummies at the row ends and both rows facing the same way, so each half is
+wired like its partner. The summing stage's matched pairs sit side by side in one
+orientation, the NMOS and PMOS summing rows face each other across the well edge, and
+the Miller capacitor and its zero resistor sit beside the output stage.
+buffer_pm_drawn, the phase margin with the drawn buffer and the other blocks as
+schematics, is 59.2 deg at its worst (fast; limit 55 deg). The routing was arranged
+for it (design note 20).
+
+.. image:: cp_buffer_layout.png
 
 8 Logic view of the PFD
 =======================

@@ -469,3 +469,128 @@ checks that nz still holds its start 10 ns into the run. The charge that the sup
 ramp itself moves through the junctions at VCP (about 300 nA during the ramp) leaves
 the filter with the same time constant, so the low end is read from 2 us after the
 ramp (0.75 nA at typical).
+
+22 Net charge at zero phase error
+=================================
+
+With cp_bias and cp_buffer extracted, the model bench traced the terms of the net
+charge Q0 = I_UP w_UP - I_DN w_DN + Q_inj at each corner (signoff sim of the model
+bench, all four corners at once). The UP pulse was the shorter at every corner, and
+the injection term changed sign between slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - w_UP - w_DN (ps)
+     - Injection at 0.5 V (fC)
+     - t_rst (ns)
+     - qnet over the window (fC)
+   * - tt
+     - -41.6
+     - +1.13
+     - 1.35
+     - -2.98 to -4.19
+   * - slow
+     - -73.0
+     - +5.56
+     - 2.14
+     - -1.29 to -3.93
+   * - slow_cold
+     - -25.8
+     - +0.55
+     - 1.31
+     - -2.15 to -2.78
+   * - fast
+     - -30.2
+     - -1.58
+     - 0.93
+     - -4.71 to -5.28
+
+The width term is the largest at every corner, so the UPB fall was made earlier:
+the NMOS that pulls UPB low in the pfd's output stage went from 8/0.6 to a wider
+two-finger device. Three attempts were run, each as qnet at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst qnet tt / slow / slow_cold / fast (fC)
+   * - 1
+     - UPB pull-down 12/0.6, ng=2
+     - 1.99 / 4.84 / 2.49 / 0.91
+   * - 2
+     - UPB pull-down 10.4/0.6, ng=2
+     - 1.03 / 2.56 / 0.89 / 2.46
+   * - 3
+     - as 2, and the reset driver NMOS 1.2/1 instead of 1/1 (t_rst about 8 % shorter)
+     - 0.99 / 2.54 / 0.92 / 2.38
+
+Attempt 2 is kept. Attempt 3 gained 0.02 fC at slow but took chain_gain_lo at fast
+from 97.5 to 96.9 fC/ns. The target of 2 fC is missed by 0.56 fC at slow (VCP 0.5 V)
+and by 0.46 fC at fast (VCP 2.8 V). The reason is in attempt 1: a knob that acts
+through gate delays moves the charge by 1.25 times its typical amount at slow and 0.88
+times at fast, while the remaining charge needs more correction at fast than at slow.
+The two corners now sit on either side of zero, so this knob alone cannot bring the
+worst below about 2.5 fC. The slow corner also spreads 2.65 fC over the window, from
+the rise of I_DN over VCP times its 2.1 ns reset pulse, so no shift of the whole window
+holds |Q0| within 1 fC there, and the model's static phase offset target of 10 ps
+(|Q0| at most 1 fC at 100 fC/ns) is out of reach at slow with this detector. A shorter
+reset pulse at slow, with a delay that spreads less over corners than the present weak
+driver, is the next step.
+
+23 VCP excursion when EN rises under running clocks
+===================================================
+
+The re-enable bench (REF = FB at 20 MHz, VCP on the free filter from VDD/2, EN low
+for 0.5 us) read a peak excursion of 31.2 mV at typical and 26.9 mV at slow_cold,
+with the bias and buffer as schematics, against a target of 10 mV. The lasting step 20
+cycles later was 0.5 mV, inside its 2 mV. Currents into VCP were read by pin in a copy
+of the deck at slow_cold: when EN rises, the buffer comes back while VIDLE has sagged
+to 1.17 V, overshoots to 2.1 V and returns within 30 ns, and its input stage puts about
+20 fC into VCP within 20 ns, where the 2 pF shunt takes it before the 10 kOhm passes it
+on. The core's cascode source nodes add about 10 fC as VBNC and VBPC return.
+
+Four changes were tried at slow_cold, each in a copy of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Peak (mV)
+     - Step (mV)
+   * - none
+     - 26.9
+     - 0.51
+   * - detector held in reset until 300 ns after EN rises
+     - 26.7
+     - 0.70
+   * - 2 pF from IBUF to VDD in cp_buffer, a slow start of the buffer bias
+     - 33.0
+     - 0.48
+   * - VBNC and VBPC left on their decoupling while disabled (XOFC, XOFQ removed)
+     - 36.7
+     - 4.78
+   * - VIDLE tied to VCP by a transmission gate while EN is low
+     - 110
+     - 23.9
+
+None was kept. Holding the detector in reset, which was the first guess, does not act
+on the cause, because no pulse reaches the switches in the cycles where VCP moves. A
+remedy would sequence the enable, so that the buffer holds VIDLE at VCP before the
+sources return, and keep VIDLE from sagging when EN falls. That changes both drawn
+blocks, and the peak row stays open in signoff/pending.
+
+24 Start-up settling read at the falling EN edge
+================================================
+
+With cp_bias and cp_buffer extracted, the startup row read 11.0 us at fast against
+its 10 us limit, although both currents sat within 0.1 % of their final value from
+1.5 us on. The enabled segment ended where EN had fallen by 1 %, and the extracted
+bias, with less wiring capacitance than the schematic's estimates, let the source
+current fall 3.6 % in the first 10 ps of the EN edge, before EN crossed that level.
+The drop of the disable edge was read as a current that had not settled. The segment
+now ends 50 ns before EN starts to fall, the guard already used for the off current,
+and the run's own data read 0.101 us at fast. A test holds a current that falls just
+before the EN edge.

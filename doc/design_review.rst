@@ -179,3 +179,62 @@ crossings, and sf and fs). Two findings held.
        mid-window. The drawn source routes of matched groups are computed by the
        layout script and turned into current (design note 10).
      - mismatch_sys and core_mismatch_sys on the extracted core; route_error
+
+4 Review of the work beyond the specification
+=============================================
+
+The plan for the drawn blocks, the net-charge centring, the trimmed mode and the CI
+budget was reviewed against the landed macro, and the landed macro was run again
+outside CI. The findings that concern the drawn bias and buffer, the centring, the
+CI budget and the re-enable are below. R12, R14 and the rest of R13 concern the trim,
+the drawn filter and the drawn detector, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Centring on the UP-DN width alone: at slow the width term is -7.3 fC and
+       the rest of the net charge +3.5 to +6.4 fC, so a delay knob that zeroes the
+       width leaves at least 5.4 fC at slow, and the needed correction changes sign
+       between slow and fast.
+     - risks the centring targets
+     - Each term traced per corner from the model bench's runs. The UPB fall was
+       made earlier (UPB pull-down 10.4/0.6), which took the worst qnet from 5.3 to
+       2.56 fC. Three attempts are recorded; 2 fC and 10 ps are missed at slow and
+       fast (design note 22).
+     - qnet at every corner; the model bench's offset per corner
+   * - R13
+     - Rows that cannot see their own block's slips. For the drawn bias and buffer,
+       a row on the whole macro would pass a wrong resistor length or a cut tail
+       link that LVS alone finds.
+     - the rows would miss a layout fault
+     - Each drawn block has its own configuration with its locked row on that block
+       alone and one planted layout fault: a missing Via2 at the generator
+       resistors of cp_bias, a missing tail jumper in the NMOS input quad of
+       cp_buffer.
+     - bias_mismatch_sys, buffer_pm_drawn; both faults caught by LVS
+   * - R15
+     - CI budget: chain (13 CPU-minutes a corner) and powerup (8.4) broke the
+       8-minute limit for one ngspice run, and the pass was about 155 CPU-minutes
+       before any new block was drawn.
+     - blocks CI on a 2-core machine
+     - chain runs as three single-macro decks and powerup as two, each at once
+       from one command bench, with as few cycles as each figure needs; qnet reads
+       four settled cycles. CI prints the CPU time of the pass and of its longest
+       ngspice runs (design note 24).
+     - the CPU time that .ci/run prints
+   * - R16
+     - Re-enable under running clocks: with REF = FB and VCP on the free filter,
+       taking EN low and high again moves VCP by tens of millivolts in the first
+       cycles after EN rises.
+     - degrades a power-down mode that a detector PLL uses
+     - The cause is the buffer's return with VIDLE far from VCP, not the detector
+       (design note 23). Four changes were tried and none kept; a sequenced enable
+       of buffer and sources is open.
+     - reenable_peak (open, in signoff/pending) and reenable_step, every corner

@@ -332,6 +332,14 @@ def test_startup_known_figures():
     assert figures["off_ua"] == pytest.approx(0.5)
 
 
+def test_startup_ignores_feedthrough_just_before_en_falls():
+    time, vdd, en, isrc, vbn = startup_run()
+    early = (time > 4 * US - 5 * NS) & (time <= 4 * US)
+    isrc[early] = 96 * UA
+    figures = startup_figures({"up": (time, vdd, en, isrc, vbn)})
+    assert figures["settle_us"] == pytest.approx(1.7 + 0.98e-3 - 0.999, rel=1e-4)
+
+
 def test_startup_worst_in_either_order():
     up = startup_run()
     dn = startup_run(second_end=7.0 * US, vbn_peak=1.5)

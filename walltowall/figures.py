@@ -19,7 +19,7 @@ FINAL_WINDOW = 0.2e-6
 SETTLE_BAND = 0.01
 SUPPLY_REACHED = 0.999
 EDGE_START = 0.99
-# gate feedthrough of the EN edge itself is no off current
+# feedthrough of an EN edge is neither settling nor off current
 EDGE_GUARD = 50e-9
 START_TOLERANCE = 5e-3
 DC_OFFSET_LIMIT = 1e-3
@@ -341,10 +341,12 @@ def startup_run(time, vdd, en, isrc, vbn, expect, tolerance, label="startup"):
     t_en = rises[0]
     t_end = time[-1]
 
-    # The enabled segment ends where EN starts to fall, and the disabled one where
-    # it starts to rise, so that neither edge counts as a settling or an off current.
+    # The enabled segment ends a guard time before EN starts to fall, and the
+    # disabled one where it starts to rise, so that neither edge counts as a
+    # settling or an off current. The guard is needed because the current answers
+    # the falling edge's feedthrough within its first 1 %.
     t_fall = crossings(time, en, EDGE_START * np.max(en), rising=False)
-    t_fall = float(t_fall[(t_fall > t_on) & (t_fall <= t_off)][0])
+    t_fall = float(t_fall[(t_fall > t_on) & (t_fall <= t_off)][0]) - EDGE_GUARD
     t_rise = crossings(time, en, (1 - EDGE_START) * np.max(en), rising=True)
     t_rise = float(t_rise[(t_rise > t_off) & (t_rise <= t_en)][0])
 

@@ -106,10 +106,13 @@ last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit un
     make plots   # the datasheet's curves from the sign-off run's folders
 
 `make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `make layout` draws
-cp_core into `build/gds/cp_core.gds` and prints the resistance of its source routes,
-and `make layout-png` also redraws `doc/cp_core_layout.png`. `make test` draws the
-layout before sign-off. `.ci/run` installs the apt and Python packages that the
-project uses and runs `make test`. Icarus, Yosys and the OpenROAD flow of the kit
+cp_core, cp_bias and cp_buffer into `build/gds/` and prints the resistance of the
+core's source routes, and `make layout-png` also redraws `doc/BLOCK_layout.png`.
+`make test` draws the layouts before sign-off. The Python packages live in a virtual
+environment, `build/venv`, which make creates from `requirements.txt`, so the
+distribution's own interpreter can come first on PATH. `.ci/run` installs the apt
+packages that the project uses, runs `make test`, and prints the CPU time of the
+pass and of its longest ngspice runs. Icarus, Yosys and the OpenROAD flow of the kit
 (`$FLOW_HOME`) are needed for the logic rows.
 
 Three records are made by hand, outside CI, and each rewrites its document in doc/
@@ -127,12 +130,12 @@ makes the target exit non-zero.
 | Folder | Contents |
 |---|---|
 | spice/ | the blocks and cp_top |
-| benches/ | one ngspice deck a bench, the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, and in `benches/model/` the block runs of the model |
-| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`) and the model bench (`model_bench.py`) |
+| benches/ | one ngspice deck a bench (chain and powerup have one deck a macro), the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, and in `benches/model/` the block runs of the model |
+| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), and the deck runner both use (`decks.py`) |
 | rtl/ | the PFD logic view in SystemVerilog |
 | tb/ | the self-checking Icarus bench and the reset test of the logic view |
 | flow/ | the stock-flow settings and script for the logic view, and the slack and violation reader |
-| layout/ | the klayout.db script that draws cp_core, and the route-resistance arithmetic |
+| layout/ | one klayout.db script a drawn block (cp_core, cp_bias, cp_buffer), the kit facts they share (`kit.py`), and the route-resistance arithmetic |
 | tests/ | pytest tests of the measurement scripts, the model, the layout script's arithmetic and the record reader, their small input tables in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off one |
