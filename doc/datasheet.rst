@@ -156,9 +156,10 @@ not rated.
 The table gives every figure of the specification and the project's own rows, each
 the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, slow
 passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
-fast passives) unless a corner is named. "Extracted core" means the macro with
-cp_core simulated from its extracted layout (capacitance only) and the other blocks
-from their schematics. Every figure comes from run A unless another run is named.
+fast passives) unless a corner is named. "Extracted blocks" means the macro with
+cp_core, cp_bias and cp_buffer simulated from their extracted layouts (capacitance
+only) and the PFD and filter from their schematics. Every figure comes from run A
+unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -171,49 +172,49 @@ from their schematics. Every figure comes from run A unless another run is named
      - Source
    * - mismatch_sys, systematic \|I_UP - I_DN\| / ICP over the window, no mismatch models
      - at most 2 %
-     - 0.72 %
+     - 0.70 %
      - fast, 125 C, 3.6 V
-     - extracted core
+     - extracted blocks
    * - core_mismatch_sys, the same on cp_core with its bias and buffer (signoff/cp_core.toml)
      - at most 2 %
      - 0.72 %
      - fast, 125 C, 3.6 V
-     - extracted core
+     - extracted blocks
    * - icp_deviation, I_UP or I_DN over the window from its value at VDD/2
      - at most 3 %
-     - 0.53 %
+     - 0.52 %
      - fast
-     - extracted core
+     - extracted blocks
    * - mismatch_random, mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2, 30 samples
      - within +-6 %
-     - -1.89 % to 2.31 %
+     - -1.99 % to 1.66 %
      - tt
-     - extracted core, mismatch models
+     - extracted blocks, mismatch models
    * - qnet, net charge per cycle at zero phase error over the window
      - at most 15 fC
-     - 5.30 fC
-     - fast
-     - extracted core
+     - 2.57 fC
+     - slow
+     - extracted blocks
    * - chain_gain_lo_tt, least charge per cycle over phase error
      - at least 95 fC/ns
-     - 98.50 fC/ns
+     - 98.34 fC/ns
      - tt
-     - extracted core
+     - extracted blocks
    * - chain_gain_hi_tt, greatest charge per cycle over phase error
      - at most 105 fC/ns
-     - 100.51 fC/ns
+     - 100.68 fC/ns
      - tt
-     - extracted core
+     - extracted blocks
    * - chain_gain_lo
      - at least 95 fC/ns
-     - 97.51 fC/ns
-     - fast
-     - extracted core
+     - 97.03 fC/ns
+     - slow_cold
+     - extracted blocks
    * - chain_gain_hi
      - at most 105 fC/ns
-     - 100.94 fC/ns
-     - slow
-     - extracted core
+     - 101.41 fC/ns
+     - slow_cold
+     - extracted blocks
    * - supply_current at 20 MHz, reference branch included
      - at most 1.6 mA
      - 0.887 mA
@@ -221,23 +222,23 @@ from their schematics. Every figure comes from run A unless another run is named
      - extracted core
    * - buffer_pm, buffer phase margin with the idle branch
      - at least 55 deg
-     - 63.2 deg
+     - 59.1 deg
      - fast
-     - extracted core
+     - extracted blocks
    * - startup, settling of I_UP and I_DN to 1 %
      - at most 10 us
-     - 0.119 us
+     - 0.120 us
      - slow
-     - extracted core
+     - extracted blocks
    * - noise (stretch), output noise current at 1 MHz, both sources on
      - at most 10 pA/rtHz
-     - 8.16 pA/rtHz
+     - 8.17 pA/rtHz
      - slow
-     - extracted core, estimate from .noise
+     - extracted blocks, estimate from .noise
    * - model_agreement, worst \|model - transistors\| of the net charge
      - at most 3 fC
-     - 0.40 fC
-     - slow
+     - 0.51 fC
+     - fast
      - model against extracted core
    * - pfd_bench, failures of the logic view against its reference model
      - 0
@@ -266,39 +267,59 @@ from their schematics. Every figure comes from run A unless another run is named
      - logic (OpenROAD)
    * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
      - at most 5 nA
-     - 1.63 nA
-     - slow
-     - extracted core
+     - 1.14 nA
+     - slow_cold
+     - extracted blocks
    * - powerup_supply (own row), supply current in the same window
      - at most 20 uA
      - 9.37 uA
      - fast
-     - extracted core
+     - extracted blocks
    * - disable_leakage (own row), VCP current with EN low
      - at most 5 nA
-     - 1.50 nA
-     - slow
-     - extracted core
+     - 0.52 nA
+     - tt
+     - extracted blocks
    * - disable_supply (own row), supply current with EN low
      - at most 20 uA
-     - 9.38 uA
+     - 9.39 uA
      - fast
-     - extracted core
+     - extracted blocks
    * - startup_off (own row), source current with EN low
      - at most 0.1 uA
-     - 0.00042 uA
-     - tt
-     - extracted core
+     - 0.00053 uA
+     - slow
+     - extracted blocks
    * - startup_vbn_peak (own row), peak of VBN at the supply ramp and EN edges
      - at most 3.3 V
      - 1.44 V
      - slow_cold
-     - extracted core
+     - extracted blocks
    * - route_error (own row, signoff/cp_core.toml), current error of the drawn source routes
      - at most 0.2 %
      - 0.017 %
      - fast
      - layout script and extracted core
+   * - bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone
+     - at most 2 %
+     - 0.70 %
+     - fast, 125 C, 3.6 V
+     - extracted bias, other blocks schematic
+   * - buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone
+     - at least 55 deg
+     - 59.2 deg
+     - fast
+     - extracted buffer, other blocks schematic
+   * - reenable_step (own row), lasting step of the filter voltage 20 cycles after EN rises, clocks running
+     - at most 2 mV
+     - 1.68 mV
+     - slow
+     - extracted blocks
+   * - reenable_peak (own row, open), peak VCP excursion from EN falling to 20 cycles after it rises
+     - at most 10 mV
+     - 22.2 mV, missed
+     - tt
+     - extracted blocks
 
 The runs are listed below.
 
@@ -310,8 +331,9 @@ The runs are listed below.
      - Command and date
    * - A
      - ``bash .ci/run`` in a clean clone, which runs ``make test`` (pytest, then
-       ``signoff run`` on signoff/walltowall_cp.toml and signoff/cp_core.toml), on
-       2026-12-22, 27 min 56 s on 8 cores; SIGNOFF PASS for both configurations
+       ``signoff run`` on each configuration in signoff/), on 2026-12-22, @WALL@ on
+       8 cores; SIGNOFF OPEN for walltowall_cp with only reenable_peak open, SIGNOFF
+       PASS for cp_core, cp_bias and cp_buffer
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
        2026-12-22 (supply current 0.887 mA at both, start check passed)
@@ -381,46 +403,48 @@ the window, with their sign, and the offset is given over the window.
      - ripple (mV)
      - noise (pA/rtHz)
    * - tt
-     - 1.353
-     - -41.7
-     - -4.02
-     - -4.20
-     - 0.35
-     - 26.6 to 40.1
-     - 2.12
-     - 1.31
-   * - slow
-     - 2.136
-     - -73.0
-     - -3.80
-     - -3.96
+     - 1.369
+     - -10.4
+     - -0.76
+     - -1.04
      - 0.40
-     - 9.0 to 37.9
-     - 2.22
-     - 1.70
+     - -6.4 to 7.5
+     - 0.45
+     - 1.30
+   * - slow
+     - 2.159
+     - -26.4
+     - +3.05
+     - +2.57
+     - 0.49
+     - -30.5 to -1.0
+     - 2.05
+     - 1.71
    * - slow_cold
-     - 1.306
-     - -25.9
-     - -2.58
-     - -2.79
-     - 0.32
-     - 18.5 to 25.8
-     - 1.23
+     - 1.323
+     - +8.0
+     - +1.31
+     - +0.92
+     - 0.39
+     - -13.1 to -5.7
+     - 0.62
      - 1.20
    * - fast
-     - 0.926
-     - -30.2
-     - -4.99
-     - -5.30
-     - 0.40
-     - 43.0 to 49.7
-     - 2.90
-     - 1.04
+     - 0.937
+     - -7.5
+     - -1.99
+     - -2.47
+     - 0.51
+     - 13.0 to 19.8
+     - 1.15
+     - 1.03
 
-The offset is positive, REF leading FB, at every corner, because the UP pulse is
-shorter than the DN pulse. The ripple and noise columns are the worst over the
-window. The filter fitted at each corner ranges from 8.91 kOhm, 18.0 pF and 1.81 pF
-at fast to 11.2 kOhm, 22.0 pF and 2.21 pF at slow.
+The offset is negative, REF lagging FB, where the net charge is positive. With the
+earlier UPB fall of design note 22 the offset lies within 10 ps over the window at
+typical, and spans -30.5 to -1.0 ps at slow, -13.1 to -5.7 ps at slow_cold and 13.0
+to 19.8 ps at fast, so the aim of 10 ps is missed at those corners. The ripple and
+noise columns are the worst over the window. The filter fitted at each corner ranges
+from 8.91 kOhm, 18.0 pF and 1.81 pF at fast to 11.2 kOhm, 22.0 pF and 2.21 pF at slow.
 
 6 Typical characteristics
 =========================
@@ -608,10 +632,16 @@ EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD
 and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
 filter holds the control voltage. The disable and powerup benches hold the mean VCP
 current below 5 nA (section 4). On the 22 pF filter that limit moves VCP by at most
-0.23 V per ms, and the worst figure, 1.63 nA, by 74 mV per ms, so the time held in
+0.23 V per ms, and the worst figure, 1.14 nA, by 52 mV per ms, so the time held in
 power-down sets how far the loop must relock. After EN rises the currents settle
 within 1 % in the startup figure of section 4. EN may be held low through a supply
 ramp.
+
+Taking EN low and high again while the clocks run leaves the filter within 1.68 mV
+of its course 20 cycles later (reenable_step), but VCP itself moves by up to 22 mV
+in the first cycle after EN rises (reenable_peak, which misses its 10 mV aim). The
+buffer returns while VIDLE has sagged, and its input stage couples the recovery into
+VCP (design note 23). A VCO driven from VCP sees that step for about one cycle.
 
 9.3 Reference current
 ---------------------
