@@ -535,8 +535,8 @@ times at fast, while the remaining charge needs more correction at fast than at 
 The two corners now sit on either side of zero, so this knob alone cannot bring the
 worst below about 2.5 fC. The slow corner also spreads 2.65 fC over the window, from
 the rise of I_DN over VCP times its 2.1 ns reset pulse, so no shift of the whole window
-holds |Q0| within 1 fC there, and the model's static phase offset target of 10 ps
-(|Q0| at most 1 fC at 100 fC/ns) is out of reach at slow with this detector. A shorter
+holds \|Q0\| within 1 fC there, and the model's static phase offset target of 10 ps
+(\|Q0\| at most 1 fC at 100 fC/ns) is out of reach at slow with this detector. A shorter
 reset pulse at slow, with a delay that spreads less over corners than the present weak
 driver, is the next step.
 
@@ -594,3 +594,70 @@ The drop of the disable edge was read as a current that had not settled. The seg
 now ends 50 ns before EN starts to fall, the guard already used for the off current,
 and the run's own data read 0.101 us at fast. A test holds a current that falls just
 before the EN edge.
+
+25 CI cost with the bias and buffer drawn
+=========================================
+
+One CI pass of the macro with only the core drawn spent about 135 CPU-minutes in
+ngspice, and the model bench and the flow brought it to about 155, above the 150
+CPU-minutes that a 2-core machine allows within CI's time. The chain run (13
+CPU-minutes a corner) and the powerup run (8.4) each broke the 8 CPU-minute limit for
+one ngspice run. Drawing cp_bias and cp_buffer adds parasitics to every bench of the
+macro, and the re-enable bench and two configurations were new.
+
+The coverage stayed as it was and the simulated time was cut.
+
+* chain runs as three single-macro decks, held at 0.5 V and VDD-0.5 V and on the free
+  filter, started at once by one command bench (walltowall/split_bench.py). Six
+  zero-error cycles stay, and each step of +1, -1, +5 and -5 ns lasts two cycles at a
+  held point and three on the free filter, where the VCP node still moves in the
+  second cycle. 70 macro-cycles went down to 50.
+* powerup runs as two single-macro decks. At the low end VCP and the filter start at
+  0.5 V (design note 21), so that run is read from 3 us and stops at 3.5 us. The high
+  end ramps VCP with the supply and is read from 4.5 us. Each window is 8 cycles,
+  where it was 20. 110 cycles of two macros went down to 70 and 100 cycles of one.
+* qnet reads four settled cycles after the first two, where it read six. The mean
+  moved by at most 0.03 fC (attempt 2 of design note 22, all four corners).
+
+The costs per corner, from the CPU time of each ngspice run that .ci/run logs, are
+listed below. The figures before the change are those of the CI pass of the macro
+with the core drawn; those after come from run A of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (CPU-minutes a corner)
+     - After (CPU-minutes a corner)
+   * - chain
+     - 13
+     - 7.4 (0.5 V 2.2, VDD-0.5 V 2.2, free filter 3.0)
+   * - powerup
+     - 8.4
+     - 6.6 (low end 2.7, high end 3.9)
+   * - model (its qnet run 2.5)
+     - about 5
+     - 4.6
+   * - qnet
+     - 3.1
+     - 3.0
+   * - reenable (new)
+     - none
+     - 2.1
+   * - disable
+     - 1.9
+     - 2.0
+   * - sources, at every supply and temperature point of four configurations
+     - not recorded
+     - 7.0 in all, 86 runs
+   * - startup, pm, supply, noise
+     - not recorded
+     - 1.9
+   * - pfd_pass_gate_rail fault (qnet at four corners)
+     - 10.6 in all
+     - 9.6 in all
+
+The pass took 131 CPU-minutes in all, 128 of them in 179 ngspice runs, the longest
+3.97 CPU-minutes (powerup at the high end), and 18.8 minutes of wall time on 8 cores.
+The three block configurations add 2.3 CPU-minutes, most of it the bias fault's
+sources runs.

@@ -227,7 +227,7 @@ the drawn filter and the drawn detector, and are not built yet.
      - chain runs as three single-macro decks and powerup as two, each at once
        from one command bench, with as few cycles as each figure needs; qnet reads
        four settled cycles. CI prints the CPU time of the pass and of its longest
-       ngspice runs (design note 24).
+       ngspice runs (design note 25).
      - the CPU time that .ci/run prints
    * - R16
      - Re-enable under running clocks: with REF = FB and VCP on the free filter,
