@@ -449,9 +449,10 @@ from 8.91 kOhm, 18.0 pF and 1.81 pF at fast to 11.2 kOhm, 22.0 pF and 2.21 pF at
 6 Typical characteristics
 =========================
 
-Every curve below comes from run A and is drawn by ``make plots`` (doc/plots.py).
+Every curve below is drawn by ``make plots`` (doc/plots.py) from the run folders of
+the first clean-clone run of this macro, whose figures run A repeated.
 The first figure shows I_UP and I_DN over VCP and their systematic mismatch at each
-corner (sources bench, extracted core).
+corner (sources bench, extracted blocks).
 
 .. image:: sources.png
 
@@ -466,9 +467,7 @@ zero-error charge of its run is taken off, is shown next.
 .. image:: chain.png
 
 The model's static phase offset over VCP, and its net charge at zero phase error
-beside the transistors', are shown next. The model records of run A were written
-before a fix that keeps their per-point columns, so they were written again from the
-block-run files of the same run folder, which gave every printed figure exactly.
+beside the transistors', are shown next.
 
 .. image:: model.png
 
