@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from kit import Canvas, schematic_devices, snap, write_png
+from kit import Canvas, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_bias.spice"
@@ -411,15 +411,10 @@ def main():
     for name, length in lengths:
         print(f"{name}: {SEGMENTS} segments of {length:g} um")
 
-    gds = Path(options.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(gds))
-    box = canvas.top.dbbox()
-    print(f"wrote {gds}, {box.width():.2f} x {box.height():.2f} um")
+    width, height = canvas.save(options.gds, options.png)
+    print(f"wrote {options.gds}, {width:.2f} x {height:.2f} um")
     if options.png:
-        write_png(gds, options.png, 600 * box.width() / box.height(), 600)
         print(f"wrote {options.png}")
-
 
 if __name__ == "__main__":
     main()

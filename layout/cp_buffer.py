@@ -6,7 +6,7 @@ import argparse
 import copy
 from pathlib import Path
 
-from kit import Canvas, schematic_devices, snap, write_png
+from kit import Canvas, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_buffer.spice"
@@ -459,12 +459,9 @@ def main():
     canvas = Canvas("cp_buffer")
     width, height = build(canvas)
 
-    gds = Path(options.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(gds))
-    print(f"wrote {gds}, {width:.2f} um x {height:.2f} um")
+    canvas.save(options.gds, options.png)
+    print(f"wrote {options.gds}, {width:.2f} um x {height:.2f} um")
     if options.png:
-        write_png(gds, options.png, 600, round(600 * height / width))
         print(f"wrote {options.png}")
 
 

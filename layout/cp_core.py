@@ -6,7 +6,7 @@ import argparse
 from pathlib import Path
 
 import routes
-from kit import CUT_RULES, Canvas, schematic_devices, snap, write_png
+from kit import CUT_RULES, Canvas, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -650,15 +650,13 @@ def main():
     sheet = build(canvas)
 
     gds = Path(options.gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(gds))
+    canvas.save(gds, options.png, height=860)
     with open(gds.parent / "cp_core_routes.txt", "w") as out:
         for name, value in sheet.items():
             out.write(f"{name} = {value:.4f}\n")
             print(f"{name} = {value:.4f} Ohm")
     print(f"wrote {gds}")
     if options.png:
-        write_png(gds, options.png)
         print(f"wrote {options.png}")
 
 

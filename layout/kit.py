@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -145,6 +146,16 @@ class Canvas:
     def place(self, cell, x, y, mirrored=False):
         trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(snap(x), snap(y)))
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+    def save(self, gds, png=None, height=600):
+        """Write the GDS, and a picture of the given height if png is set; return the size in um."""
+        gds = Path(gds)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(gds))
+        box = self.top.dbbox()
+        if png:
+            write_png(gds, png, round(height * box.width() / box.height()), height)
+        return box.width(), box.height()
 
     def region(self, cell, layer):
         index = self.layout.find_layer(*LAYERS[layer])

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from walltowall import figures
+from walltowall import figures, post
 from walltowall.decks import SettingsError, check_end, corner_settings, simulate, tran_stop
 from walltowall.model import (ChargePumpModel, Injection, LoopFilter, NoiseDensity,
                               PulseWidths, Sources, worst_difference)
@@ -239,8 +239,7 @@ def main(argv=None):
         return 1
 
     (directory / "model.json").write_text(json.dumps({**record, "figures": results}, indent=1) + "\n")
-    for name, value in results.items():
-        print(f"{name} = {value:.4e}")
+    post.print_figures(results)
     return 0
 
 

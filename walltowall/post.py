@@ -139,6 +139,11 @@ BENCHES = {
 # Command line
 # ------------------------------------------------------------------------------
 
+def print_figures(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.4e}")
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m walltowall.post",
                                      description="Print the figures of one testbench.")
@@ -170,8 +175,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.4e}")
+    print_figures(results)
     return 0
 
 

@@ -63,8 +63,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        print(f"{name} = {value:.4e}")
+    post.print_figures(results)
     return 0
 
 
