@@ -331,8 +331,8 @@ The runs are listed below.
      - Command and date
    * - A
      - ``bash .ci/run`` in a clean clone, which runs ``make test`` (pytest, then
-       ``signoff run`` on each configuration in signoff/), on 2026-12-22, @WALL@ on
-       8 cores; SIGNOFF OPEN for walltowall_cp with only reenable_peak open, SIGNOFF
+       ``signoff run`` on each configuration in signoff/), on 2026-12-22, 37.8 min on
+       8 cores shared with a second clean-clone run, 148.0 CPU-minutes; SIGNOFF OPEN for walltowall_cp with only reenable_peak open, SIGNOFF
        PASS for cp_core, cp_bias and cp_buffer
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on

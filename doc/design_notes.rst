@@ -621,7 +621,8 @@ The coverage stayed as it was and the simulated time was cut.
 
 The costs per corner, from the CPU time of each ngspice run that .ci/run logs, are
 listed below. The figures before the change are those of the CI pass of the macro
-with the core drawn; those after come from run A of the datasheet.
+with the core drawn; those after come from the first clean-clone run of the present
+circuit, alone on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -657,7 +658,10 @@ with the core drawn; those after come from run A of the datasheet.
      - 10.6 in all
      - 9.6 in all
 
-The pass took 131 CPU-minutes in all, 128 of them in 179 ngspice runs, the longest
+That pass took 131 CPU-minutes in all, 128 of them in 179 ngspice runs, the longest
 3.97 CPU-minutes (powerup at the high end), and 18.8 minutes of wall time on 8 cores.
 The three block configurations add 2.3 CPU-minutes, most of it the bias fault's
-sources runs.
+sources runs. Run A of the datasheet, with a second clean-clone run on the same 8
+cores, counted 148.0 CPU-minutes and 5.35 for its longest ngspice run, since two
+passes at once slow each core. Both are under the 150 CPU-minutes and 8 CPU-minutes
+of the budget, the first with 19 CPU-minutes to spare and the second with 2.

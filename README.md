@@ -80,9 +80,12 @@ its schematic (cp_core in 39 devices and 12 ports, cp_bias in 20 and 8, cp_buffe
 | tests/faults/bias_resistor_head_via.patch, the inner head of each generator resistor of cp_bias without its Via2 (signoff/cp_bias.toml) | LVS | nx and px unmatched |
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-22, @WALL@
-of wall time on 8 cores and @CPU@ CPU-minutes, the longest ngspice run @LONG@
-CPU-minutes. Verdicts: SIGNOFF OPEN for walltowall_cp, with only reenable_peak open,
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-22, 37.8 min
+of wall time on 8 cores shared with a second clean-clone run (the same pass with the
+distribution's Python first on PATH), 148.0 CPU-minutes, the longest ngspice run 5.35
+CPU-minutes. Alone on the machine, the first clean-clone run of the same circuit took
+18.8 min and 131 CPU-minutes, with the longest ngspice run 3.97 CPU-minutes; it read
+every figure above but startup, whose reading was mended after it (design note 24). Verdicts: SIGNOFF OPEN for walltowall_cp, with only reenable_peak open,
 and SIGNOFF PASS for cp_core, cp_bias and cp_buffer.
 
 `signoff/pending` holds two items. One is a 'tool:' item: the extraction gives each
