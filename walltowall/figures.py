@@ -394,7 +394,7 @@ DRIFT_SAMPLES = 3
 
 def reenable_figures(time, ref, en, vcp, nz, label="reenable"):
     """Peak excursion of VCP from its course before EN fell, and the step that is
-    left 20 cycles after EN rises, both in V.
+    left 20 cycles after EN rises, both in mV.
 
     VCP drifts by the net charge of each enabled cycle, so the course before EN
     fell is carried on by that drift for every REF edge after EN rises.
