@@ -179,7 +179,7 @@ unless another run is named.
      - at most 2 %
      - 0.72 %
      - fast, 125 C, 3.6 V
-     - extracted blocks
+     - extracted core
    * - icp_deviation, I_UP or I_DN over the window from its value at VDD/2
      - at most 3 %
      - 0.52 %

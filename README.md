@@ -37,7 +37,7 @@ temperature points that a row names. The logic rows run once, at no process corn
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
 | mismatch_sys, systematic \|I_UP - I_DN\| / ICP over the window | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted blocks |
-| core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted blocks |
+| core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted core |
 | icp_deviation, I_UP or I_DN from its value at VDD/2 | at most 3 % | 0.52 % | fast | extracted blocks |
 | mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -1.99 % to 1.66 % | tt | extracted blocks, mismatch models |
 | qnet, net charge per cycle at zero phase error | at most 15 fC | 2.57 fC | slow | extracted blocks |
@@ -85,8 +85,9 @@ of wall time on 8 cores shared with a second clean-clone run (the same pass with
 distribution's Python first on PATH), 148.0 CPU-minutes, the longest ngspice run 5.35
 CPU-minutes. Alone on the machine, the first clean-clone run of the same circuit took
 18.8 min and 131 CPU-minutes, with the longest ngspice run 3.97 CPU-minutes; it read
-every figure above but startup, whose reading was mended after it (design note 24). Verdicts: SIGNOFF OPEN for walltowall_cp, with only reenable_peak open,
-and SIGNOFF PASS for cp_core, cp_bias and cp_buffer.
+every figure above but startup, whose reading was mended after it (design note 24).
+Verdicts: SIGNOFF OPEN for walltowall_cp, with only reenable_peak open, and SIGNOFF
+PASS for cp_core, cp_bias and cp_buffer.
 
 `signoff/pending` holds two items. One is a 'tool:' item: the extraction gives each
 antiphase dummy switch, whose drain and source are one net, the whole net's diffusion
