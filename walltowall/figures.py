@@ -258,9 +258,9 @@ def disable_figures(time, ref, ilow, ihigh, idd, label="disable"):
 
 # The window opens 2 us after the supply is up, when the charge that the ramp
 # moved through the junctions at VCP has left the filter. Where VCP itself was
-# ramped, it opens 3.5 us after VCP stops, because the 20 pF of the filter still charges
-# through its 10 kOhm from the ramp (about 60 uA at the high end, a time constant
-# of up to 0.25 us at slow), and 14 time constants take that below 0.05 nA.
+# ramped, it opens 3.5 us after VCP stops, because the 20 pF of the filter still
+# charges through its 10 kOhm from the ramp (about 60 uA at the high end, a time
+# constant of up to 0.25 us at slow), and 14 time constants take that below 0.05 nA.
 SUPPLY_SETTLE = 2.0e-6
 FILTER_SETTLE = 3.5e-6
 POWERUP_CYCLES = 8
