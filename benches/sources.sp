@@ -8,7 +8,7 @@ walltowall_cp sources: I_UP and I_DN over the VCP window
 * Circuit
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
-Xbias       en   iref vbnc vbp vbpc ibuf vdd 0                  cp_bias
+Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
 Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle vdd 0    cp_core
 Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
 Cw_vidle    vidle 0 15f

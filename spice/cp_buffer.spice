@@ -40,6 +40,17 @@ XMN_PC    PCAS  NBIAS VSS   VSS   sg13_hv_nmos  w=2u    l=1u    ng=1   ; 1 unit,
 XMP_PC    PCAS  PCAS  VDD   VDD   sg13_hv_pmos  w=2u    l=2u    ng=1   ; weak diode, 0.45 V to 0.5 V on the sources
 
 * ------------------------------------------------------------------------------
+* Reference input filter
+* ------------------------------------------------------------------------------
+* When the buffer comes back after EN, its tails move and couple about 70 fC
+* through the input gates; straight onto VCP the 2 pF ripple capacitor turns
+* that into 25 mV. Behind 200 kOhm and 1 pF it reaches VCP over 0.2 us, through
+* the filter's zero resistor into its 20 pF. INP is outside the follower's loop,
+* so the phase margin keeps; VIDLE follows VCP within 0.2 us.
+XR_IN     INP   INF   VSS   rppd      w=0.5u  l=385u  b=0              ; 770 sq, 200 kOhm
+XC_IN     INF   VSS         cap_cmim  w=25.8u  l=25.8u                 ; 1 pF, bottom plate on VSS
+
+* ------------------------------------------------------------------------------
 * Input pairs
 * ------------------------------------------------------------------------------
 
@@ -51,11 +62,11 @@ XMN_TAIL  NTAIL NBIAS VSS   VSS   sg13_hv_nmos  w=4u    l=1u    ng=2   ; 2 units
 * INP drives the GATE side of the summing stage, which makes it the
 * non-inverting input through the inverting driver.
 XMN_INN   FTA   INN   NTAIL VSS   sg13_hv_nmos  w=20u   l=0.6u  ng=2   ; near weak inversion for gm
-XMN_INP   FTB   INP   NTAIL VSS   sg13_hv_nmos  w=20u   l=0.6u  ng=2   ; near weak inversion for gm
+XMN_INP   FTB   INF   NTAIL VSS   sg13_hv_nmos  w=20u   l=0.6u  ng=2   ; near weak inversion for gm
 
 * PMOS pair, on below about VDD - 1.2 V
 XMP_INN   FBA   INN   PTAIL VDD   sg13_hv_pmos  w=80u   l=0.5u  ng=8   ; wide to match NMOS pair gm
-XMP_INP   FBB   INP   PTAIL VDD   sg13_hv_pmos  w=80u   l=0.5u  ng=8   ; wide to match NMOS pair gm
+XMP_INP   FBB   INF   PTAIL VDD   sg13_hv_pmos  w=80u   l=0.5u  ng=8   ; wide to match NMOS pair gm
 
 * ------------------------------------------------------------------------------
 * Folded cascode summing stage

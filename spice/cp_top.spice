@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-Xpfd     REF  FB   EN   UP   UPB  DN   DNB  VDD  VSS                  pfd
-Xbias    EN   IREF VBNC VBP  VBPC IBUF VDD  VSS                       cp_bias
+Xpfd     REF  FB   RDY  UP   UPB  DN   DNB  VDD  VSS                  pfd
+Xbias    EN   IREF VBNC VBP  VBPC IBUF RDY  VDD  VSS                  cp_bias
 Xcore    IREF VBNC VBP  VBPC UP   UPB  DN   DNB  VCP  VIDLE VDD VSS   cp_core
 Xbuffer  VCP  VIDLE VIDLE IBUF EN  VDD  VSS                           cp_buffer
 Xfilter  VCP  VSS                                                     cp_filter
@@ -31,5 +31,6 @@ Cw_ibuf  IBUF  VSS  10f
 Cw_vidle VIDLE VSS  15f
 Cw_vcp   VCP   VSS  30f
 Cw_en    EN    VSS  20f
+Cw_rdy   RDY   VSS  10f
 
 .ends cp_top

@@ -16,7 +16,7 @@ walltowall_cp model: charge injected by equal UP and DN pulses
 * Circuit
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
-Xbias       en   iref vbnc vbp  vbpc ibuf vdd  0                cp_bias
+Xbias       en   iref vbnc vbp  vbpc ibuf rdy vdd  0                cp_bias
 Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
 Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
 

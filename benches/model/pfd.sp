@@ -11,7 +11,7 @@ walltowall_cp model: PFD pulse widths at zero phase error
 * the macro. Only the gate waveforms are read from this run.
 Xreference  iref vdd                                            reference
 Xpfd        ref  fb   en   up   upb  dn   dnb  vdd  0           pfd
-Xbias       en   iref vbnc vbp  vbpc ibuf vdd  0                cp_bias
+Xbias       en   iref vbnc vbp  vbpc ibuf rdy vdd  0                cp_bias
 Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
 Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
 
