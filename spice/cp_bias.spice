@@ -56,21 +56,18 @@ XOFD   pd     EN    VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
 * cascode gate it sets), and a steering pulse in that time puts the unsettled
 * source current on VCP. RDY rises once a copy of the UP source current has
 * charged XTC past the inverter threshold, about 0.4 us after VBP forms, so the
-* delay follows the bias; it falls one gate after EN.
+* delay follows the bias.
 * 1/120 of the UP bottom units, about 0.8 uA; its gate is a few fF on VBP
 XTP    tmr    VBP   VDD  VDD  sg13_hv_pmos w=2u  l=1u   ng=1
 * 0.2 pF, 0.4 us at 0.8 uA to the inverter threshold
 XTC    tmr    VSS         cap_cmim     w=11.5u l=11.5u
-* empties the timer while EN is low, so each enable counts from zero
-XTR    tmr    enb   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
+* empties the timer within 10 ns of EN falling, so each enable counts from zero
+XTR    tmr    enb   VSS  VSS  sg13_hv_nmos w=2u  l=0.6u ng=1
 * squares the slow ramp; long NMOS keeps the crossing current to a few uA
 XTIP   tmb    tmr   VDD  VDD  sg13_hv_pmos w=1u  l=0.5u ng=1
 XTIN   tmb    tmr   VSS  VSS  sg13_hv_nmos w=1u  l=2u   ng=1
-* RDY = EN and timer done: NOR of the squared timer and enb
-XRP1   rdp    tmb   VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
-XRP2   RDY    enb   rdp  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
-XRN1   RDY    tmb   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
-XRN2   RDY    enb   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
+XRDP   RDY    tmb   VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
+XRDN   RDY    tmb   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
 
 * ------------------------------------------------------------------------------
 * Rail decoupling
