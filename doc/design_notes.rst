@@ -576,11 +576,54 @@ Four changes were tried at slow_cold, each in a copy of the deck.
      - 110
      - 23.9
 
-None was kept. Holding the detector in reset, which was the first guess, does not act
-on the cause, because no pulse reaches the switches in the cycles where VCP moves. A
-remedy would sequence the enable, so that the buffer holds VIDLE at VCP before the
-sources return, and keep VIDLE from sagging when EN falls. That changes both drawn
-blocks, and the peak row stays open in signoff/pending.
+None of these was kept. Holding the detector in reset, the first guess, did not act
+on the cause, because no pulse reached the switches in the cycles where VCP moved.
+
+A later copy of the deck (bias and buffer as schematics, core extracted) read 22.8
+to 31.8 mV over the four corners, and its currents by pin showed the mechanism at
+typical. The buffer's class-A output source comes on before its sink, VIDLE runs
+from 1.35 V to 2.27 V, and the moving tails push 70 fC through the input gates onto
+VCP within 10 ns. The fix puts the buffer's reference
+input behind 200 kOhm and 1 pF (XR_IN, XC_IN), outside the follower's loop, so that
+the kick reaches VCP over 0.2 us and lands on the 20 pF. With that alone the peak
+fell to 6.9 mV at typical, 7.0 mV at slow_cold and 6.5 mV at fast, but stayed at
+20.1 mV at slow: there the first steering pulse, 100 ns after EN rises, finds VBP
+still 0.5 V below its settled value and puts 25 fC on VCP. A ready timer in cp_bias
+(a 0.8 uA copy of the UP bottom current into 0.2 pF, squared by two inverters)
+now holds the detector in reset until about 0.45 us after EN rises, and lets it go
+1 to 2 ns after EN falls. Because the timer runs on VBP, the delay starts only once
+the bias has formed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the deck (peak in mV)
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - before the fix
+     - 28.7
+     - 22.8
+     - 25.1
+     - 31.8
+   * - input filter, 200 kOhm and 1 pF
+     - 6.9
+     - 20.1
+     - 7.0
+     - 6.5
+   * - input filter and ready timer
+     - 6.8
+     - 6.7
+     - 5.9
+     - 7.3
+
+Smaller filters did less: 100 kOhm with 1 pF read 7.4 mV at typical and slow_cold,
+200 kOhm with 0.5 pF 7.4 and 7.5 mV, 100 kOhm with 0.5 pF 8.1 and 8.2 mV. What remains
+is the core's cascode source nodes as VBNC and VBPC return (about 20 fC over 20 ns).
+A long power-down lets leakage take VIDLE away from VCP, so one copy pulled VIDLE to
+-0.4 V with 10 uA while EN was low: the peak was 4.3 mV at typical and 4.7 mV at
+slow_cold, because VIDLE then rises to VCP without overshoot.
 
 24 Start-up settling read at the falling EN edge
 ================================================

@@ -10,7 +10,7 @@ from kit import Canvas, schematic_devices, snap
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_bias.spice"
 
-PORTS = ["EN", "VBN", "VBNC", "VBP", "VBPC", "IBUF", "VDD", "VSS"]
+PORTS = ["EN", "VBN", "VBNC", "VBP", "VBPC", "IBUF", "RDY", "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -18,14 +18,19 @@ PORTS = ["EN", "VBN", "VBNC", "VBP", "VBPC", "IBUF", "VDD", "VSS"]
 
 # Rows left to right. A dummy takes the size of the device named after the
 # colon and has every terminal on the rail of its row.
-NMOS_ROW = ("XIEN", "XOFC", "XOFN", "dummy:XNA", "XNA", "XNB", "XNI", "dummy:XNI", "XMCN")
-PMOS_ROW = ("XIEP", "XOFD", "XOFQ", "XOFP", "dummy:XPD", "XPD", "XPB", "dummy:XPB", "XMCP")
+NMOS_ROW = ("XRDN", "XTIN", "XTR", "XIEN", "XOFC", "XOFN",
+            "dummy:XNA", "XNA", "XNB", "XNI", "dummy:XNI", "XMCN")
+PMOS_ROW = ("XRDP", "XTIP", "XTP", "XIEP", "XOFD", "XOFQ", "XOFP",
+            "dummy:XPD", "XPD", "XPB", "dummy:XPB", "XMCP")
 
-# Gate tracks from the rail inwards, drain tracks from the row outwards
-NMOS_GATE  = ("EN", "enb", "VBNC", "VBN")
-NMOS_DRAIN = ("VBN", "enb", "VBNC", "nx", "pd", "VBPC", "IBUF")
-PMOS_GATE  = ("EN", "pd", "VBPC", "VBP")
-PMOS_DRAIN = ("px", "VBPC", "VBP", "pd", "VBNC", "enb")
+# Gate tracks from the rail inwards, drain tracks from the row outwards. Nets in
+# a tuple share one lane: the generator node stays right of the resistor's MOS,
+# the timer net left of the enable inverter. A drain with no track in its own
+# channel crosses the band gap to the outermost lane of the other row.
+NMOS_GATE  = ("EN", "enb", "VBNC", "VBN", "tmr", "tmb")
+NMOS_DRAIN = ("VBN", "enb", "VBNC", ("nx", "tmr"), "pd", "VBPC", "IBUF", "RDY")
+PMOS_GATE  = ("EN", "pd", "VBPC", "VBP", "tmr", "tmb")
+PMOS_DRAIN = (("px", "tmr"), "VBPC", "VBP", "pd", "VBNC", "enb", "tmb")
 
 # Generator resistors, each beside the last device of its row
 RESISTORS = {"nmos": "XRN", "pmos": "XRP"}
@@ -34,9 +39,13 @@ RESISTORS = {"nmos": "XRN", "pmos": "XRP"}
 # plate lands on the gate track of its own net.
 CAPS = {"nmos": ("XCDN", "XCDC"), "pmos": ("XCDP", "XCDQ")}
 
+# Ready timer MIM over the left end of its band, inside the rail it holds
+TIMER_CAP = ("nmos", "XTC")
+
 # Port labels, on the track of each kind that runs to the left edge
 PORT_TRACKS = {"EN": ("nmos", "gate"), "VBN": ("nmos", "drain"), "VBNC": ("nmos", "drain"),
-               "VBP": ("pmos", "drain"), "VBPC": ("pmos", "drain"), "IBUF": ("nmos", "drain")}
+               "VBP": ("pmos", "drain"), "VBPC": ("pmos", "drain"), "IBUF": ("nmos", "drain"),
+               "RDY": ("nmos", "drain")}
 
 # ------------------------------------------------------------------------------
 # Geometry, um
@@ -61,6 +70,8 @@ SEGMENT_PITCH = 2.00
 CAP_GAP       = 2.40      # between the MIM edges of a pair
 TAB           = 2.00      # TopMetal1 tab width, from the top plate to its track
 TAB_INSET     = 3.00      # tab centre from the inner MIM edge
+TIMER_CLEAR   = 0.50      # rail to the timer MIM, for TopMetal1 space to the pair beyond
+TIMER_REACH   = 1.90      # timer MIM edge to its landing, clear of the bottom plate
 
 # gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
 BAR           = (-0.62, -0.18)
@@ -92,12 +103,21 @@ class Band:
         self.sign = -1 if mirrored else 1
         self.gate, self.drain = {}, {}
         self.placed = []
+        self.crossings = []
 
     def y(self, local):
         return self.edge + self.sign * local
 
     def target(self, net, side):
-        return self.rail if net == self.rail_net else (self.gate if side == "gate" else self.drain)[net]
+        if net == self.rail_net:
+            return self.rail
+        if side == "gate":
+            return self.gate[net]
+        if net in self.drain:
+            return self.drain[net]
+        if net not in self.facing.outer:
+            raise SystemExit(f"{net}: no drain track in the {self.kind} band nor in the outer lane of the other")
+        return self.facing.drain[net]
 
     def far(self, track):
         """Edge of a track away from the row."""
@@ -115,15 +135,17 @@ def build_band(band, start, rows):
     band.edge = end + direction * GATE_CLEAR
     drain_nets = NMOS_DRAIN if band.kind == "nmos" else PMOS_DRAIN
     band.drain, end = stack(drain_nets, band.y(band.height) + direction * DRAIN_CLEAR, direction)
+    band.outer = drain_nets[-1] if isinstance(drain_nets[-1], tuple) else (drain_nets[-1],)
     return end
 
 
-def stack(nets, start, direction):
-    """Tracks one after another from start, returned with the far end."""
+def stack(lanes, start, direction):
+    """Tracks one lane after another from start, returned with the far end."""
     tracks, position = {}, start
-    for net in nets:
+    for lane in lanes:
         end = position + direction * TRACK
-        tracks[net] = Track(net, min(position, end), max(position, end))
+        for net in lane if isinstance(lane, tuple) else (lane,):
+            tracks[net] = Track(net, min(position, end), max(position, end))
         position = end + direction * TRACK_SPACE
     return tracks, position - direction * TRACK_SPACE
 
@@ -170,6 +192,8 @@ def draw_mos(canvas, band, shape, nets, x):
         if track is not band.rail:
             canvas.cuts("Via2", left + 0.01, track.y1 + 0.06, right - 0.01, track.y2 - 0.06)
             track.spans.append((left, right))
+            if net not in band.drain:
+                band.crossings.append((net, left, right))
 
     # gate bar, reached below the last drain strip
     stub = shape.strips[1]
@@ -295,13 +319,47 @@ def draw_caps(canvas, band, devices, names, centre):
         middle = track.centre
         canvas.box("TopMetal1", tab - TAB / 2, near - band.sign * 1.0, tab + TAB / 2,
                    middle + band.sign * (0.21 + 0.6))
-        canvas.box("TopVia1", tab - 0.21, middle - 0.21, tab + 0.21, middle + 0.21)
-        canvas.box("Metal5", tab - 0.31, middle - 0.31, tab + 0.31, middle + 0.31)
-        canvas.box("Via4", tab - 0.095, middle - 0.095, tab + 0.095, middle + 0.095)
-        canvas.box("Metal4", tab - 0.3, middle - 0.3, tab + 0.3, middle + 0.3)
-        canvas.box("Via3", tab - 0.095, middle - 0.095, tab + 0.095, middle + 0.095)
-        track.spans.append((tab - 0.3, tab + 0.3))
+        land(canvas, track, tab)
     return min(edges), max(edges)
+
+
+def land(canvas, track, x):
+    """TopVia1 down to a Metal3 track, one cut a level."""
+    middle = track.centre
+    canvas.box("TopVia1", x - 0.21, middle - 0.21, x + 0.21, middle + 0.21)
+    canvas.box("Metal5", x - 0.31, middle - 0.31, x + 0.31, middle + 0.31)
+    canvas.box("Via4", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+    canvas.box("Metal4", x - 0.3, middle - 0.3, x + 0.3, middle + 0.3)
+    canvas.box("Via3", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+    track.spans.append((x - 0.3, x + 0.3))
+
+
+def draw_timer_cap(canvas, band, device, left):
+    """The timer MIM inside the rail, its bottom plate stacked on to the rail like the
+    pairs', its top plate tabbed sideways on to its gate track beyond the plate."""
+    plus, minus, _, _, w, l, _ = device
+    if minus != band.rail_net:
+        raise SystemExit(f"timer MIM: bottom plate on {minus}, not on the rail {band.rail_net}")
+    cell = canvas.pcell("cmim", w=f"{w:g}u", l=f"{l:g}u")
+    x = left + 0.6
+    y = band.rail.y2 + TIMER_CLEAR if band.sign > 0 else band.rail.y1 - TIMER_CLEAR - l
+    canvas.place(cell, x, y)
+
+    # bottom plate
+    near = y if band.sign > 0 else y + l
+    rail_far = band.rail.y1 if band.sign > 0 else band.rail.y2
+    canvas.box("Metal5", x - 0.6, near, x + w + 0.6, rail_far)
+    canvas.box("Metal4", x, band.rail.y1, x + w, band.rail.y2)
+    for layer in ("Via3", "Via4"):
+        canvas.cuts(layer, x + 0.1, band.rail.y1 + 0.1, x + w - 0.1, band.rail.y2 - 0.1)
+
+    # top plate tab
+    track = band.gate[plus]
+    if not y < track.centre - TAB / 2 < track.centre + TAB / 2 < y + l:
+        raise SystemExit(f"timer MIM: the {plus} gate track is not level with its top plate")
+    landing = x + w + TIMER_REACH
+    canvas.box("TopMetal1", x + w - 1.0, track.centre - TAB / 2, landing + 0.21 + 0.6, track.centre + TAB / 2)
+    land(canvas, track, landing)
 
 
 # ------------------------------------------------------------------------------
@@ -312,10 +370,12 @@ def build(canvas):
     devices = schematic_devices(SCHEMATIC)
     placed = set(name.split(":")[-1] for name in NMOS_ROW + PMOS_ROW)
     placed |= set(RESISTORS.values()) | {name for pair in CAPS.values() for name in pair}
+    placed.add(TIMER_CAP[1])
     if placed != set(devices):
         raise SystemExit(f"placement and {SCHEMATIC.name} differ: {', '.join(sorted(placed ^ set(devices)))}")
 
     nmos, pmos = Band("nmos", "VSS", False), Band("pmos", "VDD", True)
+    nmos.facing, pmos.facing = pmos, nmos
     nmos_rows = row_devices(canvas, devices, NMOS_ROW)
     pmos_rows = row_devices(canvas, devices, PMOS_ROW)
 
@@ -330,6 +390,12 @@ def build(canvas):
 
     draw_row(canvas, nmos, nmos_rows)
     draw_row(canvas, pmos, pmos_rows)
+
+    # drains crossing the band gap, each in a column of its own
+    for up_net, up_left, up_right in nmos.crossings:
+        for down_net, down_left, down_right in pmos.crossings:
+            if up_net != down_net and up_left < down_right + TRACK_SPACE and down_left < up_right + TRACK_SPACE:
+                raise SystemExit(f"{up_net} and {down_net} cross the band gap in one column")
 
     # generator resistors beside their MOS
     lengths, right = [], 0.0
@@ -353,6 +419,10 @@ def build(canvas):
             track.spans.append((x - RISER / 2, x + RISER / 2))
     content_left = -RISER_CLEAR - (len(nets) - 1) * RISER_PITCH - RISER / 2 - 1.0
 
+    # timer MIM over the risers
+    kind, name = TIMER_CAP
+    draw_timer_cap(canvas, nmos if kind == "nmos" else pmos, devices[name], content_left)
+
     # decoupling pairs centred on the rows
     centre = (content_left + right) / 2
     edges = [draw_caps(canvas, band, devices, CAPS[band.kind], centre) for band in (nmos, pmos)]
@@ -364,12 +434,18 @@ def build(canvas):
         band = nmos if kind == "nmos" else pmos
         (band.gate if side == "gate" else band.drain)[net].spans.append((block_left, block_left + 0.3))
 
+    # tracks, apart from the other nets of their lane
+    extents = {}
     for track in tracks:
         if not track.spans:
             raise SystemExit(f"track {track.net} at y={track.y1} connects nothing")
-        x1 = min(span[0] for span in track.spans) - 0.1
+        x1 = max(min(span[0] for span in track.spans) - 0.1, block_left)
         x2 = max(span[1] for span in track.spans) + 0.1
-        canvas.box("Metal3", max(x1, block_left), track.y1, x2, track.y2)
+        for net, (other_x1, other_x2) in extents.get(track.y1, {}).items():
+            if x1 < other_x2 + TRACK_SPACE and other_x1 < x2 + TRACK_SPACE:
+                raise SystemExit(f"{track.net} and {net} meet on their shared lane at y={track.y1}")
+        extents.setdefault(track.y1, {})[track.net] = (x1, x2)
+        canvas.box("Metal3", x1, track.y1, x2, track.y2)
 
     # rails: tap under the rows, Metal2 and Metal3 across the block
     for band, tap in ((nmos, "ptap1"), (pmos, "ntap1")):

@@ -22,12 +22,12 @@ PORTS = ["INP", "INN", "OUT", "IBUF", "EN", "VDD", "VSS"]
 # In a channel, every net that the row below reaches lies under every net that
 # the row above reaches, so strips from the two rows can share a column.
 CHANNELS = [
-    ["VSS:tap", "INN", "INP"],
-    ["FTA", "NTAIL", "FTB", "VSS:tap", "INN", "INP"],
+    ["VSS:tap", "INP", "INN", "INF"],
+    ["FTA", "NTAIL", "FTB", "VSS:tap", "INN", "INF"],
     ["FTA", "NTAIL", "FTB", "VSS:tap", "ZERO", "EN", "ENB", "NBIAS"],
     ["FBA", "NCAS", "FBB", "MIRR", "OUT", "GATE", "PCAS", "IBUF", "EN"],
-    ["FTA", "NBIAS", "FTB", "ENB", "MIRR", "NCAS", "GATE", "OUT", "PTAIL", "VDD:tap", "INN", "INP"],
-    ["PTAIL", "FBA", "VDD:tap", "FBB", "INN", "INP"],
+    ["FTA", "NBIAS", "FTB", "ENB", "MIRR", "NCAS", "GATE", "OUT", "PTAIL", "VDD:tap", "INN", "INF"],
+    ["PTAIL", "FBA", "VDD:tap", "FBB", "INN", "INF"],
     ["PTAIL", "FBA", "VDD:tap", "FBB"],
 ]
 
@@ -53,9 +53,14 @@ ROWS = [
 # the signal nets
 RISERS = {
     "left":  ["GATE", "NCAS", "MIRR", "FTA", "NBIAS", "FTB", "FBA", "ENB", "FBB", "PTAIL",
-              "INN", "INP", "EN", "VDD", "VSS"],
+              "INN", "INF", "EN", "VDD", "VSS"],
     "right": ["OUT"],
 }
+
+# Reference input filter beside the NMOS quad, over the bottom channel, left to
+# right: the capacitor, then the resistor from its INF head to its INP head.
+# INP runs from its label on that channel's track to the outer head alone.
+FILTER = ["XC_IN", "XR_IN"]
 
 # port labels at the left edge, on the track in this channel
 LABELS = {"INP": 0, "INN": 0, "OUT": 3, "IBUF": 3, "EN": 3, "VDD": 6, "VSS": 0}
@@ -79,7 +84,7 @@ RISER_PITCH   = 1.60
 RISER_START   = 2.00      # first riser beyond the rows, clear of the first stub
 WELL_MARGIN   = 0.70
 WELL_EDGE     = 2.60      # NWell below the gate edge of the first PMOS row
-CAP_GAP       = 2.50      # between the outer riser and the capacitor column
+CAP_GAP       = 2.50      # between a capacitor's plate and the metal beside it
 
 # gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
 BAR           = (-0.62, -0.18)
@@ -89,6 +94,10 @@ GATE_METAL    = (-0.59, -0.33)
 # top-plate tabs of the MIM capacitors
 TAB           = 2.10      # TopMetal1 and Metal5 tab width, two TopVia1 across
 PLATE         = 0.60      # Metal5 beyond MIM, drawn by the PCell
+
+# input resistor
+SEGMENTS      = 12        # rppd in series, even so that both heads face the bottom channel
+SEGMENT_PITCH = 1.40      # SalBlock 0.5 apart, Sal.b asks 0.42
 
 
 # ------------------------------------------------------------------------------
@@ -145,8 +154,8 @@ def pieces(canvas, schematic):
                 if ng % share:
                     raise SystemExit(f"{name}: {ng} fingers do not split into halves")
                 found[item] = Mos(canvas, item, kind, w / share, l, ng // share, drain, gate, source)
-    caps = {name for name, row in schematic.items() if row[3] == "cmim"}
-    wrong = sorted(name for name in schematic if name not in caps and drawn.get(name) != 1)
+    apart = {name for name, row in schematic.items() if row[3] == "cmim"} | set(FILTER)
+    wrong = sorted(name for name in schematic if name not in apart and drawn.get(name) != 1)
     if wrong:
         raise SystemExit(f"devices not drawn exactly once: {', '.join(wrong)}")
     return found
@@ -348,6 +357,80 @@ def top_plate_tab(canvas, x1, y1, x2, y2, island):
     canvas.cuts("TopVia1", ix1 + 0.44, iy1 + 0.44, ix2 - 0.44, iy2 - 0.44)
 
 
+# ------------------------------------------------------------------------------
+# Input filter
+# ------------------------------------------------------------------------------
+
+def draw_filter(canvas, schematic, rows, channel):
+    """Capacitor and segmented resistor of FILTER right of the rows beside them,
+    both heads and the top plate on the channel's tracks; returns the resistor's
+    footprint."""
+    for name in FILTER:
+        if name not in schematic:
+            raise SystemExit(f"{name} is not in {SCHEMATIC.name}")
+    capacitor, resistor = FILTER
+    top_plate, bottom_plate, _, _, cap_w, cap_l, _ = schematic[capacitor]
+    plus, minus, _, _, w, l, bends = schematic[resistor]
+    outer, inner = (plus, minus) if plus in PORTS else (minus, plus)
+    if (top_plate, bottom_plate) != (inner, "VSS"):
+        raise SystemExit(f"{capacitor}: drawn from {inner} to VSS, not {top_plate} to {bottom_plate}")
+
+    # LVS merges the segments and compares the sum with the schematic's l.
+    length = snap(l / SEGMENTS)
+    if bends or SEGMENTS % 2 or abs(length * SEGMENTS - l) > 1e-6:
+        raise SystemExit(f"{resistor} l={l:g}u b={bends}: not {SEGMENTS} straight segments on the grid")
+    cell = canvas.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
+    frame = cell.dbbox()
+    dbu = canvas.layout.dbu
+    heads = sorted((box.bbox() for box in canvas.region(cell, "Metal1").each()), key=lambda box: box.bottom)
+    if len(heads) != 2:
+        raise SystemExit("rppd: unexpected PCell geometry")
+    pad_x = (heads[0].left * dbu, heads[0].right * dbu)
+    low, high = [(box.bottom * dbu, box.top * dbu) for box in heads]
+
+    # heights, then the column right of the rows beside them
+    vss = channel["VSS"]
+    bottom = max(track.y2 for track in channel.values()) + GATE_CLEAR
+    top = max(bottom + frame.top, vss.y1 + cap_l + 2 * PLATE)
+    cx = max(row.right for row in rows if row.edge < top) + CAP_GAP + PLATE
+    cy = vss.y1 + PLATE
+
+    # capacitor, bottom plate down to VSS
+    canvas.place(canvas.pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u"), cx, cy)
+    via_stack(canvas, cx + 1.0, vss.y1, cx + 3.0, vss.y2)
+    vss.spans.append((cx + 1.0, cx + 3.0))
+
+    # top plate to the inner track, through an island beside it
+    near = channel[inner]
+    island_x = cx + cap_w + 2 * PLATE
+    island = (island_x, near.centre - TAB / 2, island_x + TAB, near.centre + TAB / 2)
+    top_plate_tab(canvas, cx + cap_w - 1.5, island[1], island[2], island[3], island)
+    via_stack(canvas, island_x, near.y1, island_x + TAB, near.y2)
+    near.spans.append((island_x, island_x + TAB))
+
+    # segments, joined in Metal1 at alternate ends, top first
+    x = island[2] + GAP - frame.left
+    for index in range(SEGMENTS):
+        canvas.place(cell, x + index * SEGMENT_PITCH, bottom)
+    for index in range(SEGMENTS - 1):
+        y1, y2 = high if index % 2 == 0 else low
+        canvas.box("Metal1", x + index * SEGMENT_PITCH + pad_x[0], bottom + y1,
+                   x + (index + 1) * SEGMENT_PITCH + pad_x[1], bottom + y2)
+
+    # inner and outer heads down to their tracks
+    for index, net in ((0, inner), (SEGMENTS - 1, outer)):
+        x1, x2 = x + index * SEGMENT_PITCH + pad_x[0], x + index * SEGMENT_PITCH + pad_x[1]
+        y1, y2 = bottom + low[0], bottom + low[1]
+        track = channel[net]
+        canvas.cuts("Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+        canvas.box("Metal2", x1, track.y1, x2, y2)
+        canvas.cuts("Via2", x1 + 0.05, track.y1 + 0.06, x2 - 0.05, track.y2 - 0.06)
+        track.spans.append((x1, x2))
+
+    last = x + (SEGMENTS - 1) * SEGMENT_PITCH
+    return x + frame.left, bottom + frame.bottom, last + frame.right, bottom + frame.top
+
+
 def build(canvas):
     schematic = schematic_devices(SCHEMATIC)
     found = pieces(canvas, schematic)
@@ -363,6 +446,9 @@ def build(canvas):
             step = RISER_START + index * RISER_PITCH
             columns[net] = -step if side == "left" else width + step
 
+    # ---- input filter -------------------------------------------------------
+    resistor = draw_filter(canvas, schematic, rows, channels[0])
+
     # ---- capacitors ---------------------------------------------------------
     # The reservoir sits on the VSS track of the bottom channel and the Miller
     # capacitor above it, right-aligned. The reservoir's top plate reaches the
@@ -370,7 +456,7 @@ def build(canvas):
     vss, zero = channels[0]["VSS"], channels[2]["ZERO"]
     *_, out_w, out_l, _ = schematic["XC_OUT"]
     *_, miller_w, miller_l, _ = schematic["XC_C"]
-    ax = max(columns.values()) + CAP_GAP + PLATE
+    ax = max(*columns.values(), resistor[2]) + CAP_GAP + PLATE
     ay = vss.y1 + PLATE
     canvas.place(canvas.pcell("cmim", w=f"{out_w:g}u", l=f"{out_l:g}u"), ax, ay)
     island_y = ay + out_l + 2 * PLATE
@@ -422,7 +508,13 @@ def build(canvas):
     taps = [track for channel in channels for track in channel.values() if track.tap]
     for track in taps:
         name = "ptap1" if track.net == "VSS" else "ntap1"
-        width = snap(x_right - x_left)
+        right = x_right
+        # A strip that the input resistor crosses stops short of it, since poly
+        # over Activ makes a gate. The strips of the channels beside tie the
+        # substrate there.
+        if track.y1 - TAP_CLEAR < resistor[3] and resistor[1] < track.y2 + TAP_CLEAR:
+            right = resistor[0] - TAP_CLEAR
+        width = snap(right - x_left)
         canvas.place(canvas.pcell(name, w=f"{width:.3f}u", l=f"{TAP:.3f}u"), x_left, track.y1)
     wells = [track for track in taps if track.net == "VDD"]
     pmos = next(row for row in rows if row.placed[0][0].kind == "pmos")

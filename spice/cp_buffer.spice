@@ -47,7 +47,7 @@ XMP_PC    PCAS  PCAS  VDD   VDD   sg13_hv_pmos  w=2u    l=2u    ng=1   ; weak di
 * that into 25 mV. Behind 200 kOhm and 1 pF it reaches VCP over 0.2 us, through
 * the filter's zero resistor into its 20 pF. INP is outside the follower's loop,
 * so the phase margin keeps; VIDLE follows VCP within 0.2 us.
-XR_IN     INP   INF   VSS   rppd      w=0.5u  l=385u  b=0              ; 770 sq, 200 kOhm
+XR_IN     INP   INF   VSS   rppd      w=0.5u  l=384u  b=0              ; 768 sq, 200 kOhm
 XC_IN     INF   VSS         cap_cmim  w=25.8u  l=25.8u                 ; 1 pF, bottom plate on VSS
 
 * ------------------------------------------------------------------------------
