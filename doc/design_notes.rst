@@ -583,16 +583,24 @@ A later copy of the deck (bias and buffer as schematics, core extracted) read 22
 to 31.8 mV over the four corners, and its currents by pin showed the mechanism at
 typical. The buffer's class-A output source comes on before its sink, VIDLE runs
 from 1.35 V to 2.27 V, and the moving tails push 70 fC through the input gates onto
-VCP within 10 ns. The fix puts the buffer's reference
-input behind 200 kOhm and 1 pF (XR_IN, XC_IN), outside the follower's loop, so that
-the kick reaches VCP over 0.2 us and lands on the 20 pF. With that alone the peak
-fell to 6.9 mV at typical, 7.0 mV at slow_cold and 6.5 mV at fast, but stayed at
-20.1 mV at slow: there the first steering pulse, 100 ns after EN rises, finds VBP
-still 0.5 V below its settled value and puts 25 fC on VCP. A ready timer in cp_bias
-(a 0.8 uA copy of the UP bottom current into 0.2 pF, squared by two inverters)
-now holds the detector in reset until about 0.45 us after EN rises, and lets it go
-1 to 2 ns after EN falls. Because the timer runs on VBP, the delay starts only once
-the bias has formed.
+VCP within 10 ns. What is left comes from the bias start-up. Until VBNC forms, the
+replica cascode is off and IREF alone charges VBN, which runs to 1.27 V at slow. The
+sinks on VBN then overdrive VBNC above and VBPC below their settled values, and the
+cascode source nodes on the VCP side follow them and carry the difference onto VCP.
+At slow the first steering pulse, 100 ns after EN rises, also finds VBP 0.5 V below
+its settled value.
+
+The fix has three parts.
+
+- The buffer's reference input is behind 100 kOhm and 0.5 pF (XR_IN, XC_IN),
+  outside the follower's loop, so the kick reaches VCP over 70 ns.
+- A diode of one eighth of the replica (XSD) takes IREF from VBN until RDY rises,
+  so that VBN stays near its settled value while VBNC forms.
+- A timer in cp_bias (XTP charging XTC, squared by two inverters) holds the
+  detector in reset through RDY for 0.3 to 0.9 us after EN rises, and lets it go
+  1 to 2 ns after EN falls.
+
+The peak, in copies of the deck with the core extracted, went as follows.
 
 .. list-table::
    :header-rows: 1
@@ -602,28 +610,49 @@ the bias has formed.
      - slow
      - slow_cold
      - fast
-   * - before the fix
+   * - before the fix, bias and buffer as schematics
      - 28.7
      - 22.8
      - 25.1
      - 31.8
-   * - input filter, 200 kOhm and 1 pF
+   * - input filter of 200 kOhm and 1 pF, as schematic
      - 6.9
      - 20.1
      - 7.0
      - 6.5
-   * - input filter and ready timer
+   * - and a timer on VBP, bias as schematic
      - 6.8
      - 6.7
      - 5.9
      - 7.3
+   * - the same with the bias and buffer drawn
+     - 7.2
+     - 11.0
+     - not run
+     - not run
+   * - filter of 100 kOhm and 0.5 pF and timer on VBP, bias drawn
+     - 8.5
+     - 12.3
+     - 7.4
+     - 9.1
+   * - and the clamp, fixed timer, bias and buffer as schematics
+     - 5.0
+     - 6.6
+     - 4.3
+     - 5.1
 
-Smaller filters did less: 100 kOhm with 1 pF read 7.4 mV at typical and slow_cold,
-200 kOhm with 0.5 pF 7.4 and 7.5 mV, 100 kOhm with 0.5 pF 8.1 and 8.2 mV. What remains
-is the core's cascode source nodes as VBNC and VBPC return (about 20 fC over 20 ns).
-A long power-down lets leakage take VIDLE away from VCP, so one copy pulled VIDLE to
--0.4 V with 10 uA while EN was low: the peak was 4.3 mV at typical and 4.7 mV at
-slow_cold, because VIDLE then rises to VCP without overshoot.
+Two first choices were changed on the way. The 200 kOhm and 1 pF filter (a time
+constant of 0.24 us with the input gates) still carried the kick of EN falling into
+the disable window, and disable_leakage read 17.0 nA at slow_cold against 5 nA; with
+100 kOhm and 0.5 pF it read 3.3 nA. The first timer ran from a copy of the UP
+source current on VBP, so that its delay followed the bias, but with the clamp it
+closed a loop through VBN, and the pm bench lost its operating point at slow_cold.
+XTP now runs from enb at full gate drive.
+
+A long power-down lets leakage take VIDLE away from VCP, so one copy with the
+timer on VBP pulled VIDLE to -0.4 V with 10 uA while EN was low: the peak was 4.3 mV
+at typical and 4.7 mV at slow_cold, because VIDLE then rises to VCP without
+overshoot.
 
 24 Start-up settling read at the falling EN edge
 ================================================

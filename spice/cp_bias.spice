@@ -54,13 +54,14 @@ XOFD   pd     EN    VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
 * ------------------------------------------------------------------------------
 * The rails overshoot for about 100 ns after EN rises (VBN runs ahead of the
 * cascode gate it sets), and a steering pulse in that time puts the unsettled
-* source current on VCP. RDY rises once a copy of the UP source current has
-* charged XTC past the inverter threshold, about 0.4 us after VBP forms, so the
-* delay follows the bias.
-* 1/120 of the UP bottom units, about 0.8 uA; its gate is a few fF on VBP
-XTP    tmr    VBP   VDD  VDD  sg13_hv_pmos w=2u  l=1u   ng=1
-* 0.2 pF, 0.4 us at 0.8 uA to the inverter threshold
-XTC    tmr    VSS         cap_cmim     w=11.5u l=11.5u
+* source current on VCP. RDY rises once XTP has charged XTC past the inverter
+* threshold, 0.3 to 0.9 us after EN over the corners. XTP runs from enb, not from
+* the bias: a timer on VBP closed a loop through the VBN clamp below, and the
+* operating point then failed at slow_cold.
+* 0.5/30 at full gate drive, 0.8 to 2.5 uA over the corners
+XTP    tmr    enb   VDD  VDD  sg13_hv_pmos w=0.5u l=30u ng=1
+* 0.4 pF; the bias has settled within 0.2 us of EN with the clamp
+XTC    tmr    VSS         cap_cmim     w=16.3u l=16.3u
 * empties the timer within 10 ns of EN falling, so each enable counts from zero
 XTR    tmr    enb   VSS  VSS  sg13_hv_nmos w=2u  l=0.6u ng=1
 * squares the slow ramp; long NMOS keeps the crossing current to a few uA
@@ -68,6 +69,18 @@ XTIP   tmb    tmr   VDD  VDD  sg13_hv_pmos w=1u  l=0.5u ng=1
 XTIN   tmb    tmr   VSS  VSS  sg13_hv_nmos w=1u  l=2u   ng=1
 XRDP   RDY    tmb   VDD  VDD  sg13_hv_pmos w=2u  l=0.5u ng=1
 XRDN   RDY    tmb   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
+
+* ------------------------------------------------------------------------------
+* Start-up clamp on VBN
+* ------------------------------------------------------------------------------
+* Until VBNC forms, the replica cascode is off and IREF alone charges VBN, which
+* ran to 1.27 V at slow; the sinks then overdrive VBNC and VBPC, and the cascode
+* source nodes on the VCP side carry the excess onto VCP. A diode of one eighth
+* of the replica takes IREF until RDY, so VBN stays near its settled value.
+XSD    VBN    sg    VSS  VSS  sg13_hv_nmos w=20u l=2u   ng=2
+* sg follows VBN while the timer runs and is grounded once RDY is up
+XSG    sg     tmb   VBN  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
+XSQ    sg     RDY   VSS  VSS  sg13_hv_nmos w=1u  l=0.6u ng=1
 
 * ------------------------------------------------------------------------------
 * Rail decoupling

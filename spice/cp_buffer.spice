@@ -44,11 +44,12 @@ XMP_PC    PCAS  PCAS  VDD   VDD   sg13_hv_pmos  w=2u    l=2u    ng=1   ; weak di
 * ------------------------------------------------------------------------------
 * When the buffer comes back after EN, its tails move and couple about 70 fC
 * through the input gates; straight onto VCP the 2 pF ripple capacitor turns
-* that into 25 mV. Behind 200 kOhm and 1 pF it reaches VCP over 0.2 us, through
-* the filter's zero resistor into its 20 pF. INP is outside the follower's loop,
-* so the phase margin keeps; VIDLE follows VCP within 0.2 us.
-XR_IN     INP   INF   VSS   rppd      w=0.5u  l=384u  b=0              ; 768 sq, 200 kOhm
-XC_IN     INF   VSS         cap_cmim  w=25.8u  l=25.8u                 ; 1 pF, bottom plate on VSS
+* that into 25 mV. Behind 100 kOhm and 0.5 pF it reaches VCP over 70 ns, through
+* the filter's zero resistor into its 20 pF. A longer time constant left the
+* kick of EN falling on VCP into the disable window. INP is outside the
+* follower's loop, so the phase margin keeps.
+XR_IN     INP   INF   VSS   rppd      w=0.5u  l=192u  b=0              ; 384 sq, 100 kOhm
+XC_IN     INF   VSS         cap_cmim  w=18.3u  l=18.3u                 ; 0.5 pF, bottom plate on VSS
 
 * ------------------------------------------------------------------------------
 * Input pairs
