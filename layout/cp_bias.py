@@ -18,18 +18,19 @@ PORTS = ["EN", "VBN", "VBNC", "VBP", "VBPC", "IBUF", "RDY", "VDD", "VSS"]
 
 # Rows left to right. A dummy takes the size of the device named after the
 # colon and has every terminal on the rail of its row.
-NMOS_ROW = ("XRDN", "XTIN", "XTR", "XIEN", "XOFC", "XOFN",
+NMOS_ROW = ("XRDN", "XTIN", "XTR", "XIEN", "XOFC", "XOFN", "XSQ", "XSG", "XSD",
             "dummy:XNA", "XNA", "XNB", "XNI", "dummy:XNI", "XMCN")
 PMOS_ROW = ("XRDP", "XTIP", "XTP", "XIEP", "XOFD", "XOFQ", "XOFP",
             "dummy:XPD", "XPD", "XPB", "dummy:XPB", "XMCP")
 
 # Gate tracks from the rail inwards, drain tracks from the row outwards. Nets in
 # a tuple share one lane: the generator node stays right of the resistor's MOS,
-# the timer net left of the enable inverter. A drain with no track in its own
-# channel crosses the band gap to the outermost lane of the other row.
-NMOS_GATE  = ("EN", "enb", "VBNC", "VBN", "tmr", "tmb")
-NMOS_DRAIN = ("VBN", "enb", "VBNC", ("nx", "tmr"), "pd", "VBPC", "IBUF", "RDY")
-PMOS_GATE  = ("EN", "pd", "VBPC", "VBP", "tmr", "tmb")
+# the timer net left of the enable inverter, and the linked gates right of the
+# lane's first net. A drain with no track in its own channel crosses the band
+# gap to the outermost lane of the other row.
+NMOS_GATE  = (("EN", "RDY"), "enb", "VBNC", "VBN", ("tmr", "sg"), "tmb")
+NMOS_DRAIN = ("VBN", ("enb", "sg"), "VBNC", ("nx", "tmr"), "pd", "VBPC", "IBUF", "RDY")
+PMOS_GATE  = ("EN", "pd", "VBPC", "VBP", "tmr", ("tmb", "enb"))
 PMOS_DRAIN = (("px", "tmr"), "VBPC", "VBP", "pd", "VBNC", "enb", "tmb")
 
 # Generator resistors, each beside the last device of its row
@@ -41,6 +42,11 @@ CAPS = {"nmos": ("XCDN", "XCDC"), "pmos": ("XCDP", "XCDQ")}
 
 # Ready timer MIM over the left end of its band, inside the rail it holds
 TIMER_CAP = ("nmos", "XTC")
+
+# Gate tracks joined to the drain track of their band by a riser in the gap
+# right of the named device rather than on the left, so that they stay short
+# and share lanes
+LINKS = {"RDY": ("nmos", "XOFN"), "sg": ("nmos", "XSG"), "enb": ("pmos", "XTP")}
 
 # Port labels, on the track of each kind that runs to the left edge
 PORT_TRACKS = {"EN": ("nmos", "gate"), "VBN": ("nmos", "drain"), "VBNC": ("nmos", "drain"),
@@ -70,7 +76,8 @@ SEGMENT_PITCH = 2.00
 CAP_GAP       = 2.40      # between the MIM edges of a pair
 TAB           = 2.00      # TopMetal1 tab width, from the top plate to its track
 TAB_INSET     = 3.00      # tab centre from the inner MIM edge
-TIMER_CLEAR   = 0.50      # rail to the timer MIM, for TopMetal1 space to the pair beyond
+TIMER_CLEAR   = 0.65      # rail to the timer MIM, for TopMetal1 space to the pair beyond;
+                          # at some sizes the PCell's top plate overhangs its MIM by 0.04
 TIMER_REACH   = 1.90      # timer MIM edge to its landing, clear of the bottom plate
 
 # gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
@@ -239,6 +246,34 @@ def row_devices(canvas, devices, names):
 
 
 # ------------------------------------------------------------------------------
+# Risers
+# ------------------------------------------------------------------------------
+
+def riser(canvas, joined, x):
+    """A Metal2 column at x through the tracks of one net, with Via2 on each."""
+    canvas.box("Metal2", x - RISER / 2, min(t.y1 for t in joined), x + RISER / 2, max(t.y2 for t in joined))
+    for track in joined:
+        canvas.cuts("Via2", x - RISER / 2 + 0.01, track.y1 + 0.06, x + RISER / 2 - 0.01, track.y2 - 0.06)
+        track.spans.append((x - RISER / 2, x + RISER / 2))
+
+
+def draw_link(canvas, band, net, after):
+    """A riser across the row in the gap right of a device, from the net's gate
+    track to its drain track."""
+    names = [name for name, _, _ in band.placed]
+    if after not in names[:-1]:
+        raise SystemExit(f"{net}: no gap right of {after} in the {band.kind} row")
+    _, x, shape = band.placed[names.index(after)]
+    centre = x + shape.width + GAP / 2
+    riser(canvas, (band.gate[net], band.drain[net]), centre)
+
+    # on the outer lane it shares columns with the other row's crossings
+    if net in band.outer:
+        band.crossings.append((net, centre - RISER / 2, centre + RISER / 2))
+    return band.gate[net]
+
+
+# ------------------------------------------------------------------------------
 # Generator resistor
 # ------------------------------------------------------------------------------
 
@@ -391,6 +426,10 @@ def build(canvas):
     draw_row(canvas, nmos, nmos_rows)
     draw_row(canvas, pmos, pmos_rows)
 
+    # gate tracks linked between devices
+    linked = [draw_link(canvas, nmos if kind == "nmos" else pmos, net, after)
+              for net, (kind, after) in LINKS.items()]
+
     # drains crossing the band gap, each in a column of its own
     for up_net, up_left, up_right in nmos.crossings:
         for down_net, down_left, down_right in pmos.crossings:
@@ -406,20 +445,16 @@ def build(canvas):
         lengths.append((name, length))
         right = max(right, edge)
 
-    # risers joining the tracks of one net, left of the rows
+    # risers joining the other tracks of one net, left of the rows
     tracks = [track for band in (nmos, pmos) for track in (*band.gate.values(), *band.drain.values())]
-    nets = [net for net in dict.fromkeys(track.net for track in tracks)
-            if sum(track.net == net for track in tracks) > 1]
+    joined = [track for track in tracks if track not in linked]
+    nets = [net for net in dict.fromkeys(track.net for track in joined)
+            if sum(track.net == net for track in joined) > 1]
     for index, net in enumerate(nets):
-        x = -RISER_CLEAR - index * RISER_PITCH
-        joined = [track for track in tracks if track.net == net]
-        canvas.box("Metal2", x - RISER / 2, min(t.y1 for t in joined), x + RISER / 2, max(t.y2 for t in joined))
-        for track in joined:
-            canvas.cuts("Via2", x - RISER / 2 + 0.01, track.y1 + 0.06, x + RISER / 2 - 0.01, track.y2 - 0.06)
-            track.spans.append((x - RISER / 2, x + RISER / 2))
+        riser(canvas, [track for track in joined if track.net == net], -RISER_CLEAR - index * RISER_PITCH)
     content_left = -RISER_CLEAR - (len(nets) - 1) * RISER_PITCH - RISER / 2 - 1.0
 
-    # timer MIM over the risers
+    # timer MIM over the risers and the first devices
     kind, name = TIMER_CAP
     draw_timer_cap(canvas, nmos if kind == "nmos" else pmos, devices[name], content_left)
 
