@@ -10,7 +10,7 @@ walltowall_cp noise: output noise current with both sources on
 Xreference  iref vdd                                            reference
 Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
 Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle vdd 0    cp_core
-Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
+Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 Cw_vidle    vidle 0 15f
 
 * ------------------------------------------------------------------------------

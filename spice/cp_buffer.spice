@@ -2,7 +2,7 @@
 * cp_buffer.spice : rail-to-rail follower holding VIDLE at VCP
 * ------------------------------------------------------------------------------
 
-.subckt cp_buffer INP INN OUT IBUF EN VDD VSS
+.subckt cp_buffer INP INN OUT IBUF EN RDY VDD VSS
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -44,12 +44,15 @@ XMP_PC    PCAS  PCAS  VDD   VDD   sg13_hv_pmos  w=2u    l=2u    ng=1   ; weak di
 * ------------------------------------------------------------------------------
 * When the buffer comes back after EN, its tails move and couple about 70 fC
 * through the input gates; straight onto VCP the 2 pF ripple capacitor turns
-* that into 25 mV. Behind 100 kOhm and 0.5 pF it reaches VCP over 70 ns, through
-* the filter's zero resistor into its 20 pF. A longer time constant left the
-* kick of EN falling on VCP into the disable window. INP is outside the
-* follower's loop, so the phase margin keeps.
-XR_IN     INP   INF   VSS   rppd      w=0.5u  l=192u  b=0              ; 384 sq, 100 kOhm
-XC_IN     INF   VSS         cap_cmim  w=18.3u  l=18.3u                 ; 0.5 pF, bottom plate on VSS
+* that into 25 mV. Behind 50 kOhm and 1 pF it reaches VCP over 60 ns, through
+* the filter's zero resistor into its 20 pF. XS_IN grounds the capacitor only
+* until RDY rises: left on VSS it took 15 % of the charge of a 5 ns step on the
+* free filter. Off, it floats behind its bottom plate's few fF.
+XR_IN     INP   INF   VSS   rppd      w=0.5u  l=96u   b=0              ; 192 sq, 50 kOhm
+XC_IN     INF   CIB         cap_cmim  w=25.8u  l=25.8u                 ; 1 pF, bottom plate switched
+XS_IN     CIB   RDYB  VSS   VSS   sg13_hv_nmos  w=2u    l=0.6u  ng=1   ; on while the bias settles
+XMP_RI    RDYB  RDY   VDD   VDD   sg13_hv_pmos  w=1u    l=0.5u  ng=1   ; logic, min width
+XMN_RI    RDYB  RDY   VSS   VSS   sg13_hv_nmos  w=1u    l=0.6u  ng=1   ; logic, min width
 
 * ------------------------------------------------------------------------------
 * Input pairs

@@ -10,7 +10,7 @@
 Xpfd     REF  FB   RDY  UP   UPB  DN   DNB  VDD  VSS                  pfd
 Xbias    EN   IREF VBNC VBP  VBPC IBUF RDY  VDD  VSS                  cp_bias
 Xcore    IREF VBNC VBP  VBPC UP   UPB  DN   DNB  VCP  VIDLE VDD VSS   cp_core
-Xbuffer  VCP  VIDLE VIDLE IBUF EN  VDD  VSS                           cp_buffer
+Xbuffer  VCP  VIDLE VIDLE IBUF EN  RDY  VDD  VSS                      cp_buffer
 Xfilter  VCP  VSS                                                     cp_filter
 
 * ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ Xreference  iref vdd                                            reference
 Xpfd        ref  fb   en   up   upb  dn   dnb  vdd  0           pfd
 Xbias       en   iref vbnc vbp  vbpc ibuf rdy vdd  0                cp_bias
 Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
-Xbuffer     vcp  vidle vidle ibuf en vdd 0                      cp_buffer
+Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 
 * wire loads of cp_top
 Cw_up       up     0  15f
