@@ -43,7 +43,9 @@ wire loads.
             └──────────────────────────────────── cp_buffer  OUT = INN ────────────┘│
                                                              INP = VCP ◄────────────┘
 
-The blocks are listed below.
+EN enables cp_bias and cp_buffer directly. The PFD takes its enable from RDY, which
+cp_bias raises 0.3 to 0.9 us after EN, once the bias has settled (section 9.2). The
+blocks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -58,14 +60,16 @@ The blocks are listed below.
        holds reset, matched true and complement output drivers
    * - cp_bias
      - spice/cp_bias.spice
-     - cascode-gate generators, 10 uA buffer bias, power-down pulls
+     - cascode-gate generators, 10 uA buffer bias, power-down pulls, a ready timer
+       that holds the PFD in reset after EN rises, and a VBN clamp while it runs
    * - cp_core
      - spice/cp_core.spice
      - NMOS replica, NMOS copy and PMOS replica stacks, UP source and DN sink, four
        steering switches with half-size dummies, output and idle cascodes
    * - cp_buffer
      - spice/cp_buffer.spice
-     - two-stage Miller follower with complementary input pairs and class-A output
+     - two-stage Miller follower with complementary input pairs and class-A output,
+       its reference input behind 50 kOhm and, until RDY, 1 pF
    * - cp_filter
      - spice/cp_filter.spice
      - 10 kOhm rppd in series with 20 pF cap_cmim, 2 pF cap_cmim across

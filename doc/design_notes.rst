@@ -592,8 +592,10 @@ its settled value.
 
 The fix has three parts.
 
-- The buffer's reference input is behind 100 kOhm and 0.5 pF (XR_IN, XC_IN),
-  outside the follower's loop, so the kick reaches VCP over 70 ns.
+- The buffer's reference input is behind 50 kOhm, outside the follower's loop,
+  and a 1 pF capacitor holds it (XR_IN, XC_IN) until RDY rises, so the kick
+  reaches VCP over 60 ns. Once RDY is up, XS_IN lets the capacitor's bottom plate
+  float.
 - A diode of one eighth of the replica (XSD) takes IREF from VBN until RDY rises,
   so that VBN stays near its settled value while VBNC forms.
 - A timer in cp_bias (XTP charging XTC, squared by two inverters) holds the
@@ -640,11 +642,21 @@ The peak, in copies of the deck with the core extracted, went as follows.
      - 6.6
      - 4.3
      - 5.1
+   * - switched filter of 50 kOhm and 1 pF, as schematics
+     - 5.0
+     - 6.3
+     - 4.5
+     - 5.1
 
-Two first choices were changed on the way. The 200 kOhm and 1 pF filter (a time
+Three first choices were changed on the way. The 200 kOhm and 1 pF filter (a time
 constant of 0.24 us with the input gates) still carried the kick of EN falling into
 the disable window, and disable_leakage read 17.0 nA at slow_cold against 5 nA; with
-100 kOhm and 0.5 pF it read 3.3 nA. The first timer ran from a copy of the UP
+100 kOhm and 0.5 pF it read 3.3 nA. That capacitor, left on VSS, took charge from
+every step on the free filter: chain_gain_lo read 85.4 fC/ns at slow_cold, because
+a 5 ns step moves VCP by 0.25 V on the 2 pF and the chain bench counts only the
+filter's charge. With the capacitor switched off once RDY is up and 50 kOhm in
+front of the gates, a copy of the free-filter deck read 96.7 fC/ns, against 97.0
+fC/ns with no filter. The first timer ran from a copy of the UP
 source current on VBP, so that its delay followed the bias, but with the clamp it
 closed a loop through VBN, and the pm bench lost its operating point at slow_cold.
 XTP now runs from enb at full gate drive.

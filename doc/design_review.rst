@@ -234,7 +234,9 @@ the drawn filter and the drawn detector, and are not built yet.
        taking EN low and high again moves VCP by tens of millivolts in the first
        cycles after EN rises.
      - degrades a power-down mode that a detector PLL uses
-     - The cause is the buffer's return with VIDLE far from VCP, not the detector
-       (design note 23). Four changes were tried and none kept; a sequenced enable
-       of buffer and sources is open.
-     - reenable_peak (open, in signoff/pending) and reenable_step, every corner
+     - The buffer's return kicked VCP through its input gates, and the bias
+       overshot as it started (design note 23). The buffer's reference input is
+       behind 50 kOhm and, until the bias is ready, 1 pF, a clamp holds VBN near
+       its settled value while the bias starts, and a timer in cp_bias holds the PFD in reset until 0.3 to
+       0.9 us after EN rises.
+     - reenable_peak and reenable_step, every corner

@@ -11,7 +11,7 @@ from kit import Canvas, schematic_devices, snap
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_buffer.spice"
 
-PORTS = ["INP", "INN", "OUT", "IBUF", "EN", "VDD", "VSS"]
+PORTS = ["INP", "INN", "OUT", "IBUF", "EN", "RDY", "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -23,9 +23,9 @@ PORTS = ["INP", "INN", "OUT", "IBUF", "EN", "VDD", "VSS"]
 # the row above reaches, so strips from the two rows can share a column.
 CHANNELS = [
     ["VSS:tap", "INP", "INN", "INF"],
-    ["FTA", "NTAIL", "FTB", "VSS:tap", "INN", "INF"],
+    ["FTA", "NTAIL", "FTB", "VSS:tap", "RDYB", "INN", "CIB", "INF"],
     ["FTA", "NTAIL", "FTB", "VSS:tap", "ZERO", "EN", "ENB", "NBIAS"],
-    ["FBA", "NCAS", "FBB", "MIRR", "OUT", "GATE", "PCAS", "IBUF", "EN"],
+    ["FBA", "NCAS", "FBB", "MIRR", "OUT", "GATE", "RDYB", "RDY", "PCAS", "IBUF", "EN"],
     ["FTA", "NBIAS", "FTB", "ENB", "MIRR", "NCAS", "GATE", "OUT", "PTAIL", "VDD:tap", "INN", "INF"],
     ["PTAIL", "FBA", "VDD:tap", "FBB", "INN", "INF"],
     ["PTAIL", "FBA", "VDD:tap", "FBB"],
@@ -40,10 +40,10 @@ CHANNELS = [
 # NMOS quad because none of their strips reach down into its channel.
 ROWS = [
     ["dummy", "XMN_INN/1", "XMN_INP/1", "dummy"],
-    ["dummy", "XMN_INP/2", "XMN_INN/2", "dummy", "link:NTAIL"],
-    ["XMN_CA", "XMN_CB", "XMN_MA", "XMN_MB", "XMN_TAIL", "XMN_INV", "XMN_OFFB", "XMN_NB", "XMN_PC",
+    ["dummy", "XMN_INP/2", "XMN_INN/2", "dummy", "link:NTAIL", "XS_IN"],
+    ["XMN_CA", "XMN_CB", "XMN_MA", "XMN_MB", "XMN_TAIL", "XMN_INV", "XMN_RI", "XMN_OFFB", "XMN_NB", "XMN_PC",
      "XMN_OFFC", "XMN_NC", "XMN_OFFX", "XMN_OUT", "space", "XR_Z"],
-    ["XMP_CA", "XMP_CB", "XMP_SA", "XMP_SB", "XMP_TAIL", "XMP_INV", "XMP_OFFB", "XMP_OFFC", "XMP_PC",
+    ["XMP_CA", "XMP_CB", "XMP_SA", "XMP_SB", "XMP_TAIL", "XMP_INV", "XMP_RI", "XMP_OFFB", "XMP_OFFC", "XMP_PC",
      "XMP_REF", "XMP_NB", "XMP_NC", "XMP_OUT"],
     ["dummy", "XMP_INN/1", "XMP_INP/1", "dummy"],
     ["dummy", "XMP_INP/2", "XMP_INN/2", "dummy"],
@@ -53,17 +53,19 @@ ROWS = [
 # the signal nets
 RISERS = {
     "left":  ["GATE", "NCAS", "MIRR", "FTA", "NBIAS", "FTB", "FBA", "ENB", "FBB", "PTAIL",
-              "INN", "INF", "EN", "VDD", "VSS"],
+              "INN", "INF", "EN", "RDYB", "VDD", "VSS"],
     "right": ["OUT"],
 }
 
 # Reference input filter beside the NMOS quad, over the bottom channel, left to
 # right: the capacitor, then the resistor from its INF head to its INP head.
-# INP runs from its label on that channel's track to the outer head alone.
+# INP runs from its label on that channel's track to the outer head alone. The
+# bottom plate drops to the lowest track of its net, where the switch at the
+# end of the quad's second row reaches it.
 FILTER = ["XC_IN", "XR_IN"]
 
 # port labels at the left edge, on the track in this channel
-LABELS = {"INP": 0, "INN": 0, "OUT": 3, "IBUF": 3, "EN": 3, "VDD": 6, "VSS": 0}
+LABELS = {"INP": 0, "INN": 0, "OUT": 3, "IBUF": 3, "EN": 3, "RDY": 3, "VDD": 6, "VSS": 0}
 
 # ------------------------------------------------------------------------------
 # Geometry, um
@@ -361,10 +363,10 @@ def top_plate_tab(canvas, x1, y1, x2, y2, island):
 # Input filter
 # ------------------------------------------------------------------------------
 
-def draw_filter(canvas, schematic, rows, channel):
+def draw_filter(canvas, schematic, rows, channels):
     """Capacitor and segmented resistor of FILTER right of the rows beside them,
-    both heads and the top plate on the channel's tracks; returns the resistor's
-    footprint."""
+    both heads and the top plate on the bottom channel's tracks; returns the
+    resistor's footprint."""
     for name in FILTER:
         if name not in schematic:
             raise SystemExit(f"{name} is not in {SCHEMATIC.name}")
@@ -372,8 +374,12 @@ def draw_filter(canvas, schematic, rows, channel):
     top_plate, bottom_plate, _, _, cap_w, cap_l, _ = schematic[capacitor]
     plus, minus, _, _, w, l, bends = schematic[resistor]
     outer, inner = (plus, minus) if plus in PORTS else (minus, plus)
-    if (top_plate, bottom_plate) != (inner, "VSS"):
-        raise SystemExit(f"{capacitor}: drawn from {inner} to VSS, not {top_plate} to {bottom_plate}")
+    if top_plate != inner:
+        raise SystemExit(f"{capacitor}: top plate drawn on {inner}, not {top_plate}")
+    channel = channels[0]
+    plate = next((tracks[bottom_plate] for tracks in channels if bottom_plate in tracks), None)
+    if plate is None:
+        raise SystemExit(f"{capacitor}: no track for its bottom plate {bottom_plate}")
 
     # LVS merges the segments and compares the sum with the schematic's l.
     length = snap(l / SEGMENTS)
@@ -395,10 +401,12 @@ def draw_filter(canvas, schematic, rows, channel):
     cx = max(row.right for row in rows if row.edge < top) + CAP_GAP + PLATE
     cy = vss.y1 + PLATE
 
-    # capacitor, bottom plate down to VSS
+    # capacitor, bottom plate down to its track
+    if plate.y2 > cy + cap_l:
+        raise SystemExit(f"{capacitor}: the {bottom_plate} track lies above the capacitor")
     canvas.place(canvas.pcell("cmim", w=f"{cap_w:g}u", l=f"{cap_l:g}u"), cx, cy)
-    via_stack(canvas, cx + 1.0, vss.y1, cx + 3.0, vss.y2)
-    vss.spans.append((cx + 1.0, cx + 3.0))
+    via_stack(canvas, cx + 1.0, plate.y1, cx + 3.0, plate.y2)
+    plate.spans.append((cx + 1.0, cx + 3.0))
 
     # top plate to the inner track, through an island beside it
     near = channel[inner]
@@ -447,7 +455,7 @@ def build(canvas):
             columns[net] = -step if side == "left" else width + step
 
     # ---- input filter -------------------------------------------------------
-    resistor = draw_filter(canvas, schematic, rows, channels[0])
+    resistor = draw_filter(canvas, schematic, rows, channels)
 
     # ---- capacitors ---------------------------------------------------------
     # The reservoir sits on the VSS track of the bottom channel and the Miller
@@ -473,8 +481,9 @@ def build(canvas):
                   (tab_x, island_y, tab_x + TAB, island_y + 1.3))
     canvas.box("Metal5", tab_x, island_y, tab_x + TAB, by - PLATE + 0.1)
 
-    # Miller bottom plate to the OUT riser, through Metal4
-    out_y = by + 0.75 * miller_l
+    # Miller bottom plate to the OUT riser, through Metal4, on the half of the
+    # plate away from the ZERO track, which also crosses the riser in Metal3
+    out_y = by + (0.25 if zero.centre > by + miller_l / 2 else 0.75) * miller_l
     out_x = columns["OUT"]
     canvas.box("Metal3", out_x - RISER / 2, out_y - 0.5, out_x + RISER / 2, out_y + 0.5)
     canvas.cuts("Via2", out_x - RISER / 2 + 0.01, out_y - 0.44, out_x + RISER / 2 - 0.01, out_y + 0.44)
