@@ -162,7 +162,7 @@ the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, sl
 passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
 fast passives) unless a corner is named. "Extracted blocks" means the macro with
 cp_core, cp_bias and cp_buffer simulated from their extracted layouts (capacitance
-only) and the PFD and filter from their schematics. Every figure comes from run A
+only) and the PFD and filter from their schematics. Every figure comes from run E
 unless another run is named.
 
 .. list-table::
@@ -191,32 +191,32 @@ unless another run is named.
      - extracted blocks
    * - mismatch_random, mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2, 30 samples
      - within +-6 %
-     - -1.99 % to 1.66 %
+     - -2.07 % to 2.16 %
      - tt
      - extracted blocks, mismatch models
    * - qnet, net charge per cycle at zero phase error over the window
      - at most 15 fC
-     - 2.57 fC
+     - 2.56 fC
      - slow
      - extracted blocks
    * - chain_gain_lo_tt, least charge per cycle over phase error
      - at least 95 fC/ns
-     - 98.34 fC/ns
+     - 97.15 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_hi_tt, greatest charge per cycle over phase error
      - at most 105 fC/ns
-     - 100.68 fC/ns
+     - 101.68 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_lo
      - at least 95 fC/ns
-     - 97.03 fC/ns
+     - 95.45 fC/ns
      - slow_cold
      - extracted blocks
    * - chain_gain_hi
      - at most 105 fC/ns
-     - 101.41 fC/ns
+     - 102.30 fC/ns
      - slow_cold
      - extracted blocks
    * - supply_current at 20 MHz, reference branch included
@@ -226,12 +226,12 @@ unless another run is named.
      - extracted core
    * - buffer_pm, buffer phase margin with the idle branch
      - at least 55 deg
-     - 59.1 deg
+     - 63.6 deg
      - fast
      - extracted blocks
    * - startup, settling of I_UP and I_DN to 1 %
      - at most 10 us
-     - 0.120 us
+     - 0.99 us
      - slow
      - extracted blocks
    * - noise (stretch), output noise current at 1 MHz, both sources on
@@ -271,7 +271,7 @@ unless another run is named.
      - logic (OpenROAD)
    * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
      - at most 5 nA
-     - 1.14 nA
+     - 3.18 nA
      - slow_cold
      - extracted blocks
    * - powerup_supply (own row), supply current in the same window
@@ -281,8 +281,8 @@ unless another run is named.
      - extracted blocks
    * - disable_leakage (own row), VCP current with EN low
      - at most 5 nA
-     - 0.52 nA
-     - tt
+     - 1.82 nA
+     - slow_cold
      - extracted blocks
    * - disable_supply (own row), supply current with EN low
      - at most 20 uA
@@ -291,12 +291,12 @@ unless another run is named.
      - extracted blocks
    * - startup_off (own row), source current with EN low
      - at most 0.1 uA
-     - 0.00053 uA
+     - 0.00051 uA
      - slow
      - extracted blocks
    * - startup_vbn_peak (own row), peak of VBN at the supply ramp and EN edges
      - at most 3.3 V
-     - 1.44 V
+     - 1.43 V
      - slow_cold
      - extracted blocks
    * - route_error (own row, signoff/cp_core.toml), current error of the drawn source routes
@@ -311,18 +311,18 @@ unless another run is named.
      - extracted bias, other blocks schematic
    * - buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone
      - at least 55 deg
-     - 59.2 deg
+     - 63.7 deg
      - fast
      - extracted buffer, other blocks schematic
    * - reenable_step (own row), lasting step of the filter voltage 20 cycles after EN rises, clocks running
      - at most 2 mV
-     - 1.68 mV
-     - slow
+     - 0.83 mV
+     - fast
      - extracted blocks
-   * - reenable_peak (own row, open), peak VCP excursion from EN falling to 20 cycles after it rises
+   * - reenable_peak (own row), peak VCP excursion from EN falling to 20 cycles after it rises
      - at most 10 mV
-     - 22.2 mV, missed
-     - tt
+     - 6.72 mV
+     - slow
      - extracted blocks
 
 The runs are listed below.
@@ -337,7 +337,13 @@ The runs are listed below.
      - ``bash .ci/run`` in a clean clone, which runs ``make test`` (pytest, then
        ``signoff run`` on each configuration in signoff/), on 2026-12-22, 37.8 min on
        8 cores shared with a second clean-clone run, 148.0 CPU-minutes; SIGNOFF OPEN for walltowall_cp with only reenable_peak open, SIGNOFF
-       PASS for cp_core, cp_bias and cp_buffer
+       PASS for cp_core, cp_bias and cp_buffer. The circuit before the ready timer,
+       the VBN clamp and the buffer's input filter; the model's predictions below
+       are from this run, and run E read the same net charges.
+   * - E
+     - ``bash .ci/run`` in a clean clone on 2026-12-23, the present circuit, 22.7 min
+       alone on 8 cores, 157.2 CPU-minutes; SIGNOFF PASS for walltowall_cp, cp_core,
+       cp_bias and cp_buffer
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
        2026-12-22 (supply current 0.887 mA at both, start check passed)
@@ -482,7 +488,7 @@ Three blocks are drawn, each by its own klayout.db script in layout/ from the ki
 PCells, with routing placed by hand in Metal1 to Metal3 (the MIM plates in Metal5 and
 TopMetal1). Each script reads or checks its sizes against the block's SPICE file.
 Each block has no DRC error in the kit's KLayout deck and matches its schematic in
-LVS, in its own configuration (run A). The sizes are listed below.
+LVS, in its own configuration (run E). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -497,13 +503,13 @@ LVS, in its own configuration (run A). The sizes are listed below.
      - 15,547 um2
      - 39 devices, 12 ports
    * - cp_bias
-     - 76.6 um x 119.2 um
-     - 9,131 um2
-     - 20 devices, 8 ports
+     - 92.1 um x 125.2 um
+     - 11,531 um2
+     - 30 devices, 9 ports
    * - cp_buffer
-     - 119.6 um x 125.2 um
-     - 15,256 um2
-     - 33 devices, 7 ports
+     - 124.4 um x 133.0 um
+     - 16,546 um2
+     - 38 devices, 8 ports
 
 7.1 cp_core
 -----------
@@ -512,7 +518,7 @@ LVS, in its own configuration (run A). The sizes are listed below.
 nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
 against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
 measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
-deck, and its layout matches the schematic in 39 devices and 12 ports (run A,
+deck, and its layout matches the schematic in 39 devices and 12 ports (run E,
 signoff/cp_core.toml).
 
 The arrangement is listed below, NMOS at the bottom and PMOS at the top.
@@ -548,16 +554,20 @@ The largest difference between groups that share a mirror is 0.142 Ohm (NMOS) an
 7.2 cp_bias
 -----------
 
-The NMOS row (enable inverter, pull-downs, the three 10 uA sinks XNA, XNB and XNI
-side by side in one orientation between dummies, and the NMOS generator XMCN) faces
+The NMOS row (the ready logic and the VBN clamp, enable inverter, pull-downs, the
+three 10 uA sinks XNA, XNB and XNI side by side in one orientation between dummies,
+and the NMOS generator XMCN) faces
 a ptap strip and the VSS rail. The mirrored PMOS row (pull-ups, the mirror pair XPD
 and XPB between dummies, and the PMOS generator XMCP) faces an ntap strip and the
-VDD rail under one NWell. Each generator's rppd sits beside its MOS, drawn as five
+VDD rail under one NWell, with the 0.5/30 timer source XTP at its left end. The
+timer's MIM sits over the risers at the left end of the NMOS band. Each generator's
+rppd sits beside its MOS, drawn as five
 straight segments of 19.2 um joined in Metal1, which extract about 1.1 % above the
 schematic's single resistor (design note 19). The decoupling MIMs sit beyond the
 rails, those of VBN and VBNC below the NMOS row and those of VBP and VBPC above the
 PMOS row. bias_mismatch_sys, the systematic mismatch with the drawn bias and the
-other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %).
+other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
+run E).
 
 .. image:: cp_bias_layout.png
 
@@ -568,10 +578,13 @@ Both input pairs are common-centroid quads of two rows, D A B D over D B A D, wi
 shorted dummies at the row ends and both rows facing the same way, so each half is
 wired like its partner. The summing stage's matched pairs sit side by side in one
 orientation, the NMOS and PMOS summing rows face each other across the well edge, and
-the Miller capacitor and its zero resistor sit beside the output stage.
+the Miller capacitor and its zero resistor sit beside the output stage. The input
+filter sits right of the NMOS quad: its rppd as twelve 8 um segments with both heads
+on the bottom channel, its 1 pF MIM beside them, and the switch XS_IN at the end of
+the quad's second row, a few um from the MIM's bottom plate.
 buffer_pm_drawn, the phase margin with the drawn buffer and the other blocks as
-schematics, is 59.2 deg at its worst (fast; limit 55 deg). The routing was arranged
-for it (design note 20).
+schematics, is 63.7 deg at its worst (fast; limit 55 deg, run E). The routing was
+arranged for it (design note 20).
 
 .. image:: cp_buffer_layout.png
 
@@ -635,16 +648,19 @@ EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD
 and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
 filter holds the control voltage. The disable and powerup benches hold the mean VCP
 current below 5 nA (section 4). On the 22 pF filter that limit moves VCP by at most
-0.23 V per ms, and the worst figure, 1.14 nA, by 52 mV per ms, so the time held in
+0.23 V per ms, and the worst figure, 3.18 nA, by 0.14 V per ms, so the time held in
 power-down sets how far the loop must relock. After EN rises the currents settle
 within 1 % in the startup figure of section 4. EN may be held low through a supply
 ramp.
 
-Taking EN low and high again while the clocks run leaves the filter within 1.68 mV
-of its course 20 cycles later (reenable_step), but VCP itself moves by up to 22 mV
-in the first cycle after EN rises (reenable_peak, which misses its 10 mV aim). The
-buffer returns while VIDLE has sagged, and its input stage couples the recovery into
-VCP (design note 23). A VCO driven from VCP sees that step for about one cycle.
+EN reaches the PFD through RDY, which cp_bias raises 0.3 to 0.9 us after EN rises
+and drops within 2 ns of EN falling. Until then the PFD stays in reset, a diode on
+VBN keeps the bias from overshooting as it starts, and the buffer's reference input
+is held on 1 pF behind 50 kOhm, so the kick of its input stage reaches VCP slowly
+(design note 23). Taking EN low and high again while the clocks run moves VCP by at
+most 6.72 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its course
+20 cycles later (reenable_step, fast). The first correction after EN rises comes
+with RDY, so a loop relocks from that time.
 
 9.3 Reference current
 ---------------------

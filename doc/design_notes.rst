@@ -656,7 +656,11 @@ every step on the free filter: chain_gain_lo read 85.4 fC/ns at slow_cold, becau
 a 5 ns step moves VCP by 0.25 V on the 2 pF and the chain bench counts only the
 filter's charge. With the capacitor switched off once RDY is up and 50 kOhm in
 front of the gates, a copy of the free-filter deck read 96.7 fC/ns, against 97.0
-fC/ns with no filter. The first timer ran from a copy of the UP
+fC/ns with no filter. The drawn buffer reads 95.4 fC/ns there: its INF tracks and
+the switched plate add about 25 fF to fixed nodes, which the filter's charge
+does not see either. That is the row's least margin (limit 95 fC/ns). With every
+block drawn, run E of the datasheet read a peak of 5.30 to 6.72 mV over the four
+corners (worst at slow) and a lasting step of at most 0.83 mV (fast). The first timer ran from a copy of the UP
 source current on VBP, so that its delay followed the bias, but with the clamp it
 closed a loop through VBN, and the pm bench lost its operating point at slow_cold.
 XTP now runs from enb at full gate drive.
@@ -749,3 +753,42 @@ sources runs. Run A of the datasheet, with a second clean-clone run on the same 
 cores, counted 148.0 CPU-minutes and 5.35 for its longest ngspice run, since two
 passes at once slow each core. Both are under the 150 CPU-minutes and 8 CPU-minutes
 of the budget, the first with 19 CPU-minutes to spare and the second with 2.
+
+The ready timer, the VBN clamp and the buffer's switched input filter (design note
+23) made every bench of the macro slower, and run E of the datasheet, alone on 8
+cores, counted 157.2 CPU-minutes, 152.9 of them in ngspice, the longest run 4.64
+CPU-minutes. The costs per corner against the run above are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (CPU-minutes a corner)
+     - Run E (CPU-minutes a corner)
+   * - chain
+     - 7.4
+     - 7.7
+   * - powerup
+     - 6.6
+     - 7.6
+   * - model
+     - 4.6
+     - 5.6
+   * - qnet
+     - 3.0
+     - 3.4
+   * - disable
+     - 2.0
+     - 2.8
+   * - reenable
+     - 2.1
+     - 2.6
+   * - pfd_pass_gate_rail fault (qnet at four corners)
+     - 9.6 in all
+     - 11.8 in all
+
+No saving was tried on these runs yet, so the pass stands 7 CPU-minutes above the
+150 that CI aims at on a 2-core machine and under the 200 that it must not pass.
+The first candidates are the disable deck, whose 0.1 ns print step also caps the
+time step while nothing switches, and the twelve rppd segments of the buffer's
+input resistor, each an OSDI instance, where fewer would do.

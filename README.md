@@ -39,37 +39,37 @@ temperature points that a row names. The logic rows run once, at no process corn
 | mismatch_sys, systematic \|I_UP - I_DN\| / ICP over the window | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted blocks |
 | core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted core |
 | icp_deviation, I_UP or I_DN from its value at VDD/2 | at most 3 % | 0.52 % | fast | extracted blocks |
-| mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -1.99 % to 1.66 % | tt | extracted blocks, mismatch models |
-| qnet, net charge per cycle at zero phase error | at most 15 fC | 2.57 fC | slow | extracted blocks |
+| mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -2.07 % to 2.16 % | tt | extracted blocks, mismatch models |
+| qnet, net charge per cycle at zero phase error | at most 15 fC | 2.56 fC | slow | extracted blocks |
 | model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 0.51 fC | fast | model and extracted blocks |
-| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 98.34 fC/ns | tt | extracted blocks |
-| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 100.68 fC/ns | tt | extracted blocks |
-| chain_gain_lo | at least 95 fC/ns | 97.03 fC/ns | slow_cold | extracted blocks |
-| chain_gain_hi | at most 105 fC/ns | 101.41 fC/ns | slow_cold | extracted blocks |
+| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 97.15 fC/ns | tt | extracted blocks |
+| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.68 fC/ns | tt | extracted blocks |
+| chain_gain_lo | at least 95 fC/ns | 95.45 fC/ns | slow_cold | extracted blocks |
+| chain_gain_hi | at most 105 fC/ns | 102.30 fC/ns | slow_cold | extracted blocks |
 | supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 0.887 mA | tt | extracted blocks |
-| buffer_pm, buffer phase margin with the idle branch | at least 55 deg | 59.1 deg | fast | extracted blocks |
+| buffer_pm, buffer phase margin with the idle branch | at least 55 deg | 63.6 deg | fast | extracted blocks |
 | pfd_bench, failures of the PFD logic view against its reference model | 0 | 0 | none | logic, Icarus |
 | pfd_reset, unknown outputs after reset | 0 | 0 | none | logic, Icarus |
 | pfd_setup_slack, routed PFD, slow and fast corners, 5 % derate | at least 0 ns | 39.28 ns | slow Liberty | logic, OpenROAD |
 | pfd_hold_slack | at least 0 ns | 0.15 ns | fast Liberty | logic, OpenROAD |
 | pfd_route, routing and DRC violations | 0 | 0 | none | logic, OpenROAD |
-| startup, settling of I_UP and I_DN to 1 % | at most 10 us | 0.120 us | slow | extracted blocks |
+| startup, settling of I_UP and I_DN to 1 % | at most 10 us | 0.99 us | slow | extracted blocks |
 | noise (stretch), output noise current at 1 MHz, from .noise | at most 10 pA/rtHz | 8.17 pA/rtHz | slow | extracted blocks, estimate |
-| disable_leakage (own row), VCP current with EN low | at most 5 nA | 0.52 nA | tt | extracted blocks |
+| disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.82 nA | slow_cold | extracted blocks |
 | disable_supply (own row), supply current with EN low | at most 20 uA | 9.39 uA | fast | extracted blocks |
-| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 1.14 nA | slow_cold | extracted blocks |
+| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 3.18 nA | slow_cold | extracted blocks |
 | powerup_supply (own row), supply current after power-up with EN low | at most 20 uA | 9.37 uA | fast | extracted blocks |
-| startup_off (own row), source current with EN low | at most 0.1 uA | 0.00053 uA | slow | extracted blocks |
-| startup_vbn_peak (own row), peak of VBN | at most 3.3 V | 1.44 V | slow_cold | extracted blocks |
+| startup_off (own row), source current with EN low | at most 0.1 uA | 0.00051 uA | slow | extracted blocks |
+| startup_vbn_peak (own row), peak of VBN | at most 3.3 V | 1.43 V | slow_cold | extracted blocks |
 | route_error (own row, signoff/cp_core.toml), current error of the drawn source routes | at most 0.2 % | 0.017 % | fast | layout script and extracted core |
 | bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted bias |
-| buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 59.2 deg | fast | extracted buffer |
-| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 1.68 mV | slow | extracted blocks |
-| reenable_peak (own row, open), peak VCP excursion after EN rises under running clocks | at most 10 mV | 22.2 mV, missed | tt | extracted blocks |
+| buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 63.7 deg | fast | extracted buffer |
+| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.83 mV | fast | extracted blocks |
+| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 6.72 mV | slow | extracted blocks |
 
 Each drawn block has no DRC error in the kit's KLayout deck, and its layout matches
-its schematic (cp_core in 39 devices and 12 ports, cp_bias in 20 and 8, cp_buffer in
-33 and 7). All six planted faults were caught, each a patch applied to a copy:
+its schematic (cp_core in 39 devices and 12 ports, cp_bias in 30 and 9, cp_buffer in
+38 and 8). All six planted faults were caught, each a patch applied to a copy:
 
 | Fault | Caught by | Figure of the faulty copy |
 |---|---|---|
@@ -80,21 +80,18 @@ its schematic (cp_core in 39 devices and 12 ports, cp_bias in 20 and 8, cp_buffe
 | tests/faults/bias_resistor_head_via.patch, the inner head of each generator resistor of cp_bias without its Via2 (signoff/cp_bias.toml) | LVS | nx and px unmatched |
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-22, 37.8 min
-of wall time on 8 cores shared with a second clean-clone run (the same pass with the
-distribution's Python first on PATH), 148.0 CPU-minutes, the longest ngspice run 5.35
-CPU-minutes. Alone on the machine, the first clean-clone run of the same circuit took
-18.8 min and 131 CPU-minutes, with the longest ngspice run 3.97 CPU-minutes; it read
-every figure above but startup, whose reading was mended after it (design note 24).
-Verdicts: SIGNOFF OPEN for walltowall_cp, with only reenable_peak open, and SIGNOFF
-PASS for cp_core, cp_bias and cp_buffer.
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23, 22.7 min
+of wall time alone on 8 cores, 157.2 CPU-minutes (152.9 of them in 179 ngspice runs),
+the longest ngspice run 4.64 CPU-minutes. That is 7 CPU-minutes above the 150 that CI
+aims at on a 2-core machine (design note 25). Verdicts: SIGNOFF PASS for
+walltowall_cp, cp_core, cp_bias and cp_buffer.
 
-`signoff/pending` holds two items. One is a 'tool:' item: the extraction gives each
-antiphase dummy switch, whose drain and source are one net, the whole net's diffusion
-a second time, about 60 fF on each cascode source node that is not drawn. Every row
-is judged on that extraction, which errs on the slow side (design note 11). The other
-is the project's own row reenable_peak, which four recorded attempts did not bring
-under 10 mV (design note 23), so walltowall_cp ends SIGNOFF OPEN.
+`signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
+gives each antiphase dummy switch, whose drain and source are one net, the whole
+net's diffusion a second time, about 60 fF on each cascode source node that is not
+drawn. Every row is judged on that extraction, which errs on the slow side (design
+note 11). pfd, cp_filter, cp_trim and the macro cell cp_top have their locked limits
+copied but no configuration yet.
 
 The net charge at zero phase error was centred from 5.3 to 2.57 fC (worst, slow).
 The aim of 2 fC and of a static phase offset of 10 ps at every corner is missed at
