@@ -36,7 +36,8 @@ Vhigh       vcp_high 0  {vdd-0.5}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1n 630n
+* The print step also caps the time step; at 0.5 ns the figures read as at 0.1 ns.
+tran 0.5n 630n
 
 * VCP currents of both copies; supply current of both macros, halved
 let ref = v(ref)

@@ -35,7 +35,8 @@ Ren         en_s   en  200
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.2n 1830n
+* The print step also caps the time step; at 0.5 ns the figures read as at 0.2 ns.
+tran 0.5n 1830n
 
 * A failed operating point drops the .ic values, so the start is written for the check.
 let ref = v(ref)

@@ -33,7 +33,8 @@ Rfb         fb_s   fb 200
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-tran 0.1n 430n
+* The print step also caps the time step; at 0.5 ns the figures read as at 0.1 ns.
+tran 0.5n 430n
 let ref = v(ref)
 let idd = -i(vdd)
 

@@ -787,8 +787,10 @@ CPU-minutes. The costs per corner against the run above are listed below.
      - 9.6 in all
      - 11.8 in all
 
-No saving was tried on these runs yet, so the pass stands 7 CPU-minutes above the
-150 that CI aims at on a 2-core machine and under the 200 that it must not pass.
-The first candidates are the disable deck, whose 0.1 ns print step also caps the
-time step while nothing switches, and the twelve rppd segments of the buffer's
-input resistor, each an OSDI instance, where fewer would do.
+Three decks then got a print step of 0.5 ns where it was 0.1 or 0.2 ns, since in
+ngspice it also caps the time step between the clock edges. At one corner each the
+figures stayed within 0.01 % (disable at slow_cold, 1.8178 and 1.8179 nA), 0.05 %
+(reenable at slow, peak 6.7249 and 6.7247 mV, step 0.039 and 0.040 mV) and exactly (supply at tt, 0.88664 mA), and
+the runs took about 30 % less. The same change was tried and not kept on qnet
+(0.5 ns: 2.56 to 2.72 fC at slow) and chain (0.2 ns: chain_gain_lo 95.45 to 95.23
+fC/ns at slow_cold), whose figures depend on the step between edges.
