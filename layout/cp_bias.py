@@ -343,10 +343,7 @@ def draw_caps(canvas, band, devices, names, centre):
         # bottom plate widened over the rail, stacked down to its Metal3
         near = y + l if band.sign > 0 else y
         rail_far = band.rail.y2 if band.sign > 0 else band.rail.y1
-        canvas.box("Metal5", x - 0.6, near, x + w + 0.6, rail_far)
-        canvas.box("Metal4", x, band.rail.y1, x + w, band.rail.y2)
-        for layer in ("Via3", "Via4"):
-            canvas.cuts(layer, x + 0.1, band.rail.y1 + 0.1, x + w - 0.1, band.rail.y2 - 0.1)
+        stack_on_rail(canvas, band, x, w, near, rail_far)
 
         # top plate tab, near the pair's centre
         track = band.gate[plus]
@@ -356,6 +353,15 @@ def draw_caps(canvas, band, devices, names, centre):
                    middle + band.sign * (0.21 + 0.6))
         land(canvas, track, tab)
     return min(edges), max(edges)
+
+
+def stack_on_rail(canvas, band, x, w, near, rail_far):
+    """A MIM's bottom plate in Metal5 from its edge near to the rail's far side, and
+    Via4 and Via3 down to the rail's Metal3."""
+    canvas.box("Metal5", x - 0.6, near, x + w + 0.6, rail_far)
+    canvas.box("Metal4", x, band.rail.y1, x + w, band.rail.y2)
+    for layer in ("Via3", "Via4"):
+        canvas.cuts(layer, x + 0.1, band.rail.y1 + 0.1, x + w - 0.1, band.rail.y2 - 0.1)
 
 
 def land(canvas, track, x):
@@ -383,10 +389,7 @@ def draw_timer_cap(canvas, band, device, left):
     # bottom plate
     near = y if band.sign > 0 else y + l
     rail_far = band.rail.y1 if band.sign > 0 else band.rail.y2
-    canvas.box("Metal5", x - 0.6, near, x + w + 0.6, rail_far)
-    canvas.box("Metal4", x, band.rail.y1, x + w, band.rail.y2)
-    for layer in ("Via3", "Via4"):
-        canvas.cuts(layer, x + 0.1, band.rail.y1 + 0.1, x + w - 0.1, band.rail.y2 - 0.1)
+    stack_on_rail(canvas, band, x, w, near, rail_far)
 
     # top plate tab
     track = band.gate[plus]
