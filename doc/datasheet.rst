@@ -162,7 +162,7 @@ the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, sl
 passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
 fast passives) unless a corner is named. "Extracted blocks" means the macro with
 cp_core, cp_bias and cp_buffer simulated from their extracted layouts (capacitance
-only) and the PFD and filter from their schematics. Every figure comes from run E
+only) and the PFD and filter from their schematics. Every figure comes from run F
 unless another run is named.
 
 .. list-table::
@@ -316,7 +316,7 @@ unless another run is named.
      - extracted buffer, other blocks schematic
    * - reenable_step (own row), lasting step of the filter voltage 20 cycles after EN rises, clocks running
      - at most 2 mV
-     - 0.83 mV
+     - 0.82 mV
      - fast
      - extracted blocks
    * - reenable_peak (own row), peak VCP excursion from EN falling to 20 cycles after it rises
@@ -344,6 +344,11 @@ The runs are listed below.
      - ``bash .ci/run`` in a clean clone on 2026-12-23, the present circuit, 22.7 min
        alone on 8 cores, 157.2 CPU-minutes; SIGNOFF PASS for walltowall_cp, cp_core,
        cp_bias and cp_buffer
+   * - F
+     - the same as run E after the disable, re-enable and supply decks went to a
+       0.5 ns print step (design note 25), 23.2 min, 158.2 CPU-minutes; SIGNOFF PASS
+       for every configuration, every figure as in run E to the digits given here
+       but reenable_step (0.83 mV in run E)
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
        2026-12-22 (supply current 0.887 mA at both, start check passed)
@@ -488,7 +493,7 @@ Three blocks are drawn, each by its own klayout.db script in layout/ from the ki
 PCells, with routing placed by hand in Metal1 to Metal3 (the MIM plates in Metal5 and
 TopMetal1). Each script reads or checks its sizes against the block's SPICE file.
 Each block has no DRC error in the kit's KLayout deck and matches its schematic in
-LVS, in its own configuration (run E). The sizes are listed below.
+LVS, in its own configuration (run F). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +523,7 @@ LVS, in its own configuration (run E). The sizes are listed below.
 nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
 against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
 measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
-deck, and its layout matches the schematic in 39 devices and 12 ports (run E,
+deck, and its layout matches the schematic in 39 devices and 12 ports (run F,
 signoff/cp_core.toml).
 
 The arrangement is listed below, NMOS at the bottom and PMOS at the top.
@@ -567,7 +572,7 @@ schematic's single resistor (design note 19). The decoupling MIMs sit beyond the
 rails, those of VBN and VBNC below the NMOS row and those of VBP and VBPC above the
 PMOS row. bias_mismatch_sys, the systematic mismatch with the drawn bias and the
 other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
-run E).
+run F).
 
 .. image:: cp_bias_layout.png
 
@@ -583,7 +588,7 @@ filter sits right of the NMOS quad: its rppd as twelve 8 um segments with both h
 on the bottom channel, its 1 pF MIM beside them, and the switch XS_IN at the end of
 the quad's second row, a few um from the MIM's bottom plate.
 buffer_pm_drawn, the phase margin with the drawn buffer and the other blocks as
-schematics, is 63.7 deg at its worst (fast; limit 55 deg, run E). The routing was
+schematics, is 63.7 deg at its worst (fast; limit 55 deg, run F). The routing was
 arranged for it (design note 20).
 
 .. image:: cp_buffer_layout.png
@@ -658,7 +663,7 @@ and drops within 2 ns of EN falling. Until then the PFD stays in reset, a diode 
 VBN keeps the bias from overshooting as it starts, and the buffer's reference input
 is held on 1 pF behind 50 kOhm, so the kick of its input stage reaches VCP slowly
 (design note 23). Taking EN low and high again while the clocks run moves VCP by at
-most 6.72 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its course
+most 6.72 mV (reenable_peak, slow) and leaves the filter within 0.82 mV of its course
 20 cycles later (reenable_step, fast). The first correction after EN rises comes
 with RDY, so a loop relocks from that time.
 

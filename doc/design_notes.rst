@@ -659,8 +659,8 @@ front of the gates, a copy of the free-filter deck read 96.7 fC/ns, against 97.0
 fC/ns with no filter. The drawn buffer reads 95.4 fC/ns there: its INF tracks and
 the switched plate add about 25 fF to fixed nodes, which the filter's charge
 does not see either. That is the row's least margin (limit 95 fC/ns). With every
-block drawn, run E of the datasheet read a peak of 5.30 to 6.72 mV over the four
-corners (worst at slow) and a lasting step of at most 0.83 mV (fast). The first timer ran from a copy of the UP
+block drawn, run F of the datasheet read a peak of 5.30 to 6.72 mV over the four
+corners (worst at slow) and a lasting step of at most 0.82 mV (fast). The first timer ran from a copy of the UP
 source current on VBP, so that its delay followed the bias, but with the clamp it
 closed a loop through VBN, and the pm bench lost its operating point at slow_cold.
 XTP now runs from enb at full gate drive.
@@ -794,3 +794,9 @@ figures stayed within 0.01 % (disable at slow_cold, 1.8178 and 1.8179 nA), 0.05 
 the runs took about 30 % less. The same change was tried and not kept on qnet
 (0.5 ns: 2.56 to 2.72 fC at slow) and chain (0.2 ns: chain_gain_lo 95.45 to 95.23
 fC/ns at slow_cold), whose figures depend on the step between edges.
+
+Run F, the clean-clone run after that change, counted 158.2 CPU-minutes. Its
+disable and reenable runs took 6.2 and 6.6 CPU-minutes in all, 8.7 less than in
+run E, but the other benches took 1 to 19 % more CPU time than in run E on the
+same 8 cores, which is the spread of CPU time between two passes. The pass stays
+about 8 CPU-minutes above the 150 that CI aims at and well under 200.

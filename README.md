@@ -64,7 +64,7 @@ temperature points that a row names. The logic rows run once, at no process corn
 | route_error (own row, signoff/cp_core.toml), current error of the drawn source routes | at most 0.2 % | 0.017 % | fast | layout script and extracted core |
 | bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted bias |
 | buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 63.7 deg | fast | extracted buffer |
-| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.83 mV | fast | extracted blocks |
+| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.82 mV | fast | extracted blocks |
 | reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 6.72 mV | slow | extracted blocks |
 
 Each drawn block has no DRC error in the kit's KLayout deck, and its layout matches
@@ -80,10 +80,10 @@ its schematic (cp_core in 39 devices and 12 ports, cp_bias in 30 and 9, cp_buffe
 | tests/faults/bias_resistor_head_via.patch, the inner head of each generator resistor of cp_bias without its Via2 (signoff/cp_bias.toml) | LVS | nx and px unmatched |
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23, 22.7 min
-of wall time alone on 8 cores, 157.2 CPU-minutes (152.9 of them in 179 ngspice runs),
-the longest ngspice run 4.64 CPU-minutes. That is 7 CPU-minutes above the 150 that CI
-aims at on a 2-core machine (design note 25). Verdicts: SIGNOFF PASS for
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run F
+of the datasheet), 23.2 min of wall time on 8 cores, 158.2 CPU-minutes (154.1 of them
+in 179 ngspice runs), the longest ngspice run 5.32 CPU-minutes. That is 8
+CPU-minutes above the 150 that CI aims at on a 2-core machine (design note 25). Verdicts: SIGNOFF PASS for
 walltowall_cp, cp_core, cp_bias and cp_buffer.
 
 `signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
