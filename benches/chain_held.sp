@@ -11,7 +11,8 @@ walltowall_cp chain_held: charge per cycle over phase error, VCP held by a sourc
 * ------------------------------------------------------------------------------
 Xclock      ref  fb                                   clock_held
 Xreference  iref vdd                                  reference
-Xdut        ref  fb  en  iref vcp vdd 0               cp_top
+Xdut        ref  fb  en  iref t0 t1 t2 t3 t4 ts vcp vdd 0   cp_top
+Xcode       t0 t1 t2 t3 t4 ts                               untrimmed
 
 * ------------------------------------------------------------------------------
 * Supply, enable and the held VCP point (the bench sets hold)

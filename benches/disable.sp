@@ -10,8 +10,9 @@ walltowall_cp disable: VCP current and supply current with EN low
 * ------------------------------------------------------------------------------
 Xref_low    iref_low  vref                         reference
 Xref_high   iref_high vref                         reference
-Xlow        ref fb en iref_low  vcp_low  vdd 0     cp_top
-Xhigh       ref fb en iref_high vcp_high vdd 0     cp_top
+Xlow        ref fb en iref_low t0 t1 t2 t3 t4 ts  vcp_low  vdd 0   cp_top
+Xhigh       ref fb en iref_high t0 t1 t2 t3 t4 ts vcp_high vdd 0   cp_top
+Xcode       t0 t1 t2 t3 t4 ts                                      untrimmed
 
 * ------------------------------------------------------------------------------
 * Supplies, EN low, clocks and the held VCP points

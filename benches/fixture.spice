@@ -21,3 +21,15 @@ Iref   VDD   IREF   pwl(0 0 1u 100u)
 Rpar   VDD   IREF   10meg
 Xclamp IREF  VDD    dpantenna l=2u w=2u
 .ends reference_ramp
+
+* ------------------------------------------------------------------------------
+* Trim code held at zero, each pin low through 200 Ohm as the other logic inputs
+* ------------------------------------------------------------------------------
+.subckt untrimmed TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TSIGN
+Rtrim0 TRIM0 0 200
+Rtrim1 TRIM1 0 200
+Rtrim2 TRIM2 0 200
+Rtrim3 TRIM3 0 200
+Rtrim4 TRIM4 0 200
+Rtsign TSIGN 0 200
+.ends untrimmed

@@ -9,7 +9,8 @@ walltowall_cp pm: buffer loop gain with the idle branch as its load
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
 Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
-Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle vdd 0    cp_core
+* the trim is left off the sum nodes: at code zero its legs are off
+Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_core
 Xbuffer     vcp  inn  vidle ibuf en rdy vdd 0                       cp_buffer
 Cw_vidle    vidle 0 15f
 

@@ -9,7 +9,8 @@ walltowall_cp powerup: VCP current and supply current after a ramp with EN low
 * Circuit; the reference has a supply of its own
 * ------------------------------------------------------------------------------
 Xreference  iref vref                              reference_ramp
-Xdut        ref fb en iref vcp vdd 0               cp_top
+Xdut        ref fb en iref t0 t1 t2 t3 t4 ts vcp vdd 0   cp_top
+Xcode       t0 t1 t2 t3 t4 ts                            untrimmed
 
 * ------------------------------------------------------------------------------
 * 1 us supply ramp, EN low, clocks and the held VCP point (the bench sets both)

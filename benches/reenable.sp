@@ -9,7 +9,8 @@ walltowall_cp reenable: VCP on the free filter while EN falls and rises with the
 * Circuit
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                  reference
-Xdut        ref  fb  en  iref vcp vdd 0               cp_top
+Xdut        ref  fb  en  iref t0 t1 t2 t3 t4 ts vcp vdd 0   cp_top
+Xcode       t0 t1 t2 t3 t4 ts                               untrimmed
 
 * ------------------------------------------------------------------------------
 * Supply, clocks and EN

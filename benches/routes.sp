@@ -9,7 +9,8 @@ walltowall_cp routes: gm/I of the bottom devices for the source-route error
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
 Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
-Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle vdd 0    cp_core
+* the trim is left off the sum nodes: at code zero its legs are off
+Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_core
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 Cw_vidle    vidle 0 15f
 

@@ -9,7 +9,9 @@ walltowall_cp sources: I_UP and I_DN over the VCP window
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
 Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
-Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle vdd 0    cp_core
+Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_core
+Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0         cp_trim
+Xcode       t0 t1 t2 t3 t4 ts                                   untrimmed
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 Cw_vidle    vidle 0 15f
 

@@ -9,7 +9,8 @@ walltowall_cp supply: mean supply current at 20 MHz
 * Circuit (the reference draws from the same supply)
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                               reference
-Xdut        ref  fb  en  iref vcp vdd 0            cp_top
+Xdut        ref  fb  en  iref t0 t1 t2 t3 t4 ts vcp vdd 0   cp_top
+Xcode       t0 t1 t2 t3 t4 ts                               untrimmed
 
 * ------------------------------------------------------------------------------
 * Supply, enable and clocks

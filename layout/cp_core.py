@@ -37,29 +37,30 @@ DEVICES = {
     "XPRB4": ("prb",  "VBP",  "VDD",  "pmos",  60,   1,    6),
     "XPRS":  ("prs",  "VSS",  "prb",  "pmos",  20,   0.5,  2),
     "XPRC":  ("VBP",  "VBPC", "prs",  "pmos",  120,  0.5,  12),
-    "XPOB1": ("pb",   "VBP",  "VDD",  "pmos",  60,   1,    6),
-    "XPOB2": ("pb",   "VBP",  "VDD",  "pmos",  60,   1,    6),
-    "XPOB3": ("pb",   "VBP",  "VDD",  "pmos",  60,   1,    6),
-    "XPOB4": ("pb",   "VBP",  "VDD",  "pmos",  60,   1,    6),
-    "XPSO":  ("pso",  "UPB",  "pb",   "pmos",  20,   0.5,  2),
-    "XPSI":  ("psi",  "UP",   "pb",   "pmos",  20,   0.5,  2),
+    "XPOB1": ("UPSUM", "VBP", "VDD",  "pmos",  60,   1,    6),
+    "XPOB2": ("UPSUM", "VBP", "VDD",  "pmos",  60,   1,    6),
+    "XPOB3": ("UPSUM", "VBP", "VDD",  "pmos",  60,   1,    6),
+    "XPOB4": ("UPSUM", "VBP", "VDD",  "pmos",  60,   1,    6),
+    "XPSO":  ("pso",  "UPB",  "UPSUM", "pmos",  20,   0.5,  2),
+    "XPSI":  ("psi",  "UP",   "UPSUM", "pmos",  20,   0.5,  2),
     "XPDO":  ("pso",  "UP",   "pso",  "pmos",  10,   0.5,  1),
     "XPDI":  ("psi",  "UPB",  "psi",  "pmos",  10,   0.5,  1),
     "XPCO":  ("VCP",  "VBPC", "pso",  "pmos",  120,  0.5,  12),
     "XPCI":  ("VIDLE", "VBPC", "psi", "pmos",  120,  0.5,  12),
-    "XNOB1": ("nb",   "VBN",  "VSS",  "nmos",  40,   2,    4),
-    "XNOB2": ("nb",   "VBN",  "VSS",  "nmos",  40,   2,    4),
-    "XNOB3": ("nb",   "VBN",  "VSS",  "nmos",  40,   2,    4),
-    "XNOB4": ("nb",   "VBN",  "VSS",  "nmos",  40,   2,    4),
-    "XNSO":  ("nso",  "DN",   "nb",   "nmos",  8,    0.6,  1),
-    "XNSI":  ("nsi",  "DNB",  "nb",   "nmos",  8,    0.6,  1),
+    "XNOB1": ("DNSUM", "VBN", "VSS",  "nmos",  40,   2,    4),
+    "XNOB2": ("DNSUM", "VBN", "VSS",  "nmos",  40,   2,    4),
+    "XNOB3": ("DNSUM", "VBN", "VSS",  "nmos",  40,   2,    4),
+    "XNOB4": ("DNSUM", "VBN", "VSS",  "nmos",  40,   2,    4),
+    "XNSO":  ("nso",  "DN",   "DNSUM", "nmos",  8,    0.6,  1),
+    "XNSI":  ("nsi",  "DNB",  "DNSUM", "nmos",  8,    0.6,  1),
     "XNDO":  ("nso",  "DNB",  "nso",  "nmos",  4,    0.6,  1),
     "XNDI":  ("nsi",  "DN",   "nsi",  "nmos",  4,    0.6,  1),
     "XNCO":  ("VCP",  "VBNC", "nso",  "nmos",  80,   1,    8),
     "XNCI":  ("VIDLE", "VBNC", "nsi", "nmos",  80,   1,    8),
 }
 
-PORTS = ["VBN", "VBNC", "VBP", "VBPC", "UP", "UPB", "DN", "DNB", "VCP", "VIDLE", "VDD", "VSS"]
+PORTS = ["VBN", "VBNC", "VBP", "VBPC", "UP", "UPB", "DN", "DNB", "VCP", "VIDLE", "UPSUM", "DNSUM",
+         "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -413,7 +414,7 @@ def build(canvas):
     y += TAP + 0.6
 
     # switch row, gates down
-    switch_tracks, edge = core.stack(["ncb", "nrb", "nb", "VDD", "DNB", "DN"], y)
+    switch_tracks, edge = core.stack(["ncb", "nrb", "DNSUM", "VDD", "DNB", "DN"], y)
     y_switch = edge + GATE_CLEAR
     switches = [name for column in NMOS_COLUMNS for name in column[0]]
     switch_height = max(d[name].shape.height for name in switches)
@@ -449,7 +450,7 @@ def build(canvas):
     pswitches = [name for column in PMOS_COLUMNS for name in column[0]]
     pswitch_height = max(d[name].shape.height for name in pswitches)
     y_pswitch = psegment_y + TRACK + DRAIN_CLEAR + pswitch_height
-    pswitch_tracks, edge = core.stack(["UP", "UPB", "VSS", "pb", "prb"], y_pswitch + GATE_CLEAR)
+    pswitch_tracks, edge = core.stack(["UP", "UPB", "VSS", "UPSUM", "prb"], y_pswitch + GATE_CLEAR)
     pcascode_row.tracks.update({track.net: track for track in [vbpc, *psegments]})
     pswitch_row = Row(canvas, y_pswitch, True, [*psegments, *pswitch_tracks])
     core.fill_columns(PMOS_COLUMNS, centres, pswitch_row, pcascode_row)
@@ -469,13 +470,13 @@ def build(canvas):
 
     left = [("VBN", [*nmos.biases, vbn_top]),
             ("nrb", find(nmos.drains + switch_tracks, "nrb")),
-            ("nb", find(nmos.drains + switch_tracks, "nb")),
+            ("DNSUM", find(nmos.drains + switch_tracks, "DNSUM")),
             ("VBP", [vbp, *pmos.biases]),
             ("prb", find(pmos.drains + pswitch_tracks, "prb"))]
     right = [("ncb", find(nmos.drains + switch_tracks, "ncb")),
              ("VDD", [*find(switch_tracks, "VDD"), pmos.supplies[0]]),
              ("VSS", [nmos.supplies[1], *find(pswitch_tracks, "VSS")]),
-             ("pb", find(pmos.drains + pswitch_tracks, "pb")),
+             ("UPSUM", find(pmos.drains + pswitch_tracks, "UPSUM")),
              ("ncd", [ncd]),
              ("VBP", [vbp])]
     content_left = min(span[0] for track in core.tracks for span in track.spans)

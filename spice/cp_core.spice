@@ -2,7 +2,7 @@
 * cp_core.spice : cascode UP source and DN sink with steering
 * ------------------------------------------------------------------------------
 
-.subckt cp_core VBN VBNC VBP VBPC UP UPB DN DNB VCP VIDLE VDD VSS
+.subckt cp_core VBN VBNC VBP VBPC UP UPB DN DNB VCP VIDLE UPSUM DNSUM VDD VSS
 
 * ------------------------------------------------------------------------------
 * NMOS replica stack (IREF enters at VBN)
@@ -46,16 +46,16 @@ XPRC   VBP    VBPC  prs  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
 * ------------------------------------------------------------------------------
 * UP source
 * ------------------------------------------------------------------------------
-XPOB1  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
-XPOB2  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
-XPOB3  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
-XPOB4  pb     VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB1  UPSUM  VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB2  UPSUM  VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB3  UPSUM  VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
+XPOB4  UPSUM  VBP   VDD  VDD  sg13_hv_pmos w=60u  l=1u   ng=6
 * steering switches: small, since channel charge lands on VCP at turn-off;
 * 50 to 80 mV drop is paid for in headroom and copied by the replica
-XPSO   pso    UPB   pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
-XPSI   psi    UP    pb   VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+XPSO   pso    UPB   UPSUM VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
+XPSI   psi    UP    UPSUM VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
 * half-size dummies on the cascode sides, driven in antiphase, cancel the switch
-* charge and gate feedthrough there; at pb the two switches cancel each other
+* charge and gate feedthrough there; at UPSUM the two switches cancel each other
 XPDO   pso    UP    pso  VDD  sg13_hv_pmos w=10u  l=0.5u ng=1
 XPDI   psi    UPB   psi  VDD  sg13_hv_pmos w=10u  l=0.5u ng=1
 * cascodes: small source-node capacitance, each pulse adds its C x swing
@@ -65,12 +65,12 @@ XPCI   VIDLE  VBPC  psi  VDD  sg13_hv_pmos w=120u l=0.5u ng=12
 * ------------------------------------------------------------------------------
 * DN sink
 * ------------------------------------------------------------------------------
-XNOB1  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
-XNOB2  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
-XNOB3  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
-XNOB4  nb     VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
-XNSO   nso    DN    nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
-XNSI   nsi    DNB   nb   VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNOB1  DNSUM  VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB2  DNSUM  VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB3  DNSUM  VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNOB4  DNSUM  VBN   VSS  VSS  sg13_hv_nmos w=40u  l=2u   ng=4
+XNSO   nso    DN    DNSUM VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
+XNSI   nsi    DNB   DNSUM VSS  sg13_hv_nmos w=8u   l=0.6u ng=1
 XNDO   nso    DNB   nso  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
 XNDI   nsi    DN    nsi  VSS  sg13_hv_nmos w=4u   l=0.6u ng=1
 XNCO   VCP    VBNC  nso  VSS  sg13_hv_nmos w=80u  l=1u   ng=8

@@ -17,7 +17,9 @@ walltowall_cp model: charge injected by equal UP and DN pulses
 * ------------------------------------------------------------------------------
 Xreference  iref vdd                                            reference
 Xbias       en   iref vbnc vbp  vbpc ibuf rdy vdd  0                cp_bias
-Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
+Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle upsum dnsum vdd 0  cp_core
+Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0          cp_trim
+Xcode       t0 t1 t2 t3 t4 ts                                    untrimmed
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 
 * wire loads of cp_top
@@ -26,6 +28,8 @@ Cw_upb      upb    0  15f
 Cw_dn       dn     0  15f
 Cw_dnb      dnb    0  15f
 Cw_vidle    vidle  0  15f
+Cw_upsum    upsum  0  8f
+Cw_dnsum    dnsum  0  8f
 
 * ------------------------------------------------------------------------------
 * Supply, enable, pulses and VCP

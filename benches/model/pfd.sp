@@ -12,7 +12,9 @@ walltowall_cp model: PFD pulse widths at zero phase error
 Xreference  iref vdd                                            reference
 Xpfd        ref  fb   en   up   upb  dn   dnb  vdd  0           pfd
 Xbias       en   iref vbnc vbp  vbpc ibuf rdy vdd  0                cp_bias
-Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle vdd 0   cp_core
+Xcore       iref vbnc vbp  vbpc up   upb  dn   dnb  vcp  vidle upsum dnsum vdd 0  cp_core
+Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0          cp_trim
+Xcode       t0 t1 t2 t3 t4 ts                                    untrimmed
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 
 * wire loads of cp_top
@@ -21,6 +23,8 @@ Cw_upb      upb    0  15f
 Cw_dn       dn     0  15f
 Cw_dnb      dnb    0  15f
 Cw_vidle    vidle  0  15f
+Cw_upsum    upsum  0  8f
+Cw_dnsum    dnsum  0  8f
 
 * ------------------------------------------------------------------------------
 * Supply, enable, clocks and VCP
