@@ -14,10 +14,13 @@ CROSSING_BENCHES = sources pm startup disable qnet
 MISMATCH_CORNERS = tt slow fast
 SWEEP_CORNERS    = slow_cold fast
 SWEEP_STEP       = 0.1
+RANGE_CURRENTS   = 50 80 100 120 150
+RANGE_CORNERS    = tt slow slow_cold fast
 RECORD_JOBS      = 2
 RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
 
-.PHONY: venv sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep
+.PHONY: venv sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep \
+        reference-range
 
 # Python packages in a virtual environment, so that a distribution's own
 # interpreter, which refuses pip installs, can be the first python3 on PATH
@@ -61,7 +64,7 @@ plots: venv
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # drawn blocks from the kit's PCells; cp_core also writes its source-route resistance
-DRAWN := cp_core cp_bias cp_buffer
+DRAWN := cp_core cp_bias cp_buffer cp_trim
 
 layout: venv
 	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
@@ -95,3 +98,8 @@ mismatch: layout
 pm-sweep: layout
 	$(RECORD) --config $(CONFIG) --out build/pm_sweep --doc doc/pm_sweep.rst \
 	  pm-sweep --corners $(SWEEP_CORNERS) --step $(SWEEP_STEP)
+
+# sources bench at other reference currents (uA), one ngspice run a job
+reference-range: layout
+	$(RECORD) --config $(CONFIG) --out build/reference_range --doc doc/reference_range.rst \
+	  reference-range --currents $(RANGE_CURRENTS) --corners $(RANGE_CORNERS)

@@ -6,9 +6,11 @@
 * 100 uA reference on the same supply
 * ------------------------------------------------------------------------------
 * The diode clamps IREF to VDD, as a real reference does, so a bias that is
-* still off cannot pull the mirror gates above the supply.
+* still off cannot pull the mirror gates above the supply. Every bench runs at
+* the default iref_dc, and a record moves it with signoff sim --at iref_dc=50u.
+.param iref_dc=100u
 .subckt reference IREF VDD
-Iref   VDD   IREF   dc 100u
+Iref   VDD   IREF   dc {iref_dc}
 Rpar   VDD   IREF   10meg
 Xclamp IREF  VDD    dpantenna l=2u w=2u
 .ends reference

@@ -4,6 +4,7 @@
 
 import argparse
 import datetime
+import itertools
 import math
 import re
 import shlex
@@ -217,8 +218,8 @@ class Run:
         return shlex.join(self.command)
 
 
-def sim_command(config, bench, corner, out, *extra):
-    return ["signoff", "sim", str(config), bench, "--corner", corner, "-j", "2",
+def sim_command(config, bench, corner, out, *extra, cores=2):
+    return ["signoff", "sim", str(config), bench, "--corner", corner, "-j", str(cores),
             *extra, "--out", str(out)]
 
 
@@ -596,6 +597,234 @@ def sweep_note(run, points):
 
 
 # ------------------------------------------------------------------------------
+# Reference range
+# ------------------------------------------------------------------------------
+
+REFERENCE = "iref_dc"
+RANGE_FIGURES = ["sources.mismatch_pct", "sources.deviation_pct"]
+
+
+def range_rows(config):
+    rows = []
+    for figure in RANGE_FIGURES:
+        found = [row for row in config["spec"]
+                 if row.get("figure") == figure and "samples" not in row]
+        if len(found) != 1:
+            raise ParseError(f"expected one row on {figure}, found {len(found)}")
+        rows.append(found[0])
+    return rows
+
+
+def row_points(row):
+    """The supply and temperature points of a row, {} for the corner's own."""
+    at = row.get("at", {})
+    names = sorted(at)
+    values = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return [dict(zip(names, chosen)) for chosen in itertools.product(*values)]
+
+
+def point_of(figure):
+    """The conditions of a printed point other than the reference current."""
+    point = {}
+    for item in figure.point.split():
+        name, _, value = item.partition("=")
+        if name != REFERENCE:
+            point[name] = number(value, f"{figure.bench} {figure.corner} {figure.point}")
+    return point
+
+
+def point_text(point):
+    parts = []
+    if "temp" in point:
+        parts.append(f"{point['temp']:g} C")
+    if "vdd" in point:
+        parts.append(f"{point['vdd']:.1f} V")
+    return ", ".join(parts) or "corner"
+
+
+def key_of(point):
+    return tuple(sorted(point.items()))
+
+
+def range_values(run, row):
+    """(point, value or None) of the row's figure at each of its points in one run."""
+    name = row["figure"].split(".", 1)[1]
+    found = {key_of(point_of(figure)): figure.value
+             for figure in run.output.figures if figure.name == name}
+    return [(point, found.get(key_of(point))) for point in row_points(row)]
+
+
+def badness(row, value):
+    return -value if "min" in row and "max" not in row else value
+
+
+def worst_of(row, values):
+    """The (point, value) farthest on the wrong side of the row's limit."""
+    return max(values, key=lambda item: badness(row, item[1]))
+
+
+@dataclass
+class RangeCell:
+    text: str
+    result: str
+    worst: tuple | None = None
+
+
+def range_cell(run, row):
+    """The worst of a row over its points in one run, or why there is none."""
+    values = range_values(run, row)
+    absent = [point for point, value in values if value is None]
+    present = [(point, value) for point, value in values if value is not None]
+    missed = [item for item in present if not meets(row, item[1])]
+    if absent:
+        text = f"failed at {', '.join(point_text(point) for point in absent)}"
+        if missed:
+            point, value = worst_of(row, missed)
+            text = f"{value_text(value)} at {point_text(point)}, {text}"
+        return RangeCell(text, "missed" if missed else "failed",
+                         worst_of(row, present) if present else None)
+    point, value = worst_of(row, present)
+    where = f" ({point_text(point)})" if len(values) > 1 else ""
+    return RangeCell(f"{value_text(value)}{where}", "missed" if missed else "met",
+                     (point, value))
+
+
+def range_result(cells):
+    results = {cell.result for cell in cells}
+    return next(result for result in ("missed", "failed", "met") if result in results)
+
+
+def range_table(row, runs, currents, corners):
+    table = []
+    for current in currents:
+        cells = [range_cell(runs[current, corner], row) for corner in corners]
+        known = [(corner, *cell.worst) for corner, cell in zip(corners, cells) if cell.worst]
+        worst = "none"
+        if known:
+            corner, point, value = max(known, key=lambda item: badness(row, item[2]))
+            worst = f"{value_text(value)} at {corner}" + (f", {point_text(point)}" if point else "")
+        table.append([f"{current:g}", *[cell.text for cell in cells], worst,
+                      range_result(cells)])
+    return table
+
+
+def range_misses(row, runs, currents, corners):
+    misses = []
+    for current in currents:
+        for corner in corners:
+            for point, value in range_values(runs[current, corner], row):
+                if value is not None and not meets(row, value):
+                    misses.append([f"{current:g}", row["name"], corner, point_text(point),
+                                   value_text(value), limit_text(row)])
+    return misses
+
+
+def passing(rows, runs, currents, corners):
+    return [current for current in currents
+            if all(range_cell(runs[current, corner], row).result == "met"
+                   for row in rows for corner in corners)]
+
+
+def spoken(items):
+    items = [f"{item:g}" if isinstance(item, float) else str(item) for item in items]
+    return " and ".join(items) if len(items) < 3 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def range_sentence(held, currents):
+    if not held:
+        return "At none of the currents run do both limits hold at every corner."
+    first, last = currents.index(held[0]), currents.index(held[-1])
+    if currents[first:last + 1] != held:
+        return (f"Both limits hold at every corner at {spoken(held)} uA only, which is no "
+                "single range of the currents run.")
+    text = f"Both limits hold at every corner from {held[0]:g} to {held[-1]:g} uA."
+    outside = [currents[index] for index in (first - 1, last + 1) if 0 <= index < len(currents)]
+    if outside:
+        text += (f" At {spoken(outside)} uA, the nearest currents run outside that range, a "
+                 "limit is missed or a run failed.")
+    return text
+
+
+def shared_points(row, corners, config):
+    """Groups of corners that a row's points make the same runs."""
+    if not {"vdd", "temp"} <= set(row.get("at", {})):
+        return []
+    groups = {}
+    for corner in config["corner"]:
+        if corner["name"] in corners:
+            key = tuple(corner.get(part, "typical") for part in ("process", "res", "cap", "hbt"))
+            groups.setdefault(key, []).append(corner["name"])
+    return [names for names in groups.values() if len(names) > 1]
+
+
+def reference_range_document(runs, config, currents, corners, date):
+    rows = range_rows(config)
+    lines = banner("reference_range.rst", "current-source rows over the reference current")
+    lines += generated("reference-range", date)
+    lines += title("walltowall_cp reference range")
+    lines += paragraph(
+        "The macro copies its reference IREF, so ICP follows it, and so do the cascode",
+        "gate drops and the VDS of the bottom devices. The current-source rows are",
+        "signed off at 100 uA only. On",
+        f"{date} the sources bench was run with IREF at {spoken(currents)} uA at the",
+        f"corners {spoken(corners)}, on the extracted blocks, to find the",
+        "reference range over which the limits of those rows hold.")
+
+    lines += heading("1 Conditions")
+    lines += paragraph(
+        f"The bench fixture takes the reference current from the parameter {REFERENCE},",
+        "whose default is 100 uA, the current at which every CI bench runs. Each run",
+        "here sets it with",
+        f"{literal('signoff sim --at')}, which signoff adds to the row's own points, so",
+        f"{rows[0]['name']} is taken at every supply and temperature point of its row",
+        f"and {rows[1]['name']} at the corner's own supply and temperature. The",
+        "sampled row is left out. The corners are listed below.")
+    lines += list_table(CORNER_HEADER, corner_rows(config["corner"], corners),
+                        [14, 8, 10, 14, 10, 10])
+
+    lines += heading("2 Results")
+    for index, row in enumerate(rows, 1):
+        name = row["figure"].split(".", 1)[1]
+        lines += heading(f"2.{index} {row['name']}", "-")
+        points = ("the worst of its points and where it falls" if row.get("at")
+                  else "its value at the corner")
+        shared = [f"The corners {spoken(names)} share process and passives, so the row's "
+                  "points, which set supply and temperature, give them the same values."
+                  for names in
+                  shared_points(row, corners, config)]
+        lines += paragraph(
+            f"The table gives {name} ({row.get('unit', '')}) at each corner, {points},",
+            f"and the worst over the corners, against the limit of {limit_text(row)}",
+            f"{row.get('unit', '')}. A point that was not printed is listed as failed.",
+            *shared)
+        lines += list_table(["IREF (uA)", *corners, "Worst", "Result"],
+                            range_table(row, runs, currents, corners),
+                            [8, *[16] * len(corners), 18, 8])
+
+    lines += heading("3 Reference range")
+    held = passing(rows, runs, currents, corners)
+    lines += paragraph(range_sentence(held, currents))
+    misses = [miss for row in rows for miss in range_misses(row, runs, currents, corners)]
+    if misses:
+        lines += paragraph("Every value outside its limit is listed below.")
+        lines += list_table(["IREF (uA)", "Row", "Corner", "Point", "Value", "Limit"],
+                            misses, [10, 16, 14, 16, 10, 12])
+
+    lines += heading("4 Runs")
+    lines += paragraph("Each run is listed below with its wall time. A run that printed",
+                       "an error, or left out a point of a row, is listed as failed.")
+    table = []
+    for current in currents:
+        for corner in corners:
+            run = runs[current, corner]
+            state = "; ".join(run.failures) or "ran"
+            table.append([f"{current:g}", corner, state, f"{run.seconds:.0f}",
+                          literal(run.shown())])
+    lines += list_table(["IREF (uA)", "Corner", "State", "Wall time (s)", "Command"],
+                        table, [8, 10, 24, 8, 50])
+    return "\n".join(lines).rstrip() + "\n"
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -668,6 +897,33 @@ def pm_sweep_main(options):
     return failed(fixed_runs + sweep_runs)
 
 
+def reference_range_main(options):
+    config = load_config(options.config)
+    rows = range_rows(config)
+    corners = options.corners or [corner["name"] for corner in config["corner"]]
+    out = Path(options.out)
+    runs = {}
+    for current in options.currents:
+        for corner in corners:
+            folder = out / f"iref_{current:g}ua"
+            runs[current, corner] = Run(
+                f"sources at {current:g} uA", corner,
+                sim_command(options.config, "sources", corner, folder / corner, "--samples",
+                            "0", "--at", f"{REFERENCE}={current:g}u", cores=1),
+                folder / f"sources.{corner}.log")
+    date = today()
+    execute_all(list(runs.values()), options.jobs)
+
+    # A point that a run left out counts as a failure of that run.
+    for run in runs.values():
+        lost = [f"no {row['figure'].split('.', 1)[1]} at {point_text(point)}"
+                for row in rows for point, value in range_values(run, row) if value is None]
+        if not run.failures:
+            run.failures += lost
+    write(options.doc, reference_range_document(runs, config, options.currents, corners, date))
+    return failed(list(runs.values()))
+
+
 def parse(argv):
     parser = argparse.ArgumentParser(prog="doc/records.py",
                                      description="Run benches and write a record.")
@@ -685,13 +941,18 @@ def parse(argv):
     sweep = commands.add_parser("pm-sweep")
     sweep.add_argument("--corners", nargs="+", required=True)
     sweep.add_argument("--step", type=float, default=0.1, help="VCP step in V")
+    ranged = commands.add_parser("reference-range")
+    ranged.add_argument("--currents", nargs="+", type=float, required=True,
+                        help="IREF in uA")
+    ranged.add_argument("--corners", nargs="*",
+                        help="default: every corner of the configuration")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = parse(argv)
     records = {"crossings": crossings_main, "mismatch": mismatch_main,
-               "pm-sweep": pm_sweep_main}
+               "pm-sweep": pm_sweep_main, "reference-range": reference_range_main}
     try:
         return records[options.record](options)
     except (ParseError, OSError, tomllib.TOMLDecodeError) as error:

@@ -4,7 +4,8 @@
 
 import pytest
 
-from doc.records import ParseError, Run, judge_run, least_by_vcp, meets, parse_output
+from doc.records import (ParseError, Run, judge_run, least_by_vcp, meets, parse_output,
+                         range_cell, range_sentence)
 
 SOURCES = """\
 sources ss_cold temp=125 vdd=3.6: mismatch_pct=1.1821, deviation_pct=0.66508, mid_mismatch_pct=0.50984
@@ -85,3 +86,46 @@ def test_least_margin_a_point_in_either_order():
     failed = points + [(1.7, 1, None, "loop gain starts below 1")]
     for ordered in (failed, failed[::-1]):
         assert least_by_vcp(ordered)[1700] == (None, "UP to VCP: loop gain starts below 1")
+
+
+MISMATCH_ROW = {"name": "mismatch_sys", "figure": "sources.mismatch_pct", "max": 2,
+                "at": {"vdd": [3.0, 3.6], "temp": [-40, 125]}}
+DEVIATION_ROW = {"name": "icp_deviation", "figure": "sources.deviation_pct", "max": 3}
+RANGE_POINTS = [
+    "sources fast iref_dc=50u temp=-40 vdd=3.0: mismatch_pct=0.9, deviation_pct=0.4",
+    "sources fast iref_dc=50u temp=-40 vdd=3.6: mismatch_pct=1.2, deviation_pct=0.9",
+    "sources fast iref_dc=50u temp=125 vdd=3.0: mismatch_pct=2.3, deviation_pct=0.8",
+    "sources fast iref_dc=50u temp=125 vdd=3.6: mismatch_pct=2.7, deviation_pct=1.1",
+    "sources fast iref_dc=50u: mismatch_pct=1.5, deviation_pct=1.0",
+]
+
+
+def range_run(lines):
+    return judge_run(Run("sources", "fast", [], None, returncode=1, text="\n".join(lines)))
+
+
+def test_range_worst_point_in_either_order():
+    for lines in (RANGE_POINTS, RANGE_POINTS[::-1]):
+        cell = range_cell(range_run(lines), MISMATCH_ROW)
+        assert (cell.text, cell.result) == ("2.7 (125 C, 3.6 V)", "missed")
+        deviation = range_cell(range_run(lines), DEVIATION_ROW)
+        assert (deviation.text, deviation.result) == ("1", "met")
+
+
+def test_range_point_left_out_or_broken_is_failed():
+    cell = range_cell(range_run(RANGE_POINTS[:1] + RANGE_POINTS[2:]), MISMATCH_ROW)
+    assert cell.result == "missed" and cell.text.endswith("failed at -40 C, 3.6 V")
+    broken = RANGE_POINTS[:3] + ["sources fast iref_dc=50u temp=125 vdd=3.6: ngspice: "
+                                 "timestep too small"] + RANGE_POINTS[4:]
+    run = range_run(broken)
+    assert run.failures and range_cell(run, MISMATCH_ROW).text == \
+        "2.3 at 125 C, 3.0 V, failed at 125 C, 3.6 V"
+    assert range_cell(range_run(RANGE_POINTS[:4]), DEVIATION_ROW).result == "failed"
+
+
+def test_range_sentence():
+    currents = [50.0, 80.0, 100.0, 120.0, 150.0]
+    assert range_sentence([80.0, 100.0, 120.0], currents).startswith(
+        "Both limits hold at every corner from 80 to 120 uA. At 50 and 150 uA")
+    assert "no single range" in range_sentence([50.0, 100.0], currents)
+    assert range_sentence([], currents).startswith("At none")

@@ -85,7 +85,8 @@ def read_measurements(text, names):
     return found
 
 
-def mismatch_pct(i_up, i_dn, icp):
+def mismatch_pct(difference, icp):
+    """I_UP - I_DN as a share of ICP, in %."""
     if not icp > 0:
         raise DataError(f"ICP of {icp} A")
-    return 100.0 * (i_up - i_dn) / icp
+    return 100.0 * difference / icp

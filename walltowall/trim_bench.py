@@ -1,0 +1,130 @@
+# ------------------------------------------------------------------------------
+# trim_bench.py : trim search and held code for one mismatch sample
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from walltowall import trim
+from walltowall.decks import SettingsError, corner_settings, simulate
+from walltowall.post import print_figures
+from walltowall.waveform import DataError, read_table
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
+
+# the trim point, as at test
+TRIM_VDD  = 3.3
+TRIM_TEMP = 27.0
+
+# Held points as the deck writes them. Every share is of ICP at the trim point
+# with the code at zero, which moves by less than 0.5 % over these points.
+HELD = {"cold_low":  "window_3.0_-40.dat",
+        "hot_low":   "window_3.0_125.dat",
+        "cold_high": "window_3.6_-40.dat",
+        "hot_high":  "window_3.6_125.dat"}
+WINDOW_POINTS = 21
+
+# Every run of one sample draws the same mismatch, so the held run's trim point
+# must repeat the search's figure for that code, within the solver's tolerance.
+REPEAT_PCT = 0.02
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run(name, parameters, directory, header, netlist):
+    folder = directory / name
+    folder.mkdir(exist_ok=True)
+    values = {"code": 0, "first_code": 0, "last_code": 0, **parameters}
+    return simulate(DECK, name, folder, header, netlist, values), folder
+
+
+def untrimmed(directory, header, netlist):
+    """I_UP - I_DN in % of ICP at the trim point with the code at zero, and ICP."""
+    log, _ = run("zero", {"stage": 0}, directory, header, netlist)
+    values = trim.read_measurements(log, ["inet", "iup", "idn"])
+    icp = 0.5 * (values["iup"] + values["idn"])
+    return trim.mismatch_pct(values["inet"], icp), icp
+
+
+def residuals(codes, icp, directory, header, netlist):
+    """I_UP - I_DN in % of ICP for consecutive codes at the trim point."""
+    first, last = codes[0], codes[-1]
+    if list(codes) != list(range(first, last + 1)):
+        raise DataError(f"codes {codes} are not consecutive")
+    log, _ = run("search", {"stage": 1, "first_code": first, "last_code": last},
+                 directory, header, netlist)
+    names = [f"inet_{index}" for index in range(len(codes))]
+    values = trim.read_measurements(log, names)
+    return {code: trim.mismatch_pct(values[name], icp) for code, name in zip(codes, names)}
+
+
+def held(code, icp, directory, header, netlist):
+    """I_UP - I_DN in % of ICP at VDD/2 and its worst |.| over the window at each
+    held point, and the same share at the trim point again."""
+    log, folder = run("held", {"stage": 2, "code": code}, directory, header, netlist)
+    middle, window = {}, {}
+    for point, name in HELD.items():
+        _, columns = read_table(folder / name, ["inet"])
+        inet = np.asarray(columns["inet"], float)
+        if len(inet) != WINDOW_POINTS:
+            raise DataError(f"{folder / name}: {len(inet)} points, not {WINDOW_POINTS}")
+        middle[point] = trim.mismatch_pct(float(inet[WINDOW_POINTS // 2]), icp)
+        window[point] = trim.mismatch_pct(float(np.max(np.abs(inet))), icp)
+    repeat = trim.read_measurements(log, ["inet"])["inet"]
+    return middle, window, trim.mismatch_pct(repeat, icp)
+
+
+def search(directory, header, netlist):
+    zero_pct, icp = untrimmed(directory, header, netlist)
+    nominal = trim.nearest_code(zero_pct)
+    measured = residuals(trim.candidates(nominal), icp, directory, header, netlist)
+    code = trim.best_code(measured)
+    middle, window, repeat = held(code, icp, directory, header, netlist)
+
+    if abs(repeat - measured[code]) > REPEAT_PCT:
+        raise DataError(f"code {code}: the held run reads {repeat:.4f} % at the trim point, "
+                        f"the search {measured[code]:.4f} %; the runs did not draw the same "
+                        f"mismatch")
+    return {
+        "untrimmed_pct": zero_pct,
+        "nominal_code": nominal,
+        "code": code,
+        "residual_pct": measured[code],
+        "held_pct": max(middle.values(), key=abs),
+        **{f"{point}_pct": value for point, value in middle.items()},
+        "window_pct": max(window.values()),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m walltowall.trim_bench",
+                                     description="Find the trim code of one mismatch sample "
+                                                 "at the trim point, hold it over temperature "
+                                                 "and supply, and print the residuals.")
+    parser.parse_args(argv)
+    try:
+        directory, header, netlist, vdd = corner_settings()
+        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if vdd != TRIM_VDD or temp != TRIM_TEMP:
+            raise DataError(f"the trim point is {TRIM_TEMP:g} C and {TRIM_VDD:g} V; "
+                            f"this corner is {temp:g} C and {vdd:g} V")
+        results = search(directory, header, netlist)
+    except SettingsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except DataError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(results)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
