@@ -5,7 +5,8 @@ walltowall_cp trim: source currents with a trim code applied
 .include fixture.spice
 
 * stage 0 reads the code at the trim point, stage 1 the codes first_code to
-* last_code there, stage 2 holds the code over the window, supply and temperature
+* last_code there, stage 2 holds the code over the window, supply and
+* temperature, and stage 3 reads the steps of the code at the corner
 .param code=0 first_code=0 last_code=0 stage=0
 
 * No plain Newton before gmin stepping, and a short one on each step, save a
@@ -113,6 +114,7 @@ end
 * I_UP - I_DN held over the window at 3.0 and 3.6 V, each at -40 and 125 C,
 * then at the trim point again
 if stage > 1.5
+if stage < 2.5
   foreach supply 3.0 3.6
     alter vdd dc=$supply
     foreach celsius -40 125
@@ -127,6 +129,29 @@ if stage > 1.5
   op
   let inet = i(vcp)
   print inet
+end
+end
+
+* steps at the corner: both ends, the least bit and the carry into TRIM4
+if stage > 2.5
+  foreach code -31 -16 -15 -1 0 1 15 16 31
+    alter vcode dc=$code
+    op
+    let size = abs($code)
+    set size = $&size
+    set side = up
+    if $code < 0
+      set side = dn
+    end
+    let inet_{$side}{$size} = i(vcp)
+    print inet_{$side}{$size}
+  end
+  alter vcode dc=0
+  alter vsteer dc=2
+  op
+  let iup = i(vcp)
+  let idn = i(vidle)
+  print iup idn
 end
 .endc
 .end

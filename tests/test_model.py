@@ -84,6 +84,12 @@ def test_excess_dn_charge_needs_ref_to_lead():
     assert model.static_phase_offset(1.65) == pytest.approx(15e-12, rel=1e-9)
 
 
+def test_random_mismatch_offset_is_its_share_of_the_reset_pulse():
+    model = pump(up=100e-6, dn=100e-6, width_up=1.5e-9, width_dn=1.5e-9)
+    assert model.mismatch_offset(1.65, 1.0) == pytest.approx(-15e-12, rel=1e-9)
+    assert model.mismatch_offset(1.65, -0.3) == pytest.approx(4.5e-12, rel=1e-9)
+
+
 def test_offset_takes_a_given_gain():
     model = pump(up=101e-6, dn=100e-6)
     assert model.static_phase_offset(1.65, gain=50e-6) == pytest.approx(-30e-12, rel=1e-9)

@@ -209,6 +209,16 @@ class ChargePumpModel:
             gain = np.where(charge < 0, up, dn)
         return -charge / gain
 
+    def mismatch_offset(self, vcp, mismatch_pct, gain=None):
+        """Static phase offset (s) that a random (I_UP - I_DN)/ICP in % adds to the
+        sources run's own, as left untrimmed or after the trim."""
+        up, dn = self.sources.currents(vcp)
+        extra = 0.5e-2 * mismatch_pct * (up + dn) * self.widths.reset
+        charge = self.zero_error_charge(vcp) + extra
+        if gain is None:
+            gain = np.where(charge < 0, up, dn)
+        return -charge / gain - self.static_phase_offset(vcp, gain)
+
     def lock_pulses(self, vcp, gain=None):
         """UP and DN on-intervals (s) of one cycle at lock, REF's edge at 0."""
         offset = float(self.static_phase_offset(vcp, gain))

@@ -185,6 +185,7 @@ def report(model, timing, points, transistors):
         "width_diff_ps":     model.widths.difference * PICO,
         "injection_fc":      signed_worst(model.injection.charge) * FEMTO,
         "offset_ps":         signed_worst(prediction["offset"]) * PICO,
+        "offset_per_pct_ps": float(model.mismatch_offset(points[len(points) // 2], 1.0)) * PICO,
         "ripple_mv":         float(np.max(prediction["ripple"])) * MILLI,
         "noise_pa":          float(np.max(prediction["noise"])) * PICO,
     }

@@ -28,6 +28,10 @@ HELD = {"cold_low":  "window_3.0_-40.dat",
         "hot_high":  "window_3.6_125.dat"}
 WINDOW_POINTS = 21
 
+# codes that the step stage reads, as the deck names them
+STEP_CODES = [("dn", 31), ("dn", 16), ("dn", 15), ("dn", 1), ("up", 0), ("up", 1),
+              ("up", 15), ("up", 16), ("up", 31)]
+
 # Every run of one sample draws the same mismatch, so the held run's trim point
 # must repeat the search's figure for that code, within the solver's tolerance.
 REPEAT_PCT = 0.02
@@ -102,14 +106,43 @@ def search(directory, header, netlist):
     }
 
 
+def steps(directory, header, netlist):
+    """Steps of the code at the corner, no mismatch, in % of ICP."""
+    log, _ = run("steps", {"stage": 3}, directory, header, netlist)
+    names = [f"inet_{side}{size}" for side, size in STEP_CODES] + ["iup", "idn"]
+    values = trim.read_measurements(log, names)
+    icp = 0.5 * (values["iup"] + values["idn"])
+    share = {(1 if side == "up" else -1) * size: trim.mismatch_pct(values[f"inet_{side}{size}"], icp)
+             for side, size in STEP_CODES}
+    figures = {
+        "lsb_up_pct":   share[1] - share[0],
+        "lsb_dn_pct":   share[0] - share[-1],
+        "carry_up_pct": share[16] - share[15],
+        "carry_dn_pct": share[-15] - share[-16],
+        "range_up_pct": share[31] - share[0],
+        "range_dn_pct": share[0] - share[-31],
+    }
+    figures["step_up_pct"] = figures["range_up_pct"] / trim.FULL_SCALE
+    figures["step_dn_pct"] = figures["range_dn_pct"] / trim.FULL_SCALE
+    measured = [figures[name] for name in ("lsb_up_pct", "lsb_dn_pct", "carry_up_pct",
+                                           "carry_dn_pct", "step_up_pct", "step_dn_pct")]
+    figures["step_error_pct"] = max(100.0 * abs(step / trim.STEP_PCT - 1.0) for step in measured)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m walltowall.trim_bench",
                                      description="Find the trim code of one mismatch sample "
                                                  "at the trim point, hold it over temperature "
                                                  "and supply, and print the residuals.")
-    parser.parse_args(argv)
+    parser.add_argument("--steps", action="store_true",
+                        help="read the steps of the code at the corner instead")
+    options = parser.parse_args(argv)
     try:
         directory, header, netlist, vdd = corner_settings()
+        if options.steps:
+            print_figures(steps(directory, header, netlist))
+            return 0
         temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         if vdd != TRIM_VDD or temp != TRIM_TEMP:
             raise DataError(f"the trim point is {TRIM_TEMP:g} C and {TRIM_VDD:g} V; "
