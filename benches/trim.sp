@@ -82,6 +82,12 @@ let stage = @vstage[dc]
 let first = @vfirst[dc]
 let last = @vlast[dc]
 
+* the trim point is 27 C and 3.3 V at any corner, as at test
+if stage < 2.5
+  option temp=27
+  alter vdd dc=3.3
+end
+
 * one code at the trim point: I_UP - I_DN with both to VCP, then each alone
 if stage < 0.5
   op

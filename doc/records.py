@@ -165,7 +165,8 @@ def load_config(path, seen=None):
     seen.add(path.resolve())
     data = tomllib.loads((ROOT / path).read_text())
     merged = {"spec": [], "corner": [], "own_corner": list(data.get("corner", [])),
-              "path": str(path)}
+              "path": str(path),
+              "drawn": [cell["name"] for cell in data.get("cell", []) if "layout" in cell]}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         included = load_config(include, seen)
@@ -767,8 +768,9 @@ def reference_range_document(runs, config, currents, corners, date):
         "gate drops and the VDS of the bottom devices. The current-source rows are",
         "signed off at 100 uA only. On",
         f"{date} the sources bench was run with IREF at {spoken(currents)} uA at the",
-        f"corners {spoken(corners)}, on the extracted blocks, to find the",
-        "reference range over which the limits of those rows hold.")
+        f"corners {spoken(corners)}, with {spoken(config['drawn'])} simulated from",
+        "their extracted layouts and the other blocks from their schematics, to find",
+        "the reference range over which the limits of those rows hold.")
 
     lines += heading("1 Conditions")
     lines += paragraph(

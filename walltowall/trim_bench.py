@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,10 +14,6 @@ from walltowall.post import print_figures
 from walltowall.waveform import DataError, read_table
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
-
-# the trim point, as at test
-TRIM_VDD  = 3.3
-TRIM_TEMP = 27.0
 
 # Held points as the deck writes them. Every share is of ICP at the trim point
 # with the code at zero, which moves by less than 0.5 % over these points.
@@ -139,14 +134,10 @@ def main(argv=None):
                         help="read the steps of the code at the corner instead")
     options = parser.parse_args(argv)
     try:
-        directory, header, netlist, vdd = corner_settings()
+        directory, header, netlist, _ = corner_settings()
         if options.steps:
             print_figures(steps(directory, header, netlist))
             return 0
-        temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        if vdd != TRIM_VDD or temp != TRIM_TEMP:
-            raise DataError(f"the trim point is {TRIM_TEMP:g} C and {TRIM_VDD:g} V; "
-                            f"this corner is {temp:g} C and {vdd:g} V")
         results = search(directory, header, netlist)
     except SettingsError as error:
         print(f"error: {error}", file=sys.stderr)
