@@ -118,7 +118,8 @@ if stage > 0.5
 end
 
 * I_UP - I_DN held over the window at 3.0 and 3.6 V, each at -40 and 125 C,
-* then at the trim point again
+* then at VDD/2 at 3.0, 3.3 (the trim point again) and 3.6 V at 27 C, and at -40
+* and 125 C at 3.3 V
 if stage > 1.5
 if stage < 2.5
   foreach supply 3.0 3.6
@@ -130,11 +131,17 @@ if stage < 2.5
       wrdata window_{$supply}_{$celsius}.dat inet
     end
   end
-  alter vdd dc=3.3
   option temp=27
-  op
-  let inet = i(vcp)
-  print inet
+  dc vdd 3.0 3.6 0.3
+  let inet_low = i(vcp)[0]
+  let inet = i(vcp)[1]
+  let inet_high = i(vcp)[2]
+  print inet_low inet inet_high
+  alter vdd dc=3.3
+  dc temp -40 125 165
+  let inet_cold = i(vcp)[0]
+  let inet_hot = i(vcp)[1]
+  print inet_cold inet_hot
 end
 end
 

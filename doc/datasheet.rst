@@ -26,11 +26,12 @@ of the output device that it copies. The cascode gates are set by generators tha
 track the hv thresholds, which keeps every bottom device just in saturation at the
 window ends.
 
-The macro holds five blocks, each a hand-written SPICE subcircuit. cp_core, which
+The macro holds six blocks, each a hand-written SPICE subcircuit. cp_core, which
 holds every transistor whose match sets I_UP and I_DN, is drawn in common centroid.
-cp_bias and cp_buffer are drawn too, and the three are simulated from their extracted
-layouts. The PFD and the filter are simulated from their schematics with estimated
-wire loads.
+cp_bias, cp_buffer and the trim cp_trim are drawn too, and the four are simulated
+from their extracted layouts. The PFD and the filter are simulated from their
+schematics with estimated wire loads. A static trim on the core's sum nodes takes
+the random UP/DN mismatch of each part below 0.3 % at test (section 9.5).
 
 ::
 
@@ -70,12 +71,17 @@ blocks are listed below.
      - spice/cp_buffer.spice
      - two-stage Miller follower with complementary input pairs and class-A output,
        its reference input behind 50 kOhm and, until RDY, 1 pF
+   * - cp_trim
+     - spice/cp_trim.spice
+     - binary-weighted UP and DN legs of 1 to 16 unit devices, each behind a series
+       switch, on the core's sum nodes UPSUM and DNSUM; the code pins and their
+       inverters
    * - cp_filter
      - spice/cp_filter.spice
      - 10 kOhm rppd in series with 20 pF cap_cmim, 2 pF cap_cmim across
    * - cp_top
      - spice/cp_top.spice
-     - the macro, the five blocks and the wire loads between them
+     - the macro, the six blocks and the wire loads between them
 
 The PFD also has a synthesisable logic view (rtl/pfd.sv) for digital simulation of
 the detector PLL, and the macro has a Python model (walltowall/model.py) of its net
@@ -104,6 +110,13 @@ The macro has the pins below.
    * - IREF
      - in
      - sinks the 100 uA reference at about 0.75 V, near 0 V while EN is low
+   * - TRIM0 to TRIM4
+     - in
+     - static CMOS levels, the magnitude of the trim code in binary, TRIM0 the least
+       bit; all low leaves the currents untrimmed
+   * - TSIGN
+     - in
+     - static CMOS level, high adds the trim to UP, low to DN
    * - VCP
      - out
      - loop-filter node, window 0.5 V to VDD-0.5 V
@@ -132,7 +145,7 @@ Every figure of section 4 holds over the conditions below.
      - -40 C
      - 27 C
      - 125 C
-   * - reference current into IREF
+   * - reference current into IREF (section 9.3)
      -
      - 100 uA
      -
@@ -161,9 +174,9 @@ The table gives every figure of the specification and the project's own rows, ea
 the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, slow
 passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
 fast passives) unless a corner is named. "Extracted blocks" means the macro with
-cp_core, cp_bias and cp_buffer simulated from their extracted layouts (capacitance
-only) and the PFD and filter from their schematics. Every figure comes from run F
-unless another run is named.
+cp_core, cp_bias, cp_buffer and cp_trim simulated from their extracted layouts
+(capacitance only), the trim at code zero, and the PFD and filter from their
+schematics. Every figure comes from run H unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -196,27 +209,27 @@ unless another run is named.
      - extracted blocks, mismatch models
    * - qnet, net charge per cycle at zero phase error over the window
      - at most 15 fC
-     - 2.56 fC
+     - 2.61 fC
      - slow
      - extracted blocks
    * - chain_gain_lo_tt, least charge per cycle over phase error
      - at least 95 fC/ns
-     - 97.15 fC/ns
+     - 97.03 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_hi_tt, greatest charge per cycle over phase error
      - at most 105 fC/ns
-     - 101.68 fC/ns
+     - 101.73 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_lo
      - at least 95 fC/ns
-     - 95.45 fC/ns
+     - 95.51 fC/ns
      - slow_cold
      - extracted blocks
    * - chain_gain_hi
      - at most 105 fC/ns
-     - 102.30 fC/ns
+     - 102.39 fC/ns
      - slow_cold
      - extracted blocks
    * - supply_current at 20 MHz, reference branch included
@@ -242,7 +255,7 @@ unless another run is named.
    * - model_agreement, worst \|model - transistors\| of the net charge
      - at most 3 fC
      - 0.51 fC
-     - fast
+     - slow
      - model against extracted core
    * - pfd_bench, failures of the logic view against its reference model
      - 0
@@ -271,7 +284,7 @@ unless another run is named.
      - logic (OpenROAD)
    * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
      - at most 5 nA
-     - 3.18 nA
+     - 3.17 nA
      - slow_cold
      - extracted blocks
    * - powerup_supply (own row), supply current in the same window
@@ -316,14 +329,39 @@ unless another run is named.
      - extracted buffer, other blocks schematic
    * - reenable_step (own row), lasting step of the filter voltage 20 cycles after EN rises, clocks running
      - at most 2 mV
-     - 0.82 mV
+     - 0.78 mV
      - fast
      - extracted blocks
    * - reenable_peak (own row), peak VCP excursion from EN falling to 20 cycles after it rises
      - at most 10 mV
-     - 6.72 mV
+     - 7.03 mV
      - slow
      - extracted blocks
+   * - trim_residual (own row), mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples
+     - within +-0.3 %
+     - -0.133 % to 0.127 %
+     - tt
+     - extracted blocks, mismatch models
+   * - trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C
+     - within +-0.6 %
+     - -0.456 % to 0.495 %
+     - tt
+     - extracted blocks, mismatch models
+   * - trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held, every sample
+     - at most 2 %
+     - 0.86 %
+     - tt, sample 19
+     - extracted blocks, mismatch models
+   * - trim_step (own row), worst departure of a trim step from 0.125 % of ICP
+     - at most 20 %
+     - 4.2 %
+     - slow
+     - extracted blocks
+   * - trim_mismatch_sys (signoff/cp_trim.toml), mismatch_sys with the drawn trim at code zero alone
+     - at most 2 %
+     - 0.72 %
+     - fast, 125 C, 3.6 V
+     - extracted trim, other blocks schematic
 
 The runs are listed below.
 
@@ -349,6 +387,17 @@ The runs are listed below.
        0.5 ns print step (design note 25), 23.2 min, 158.2 CPU-minutes; SIGNOFF PASS
        for every configuration, every figure as in run E to the digits given here
        but reenable_step (0.83 mV in run E)
+   * - G
+     - ``bash .ci/run`` in a clean clone of the macro with cp_trim drawn on
+       2026-12-23, 26.2 min alone on 8 cores, 179.6 CPU-minutes (design note 29);
+       SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim
+   * - H
+     - H_TEXT
+   * - T
+     - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
+       fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)
+   * - R
+     - ``make reference-range`` on 2026-12-23, outside CI (doc/reference_range.rst)
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
        2026-12-22 (supply current 0.887 mA at both, start check passed)
@@ -368,7 +417,8 @@ those runs and the comparison at each sign-off corner.
    * - Parameter
      - Block run
    * - I_UP(VCP), I_DN(VCP)
-     - the sources bench's circuit (cp_bias, cp_core, cp_buffer), DC sweep of VCP
+     - the sources bench's circuit (cp_bias, cp_core, cp_buffer, cp_trim at code
+       zero), DC sweep of VCP
    * - UP and DN widths
      - pfd with REF = FB, loaded by cp_core with its bias and buffer; the UP width is
        the low time of UPB and the DN width the high time of DN, the gates of the
@@ -391,6 +441,11 @@ period, the model computes the following, at each VCP.
   Q = Q0 + K t, where the gain K is I_UP for t > 0 and I_DN for t < 0, or a gain
   that a loop model hands in.
 * Static phase offset, the error at which Q is zero, t_spo = -Q0 / K.
+* Offset of a random mismatch m of one part, a share of ICP that the sources run
+  does not hold, t_m = -m ICP t_rst / K, untrimmed or as left by the trim. The bench
+  prints it for m = 1 % at VDD/2 (offset_per_pct): -13.7 ps at tt, -21.6 ps at
+  slow, -13.2 ps at slow_cold and -9.4 ps at fast (run H). Section 9.5 applies it
+  to the trim's figures.
 * Ripple, the peak-to-peak VCP over one cycle at lock. The UP and DN pulses at the
   static phase offset, with Q_inj at the end of the reset pulse and the mean current
   taken off, drive Z(s) = (1 + s R C1) / (s (C1 + C2) + s^2 R C1 C2) of the fitted
@@ -489,11 +544,11 @@ beside the transistors', are shown next.
 7 Layout
 ========
 
-Three blocks are drawn, each by its own klayout.db script in layout/ from the kit's
+Four blocks are drawn, each by its own klayout.db script in layout/ from the kit's
 PCells, with routing placed by hand in Metal1 to Metal3 (the MIM plates in Metal5 and
 TopMetal1). Each script reads or checks its sizes against the block's SPICE file.
 Each block has no DRC error in the kit's KLayout deck and matches its schematic in
-LVS, in its own configuration (run F). The sizes are listed below.
+LVS, in its own configuration (run H). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +561,7 @@ LVS, in its own configuration (run F). The sizes are listed below.
    * - cp_core
      - 108.7 um x 143.0 um
      - 15,547 um2
-     - 39 devices, 12 ports
+     - 39 devices, 14 ports
    * - cp_bias
      - 92.1 um x 125.2 um
      - 11,531 um2
@@ -515,6 +570,10 @@ LVS, in its own configuration (run F). The sizes are listed below.
      - 124.4 um x 133.0 um
      - 16,546 um2
      - 38 devices, 8 ports
+   * - cp_trim
+     - 224.4 um x 52.4 um
+     - 11,751 um2
+     - 86 devices, 12 ports
 
 7.1 cp_core
 -----------
@@ -523,8 +582,9 @@ LVS, in its own configuration (run F). The sizes are listed below.
 nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
 against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
 measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
-deck, and its layout matches the schematic in 39 devices and 12 ports (run F,
-signoff/cp_core.toml).
+deck, and its layout matches the schematic in 39 devices and 14 ports (run H,
+signoff/cp_core.toml). The drains of the UP and DN bottom units, UPSUM and DNSUM,
+are pins on their own Metal3 tracks at the core's edge, where the trim joins them.
 
 The arrangement is listed below, NMOS at the bottom and PMOS at the top.
 
@@ -572,7 +632,7 @@ schematic's single resistor (design note 19). The decoupling MIMs sit beyond the
 rails, those of VBN and VBNC below the NMOS row and those of VBP and VBPC above the
 PMOS row. bias_mismatch_sys, the systematic mismatch with the drawn bias and the
 other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
-run F).
+run H).
 
 .. image:: cp_bias_layout.png
 
@@ -588,10 +648,27 @@ filter sits right of the NMOS quad: its rppd as twelve 8 um segments with both h
 on the bottom channel, its 1 pF MIM beside them, and the switch XS_IN at the end of
 the quad's second row, a few um from the MIM's bottom plate.
 buffer_pm_drawn, the phase margin with the drawn buffer and the other blocks as
-schematics, is 63.7 deg at its worst (fast; limit 55 deg, run F). The routing was
+schematics, is 63.7 deg at its worst (fast; limit 55 deg, run H). The routing was
 arranged for it (design note 20).
 
 .. image:: cp_buffer_layout.png
+
+7.4 cp_trim
+-----------
+
+Each side's 31 unit devices stand in one row, the legs in the order 4, 3, 2, 1, 0
+with a dummy unit at each end, so every leg's units are adjacent and its drain strap
+is short. The DN row (NMOS units 0.4/4.4) sits over a ptap strip and the VSS rail,
+the UP row (PMOS units 1/3) under the VDD rail and an ntap strip in one NWell, and
+both rows end at the right edge in their leg switches and side switch, beside the
+UPSUM and DNSUM pins. The six code inverters fill a short row of their own above.
+Every pin is on the right edge, towards the core. The block measures 224.4 um by
+52.4 um (11,751 um2), and 3,000 um2 at its top left are unused. trim_mismatch_sys,
+the systematic mismatch with the drawn trim on the core's sum nodes at code zero and
+the other blocks as schematics, is 0.72 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
+run H).
+
+.. image:: cp_trim_layout.png
 
 8 Logic view of the PFD
 =======================
@@ -677,6 +754,48 @@ MOhm across, clamped to VDD by a kit diode, as a reference that shares the suppl
 behaves. While EN is low the bias pulls IREF to near 0 V, so the reference must
 work into 0 V.
 
+Every row of section 4 is signed off at 100 uA. The mismatch_sys and icp_deviation
+limits also hold from 80 to 150 uA at every sign-off corner, in the reference-range
+record (doc/reference_range.rst, ``make reference-range``, run R), which ran 50, 80,
+100, 120 and 150 uA on the extracted core, bias and buffer. The worst figures per
+current are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - IREF
+     - mismatch_sys (at most 2 %)
+     - icp_deviation (at most 3 %)
+     - Result
+   * - 50 uA
+     - 2.70 % (fast, 125 C, 3.6 V)
+     - 1.00 % (fast)
+     - mismatch_sys missed
+   * - 80 uA
+     - 1.07 % (fast, 125 C, 3.6 V)
+     - 0.66 % (fast)
+     - met
+   * - 100 uA
+     - 0.70 % (fast, 125 C, 3.6 V)
+     - 0.52 % (fast)
+     - met
+   * - 120 uA
+     - 0.56 % (fast, 125 C, 3.6 V)
+     - 0.42 % (fast)
+     - met
+   * - 150 uA
+     - 0.78 % (slow, 125 C, 3.6 V)
+     - 0.74 % (slow)
+     - met
+
+The cascode-gate generators drop 10 uA through their rppd, a current copied from
+IREF, so the VDS of the bottom devices follows IREF (0.14 V at 50 uA, 0.34 V at
+150 uA) while their saturation voltage falls less. Below about 80 uA the bottom
+devices leave saturation at 125 C and the mismatch between the replica and the
+output stacks grows, and at 150 uA the DN cascode starts to leave saturation at
+VCP = 0.5 V (design note 28). Nothing was run between 50 and 80 uA or above 150 uA.
+
 9.4 Simulating the macro in a loop
 ----------------------------------
 
@@ -700,6 +819,167 @@ write VCP and the filter's inner node at t = 0 and compare them with V: the chai
 and supply benches do so and fail when either is more than 5 mV away
 (walltowall/figures.py, check_start). The supply bench passed that check at sf and
 fs (run B).
+
+9.5 Trimmed mode
+----------------
+
+The random UP/DN mismatch of one part, up to 2.2 % at three sigma (mismatch_random),
+sets a static phase offset of about t_rst times that share, 30 ps at typical
+(section 5). cp_trim adds unit currents to the UP or the DN sum node of the core:
+each unit is a long device on the bottom devices' gate, so it follows them over
+temperature and IREF, and each bit is 1, 2, 4, 8 or 16 units behind one series
+switch, so the code is monotonic. The code is found once at test and held in the
+part's fuses or registers. The code table is below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Code
+     - Pins
+     - Current added
+   * - 0
+     - all low
+     - none
+   * - +n, n = 1 to 31
+     - TSIGN high, n on TRIM4 to TRIM0
+     - n units to UP, raising (I_UP - I_DN)/ICP by about n x 0.125 %
+   * - -n, n = 1 to 31
+     - TSIGN low, n on TRIM4 to TRIM0
+     - n units to DN, lowering it by about n x 0.125 %
+
+The measured steps at each corner, with no mismatch models, are listed below
+(trim_steps bench, run H). The least step, the step into TRIM4 and the mean step to
+full scale of each side stay within the 20 % that the search allows (trim_step).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Least step, UP
+     - Least step, DN
+     - Step into TRIM4, UP / DN
+     - Full scale, UP
+     - Full scale, DN
+     - Worst departure
+   * - tt
+     - 0.123 %
+     - 0.127 %
+     - 0.123 / 0.126 %
+     - 3.82 %
+     - 3.94 %
+     - 2.0 %
+   * - slow
+     - 0.125 %
+     - 0.130 %
+     - 0.124 / 0.127 %
+     - 3.87 %
+     - 4.01 %
+     - 4.2 %
+   * - slow_cold
+     - 0.126 %
+     - 0.127 %
+     - 0.125 / 0.126 %
+     - 3.89 %
+     - 3.94 %
+     - 1.8 %
+   * - fast
+     - 0.120 %
+     - 0.126 %
+     - 0.120 / 0.124 %
+     - 3.73 %
+     - 3.88 %
+     - 3.8 %
+
+The full scale is the share moved by code +31 or -31 from code zero; nominally
+3.875 %.
+
+The trim is found at 27 C and 3.3 V with VCP at VDD/2. The trim bench
+(walltowall/trim_bench.py) runs the search as a test would, one mismatch sample at
+a time. It reads (I_UP - I_DN)/ICP with the code at zero, takes the code nearest to
+cancelling it on the nominal step, measures that code and both neighbours, and keeps
+the one with the least residual. It then holds the code and reads the share again
+at VDD/2 at -40 and 125 C (3.3 V) and at 3.0 and 3.6 V (27 C), the held points of
+trim_held, and over the whole window at 3.0 and 3.6 V, each at -40 and 125 C, the
+points of mismatch_sys. At VDD/2 these last four, where supply and temperature move
+together, are given as well. The figures over 30 samples are below (run H).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, 30 samples at tt
+     - Mean +- 3 sigma
+     - Samples
+     - Limit
+   * - untrimmed (I_UP - I_DN)/ICP at the trim point
+     - -2.07 % to 2.16 % (mismatch_random)
+     - -1.92 % to 1.24 %
+     - within +-6 %
+   * - residual at the trim point (trim_residual)
+     - -0.133 % to 0.127 %
+     - -0.076 % to 0.065 %
+     - within +-0.3 %
+   * - held, worst of the four held points (trim_held)
+     - -0.456 % to 0.495 %
+     - -0.357 % to 0.270 %
+     - within +-0.6 %
+   * - held at VDD/2, worst of 3.0 and 3.6 V each at -40 and 125 C
+     - -0.519 % to 0.558 %
+     - -0.379 % to 0.290 %
+     -
+   * - trimmed window, worst sample (trim_window)
+     - 0.86 %
+     - 0.53 % to 0.86 %
+     - at most 2 %
+
+The codes chosen ran from -9 to +15. Run T took the same search at the slow
+(ss, slow passives) and fast (ff, fast passives) corners, the trim point again at
+27 C and 3.3 V, outside CI, with the results below (mean +- 3 sigma of 30 samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt (run H)
+     - slow (run T)
+     - fast (run T)
+   * - residual at the trim point
+     - -0.133 % to 0.127 %
+     - -0.119 % to 0.135 %
+     - -0.116 % to 0.096 %
+   * - held (trim_held's points)
+     - -0.456 % to 0.495 %
+     - -0.387 % to 0.494 %
+     - -0.445 % to 0.567 %
+   * - held at VDD/2, supply and temperature moved together
+     - -0.519 % to 0.558 %
+     - -0.480 % to 0.560 %
+     - -0.485 % to 0.632 %
+   * - trimmed window, worst sample
+     - 0.86 %
+     - 0.77 %
+     - 1.05 %
+
+The residual and the held figures meet their targets at all three processes. Where
+supply and temperature move together, the fast process exceeds 0.6 % at 3.6 V and
+125 C, where the drift of the mismatch with temperature is largest; that point is
+outside the held target, which the specification of the trim sets at -40 and 125 C
+at the trim supply.
+
+A held code leaves what the trim cannot follow: the quantisation (at most
+0.0625 %), the legs' own mismatch, and the drift of each part's mismatch with
+temperature, since the mismatch of the bottom devices follows their gm/ID. The
+trimmed offset is correspondingly smaller, about 13.7 ps for each percent of
+mismatch at typical (offset_per_pct of the model, run H), so 6.8 ps at the held
+three-sigma figure and 1.8 ps at the trim point, against 29.6 ps untrimmed. A leg
+adds a current that does not follow VCP, so the spread of the systematic mismatch
+over the window stays, and the window with the code applied stays within the 2 % of
+mismatch_sys (trim_window). With EN low, VBN and VBP turn every leg off; the disable bench at slow
+read 1.37 nA with the code at -31 and 1.73 nA at +31 against 1.37 nA at zero, within
+the 0.4 nA that the solver alone moves that figure (design note 29).
 
 10 Changes from the 350 nm design
 =================================

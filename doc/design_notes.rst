@@ -800,3 +800,139 @@ disable and reenable runs took 6.2 and 6.6 CPU-minutes in all, 8.7 less than in
 run E, but the other benches took 1 to 19 % more CPU time than in run E on the
 same 8 cores, which is the spread of CPU time between two passes. The pass stays
 about 8 CPU-minutes above the 150 that CI aims at and well under 200.
+
+26 Trim search time
+===================
+
+The first trim bench (benches/trim.sp with walltowall/trim_bench.py) ran one deck a
+code, two operating points in each (UP to VCP, then DN), and held the code over the
+window in a fifth run with four DC sweeps. On 2 samples at tt it took 90 CPU-seconds
+a sample, so 30 samples would have cost 45 CPU-minutes of a CI pass. A held run read
+by line as ngspice wrote it (stdbuf -oL) showed where the time went. Every analysis
+of this circuit starts from nothing and needs dynamic gmin stepping, about 1.1 s an
+operating point, while a point of a sweep that follows costs about 13 ms. A step of
+the steering or of the code inside a sweep costs another gmin stepping (2.5 s), and
+a sweep of all 63 codes in one analysis took 80 s with 34 of them.
+
+The bench now counts starts. The untrimmed run reads I_UP - I_DN with both sources
+on VCP, then each source alone for ICP, the search reads the nearest code and its two
+neighbours as three operating points, and the held run reads I_UP - I_DN over the
+window at 3.0 and 3.6 V, each at -40 and 125 C, then at VDD/2 in one sweep of the
+supply (3.0, 3.3 and 3.6 V) and one of the temperature (-40 and 125 C), the 3.3 V
+point repeating the trim point. Every held share is of ICP at the trim point, which
+moves by less than 0.5 % over those points. `.option noopiter itl2=15` skips the
+plain Newton that fails before each gmin stepping. 30 samples then took about 10
+CPU-minutes on the extracted blocks.
+
+The held points first used were the four points of the window check, where supply
+and temperature move together. They read -0.52 % to 0.56 % (mean +- 3 sigma) at tt
+and up to 0.63 % in a first run of the same search at the fast process, over the
+0.6 % target. The target is set at
+-40 and 125 C with the code of 27 C held, and the bench now reads the held row
+there, at 3.3 V, and at 3.0 and 3.6 V at 27 C, as the specification of the trim
+lists them. The four joint points stay in the bench's output (extremes_pct) and in
+the datasheet beside the row.
+
+Two shortcuts were tried and dropped. Reading DN in the idle branch (held at VCP)
+and UP on VCP from one operating point gave the same ICP, but its held figure read
+0.604 % where both sources on VCP read 0.558 %, because the idle branch puts DN's
+current through the idle switch and cascode, whose random mismatch differs from the
+VCP side's. The search figures must come from the branch that the PLL uses. ICP at
+each held point from a sweep over temperature added two gmin-stepped starts for a
+change of less than 0.003 % in any share, and went.
+
+Three control-language slips failed whole runs on the way: `wrdata window_$point.dat`
+reads a variable named `point.dat` (written `{$point}` now); a `.param last` is not
+substituted by numparam (the parameters are first_code and last_code); and a
+`foreach temp` loop sets the option variable temp to a string, which `option temp=`
+then refuses. A loop to last_code - first_code also ran one code short when the
+parameters came back as 1.9999999 of a step, and counts to half a code past it now.
+
+27 cp_trim drawn
+================
+
+The first draft of layout/cp_trim.py sent the code inverters' NMOS sources to the DN
+row's VSS rail instead of the rail of their own band. It was found in reading the
+script before any run, and the script now holds an explicit table of the rail of
+each band. The drawn block then passed DRC and LVS at the first run (86 devices and
+12 ports, the 4 dummies dropped). Its extraction gives each end dummy the whole tap
+diffusion as its source area (about 228 um2), as it does for the core's tied dummy
+switches (signoff/pending, extracted_tied_diffusion); a dummy has every terminal on
+one supply, so it carries no current.
+
+28 Reference range
+==================
+
+The reference-range record (doc/reference_range.rst, `make reference-range`) ran the
+sources bench at 50, 80, 100, 120 and 150 uA. At 50 uA mismatch_sys reads 2.70 % at
+fast, 125 C and 3.6 V, above the 2 % limit. The node voltages of that run, read at
+50, 100 and 150 uA, show why. The cascode-gate generator's drop follows IREF, so the
+bottom devices sit at a VDS of 0.140, 0.240 and 0.338 V, while their saturation
+voltage only falls from 0.234 to 0.211 and 0.183 V. At 50 uA the NMOS and PMOS bottom
+devices are in triode (0.140 V against 0.183 V and 0.171 V), and gds/Id rises from
+0.34 /V at 100 uA to 1.5 /V. The copy stack's cascode drain then sits 12 mV of bottom
+VDS above the replica's and the UP source 4 mV above its replica, which gives 1.1 %
+of UP - DN at VDD/2, and the DN sink loses another 0.58 uA towards VCP = 0.5 V. At
+150 uA the DN cascode starts to leave saturation at 0.5 V (VDS 0.136 V), which costs
+0.78 %, still inside the limit. The limits are stated for 80 to 150 uA; nothing was
+run between 50 and 80 uA or above 150 uA.
+
+29 CI cost and the macro rows with the trim in the macro
+========================================================
+
+Run G of the datasheet, the first clean-clone pass with cp_trim in the macro,
+counted 179.6 CPU-minutes, 174.6 of them in 289 ngspice runs, against 158.2 in run
+F. The longest ngspice run took 5.67 CPU-minutes and the pass 26.2 minutes of wall
+time on 8 cores. The costs that moved are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Run F (CPU-minutes)
+     - Run G (CPU-minutes)
+   * - powerup, both decks, four corners
+     - 31.3
+     - 35.6
+   * - model bench's whole-macro deck, four corners
+     - 11.9
+     - 14.3
+   * - trim bench, 30 samples at tt
+     - none
+     - 10.4
+   * - trim_steps, four corners
+     - none
+     - 1.1
+   * - signoff's own decks (qnet, disable, reenable, supply, sources, pm, startup,
+       noise and the faults' reruns)
+     - 68.4
+     - 69.5
+
+The extracted cp_trim adds 90 devices to every whole-macro transient, 62 of them
+unit legs that carry no current at code zero. In the CI runs that cost 13 % on
+powerup and 20 % on the model bench's macro deck, while qnet, chain and the decks
+that signoff runs itself stayed within 5 % of run F, with KLU. The units stay
+separate instances: as fingers of one device per leg the kit draws one width
+deviation for the whole leg, which would understate the legs' own mismatch that the
+search must absorb.
+
+Two savings were kept. The macro's configuration now selects KLU, which took 8 % off
+qnet at slow and 11 % at tt in pairs of runs made side by side, with the same figures
+to five digits (qnet 2.6054 fC at slow either way); the noise deck keeps Sparse
+because KLU breaks .noise. The trim
+bench was cut from about 45 to 10 CPU-minutes (design note 26). The pass stays
+about 30 CPU-minutes above the 150 that CI aims at. On a 2-core machine that is
+about 90 minutes of the 120 allowed, if the pass keeps both cores busy.
+
+The rows that the trim at code zero could move were compared between runs F and G,
+per corner. qnet moved from 1.05, 2.56, 0.92 and 2.48 fC to 0.95, 2.61, 0.95 and
+2.37 fC (tt, slow, slow_cold, fast); at slow a run without the Xtrim line read
+2.58 fC, so the 8 fF of sum-node wiring gave about +0.02 fC and the trim's devices
++0.03 fC. chain_gain_lo moved by
+-0.19 to +0.06 fC/ns and chain_gain_hi by -0.03 to +0.09 fC/ns. disable_leakage
+stayed within 0.002 nA at tt, slow_cold and fast and fell from 1.74 to 1.37 nA at
+slow, which the solver alone explains: the same deck at slow read 1.735 nA with
+Sparse and 1.368 nA with KLU, against 1.743 nA in run F, so the trim moved it by
+0.01 nA. With EN low and the code at +31 or -31 that deck read 1.73 and 1.37 nA,
+within the same spread. reenable_peak rose from 6.72 to 7.03 mV at slow, within its
+10 mV limit.

@@ -185,9 +185,9 @@ crossings, and sf and fs). Two findings held.
 
 The plan for the drawn blocks, the net-charge centring, the trimmed mode and the CI
 budget was reviewed against the landed macro, and the landed macro was run again
-outside CI. The findings that concern the drawn bias and buffer, the centring, the
-CI budget and the re-enable are below. R12, R14 and the rest of R13 concern the trim,
-the drawn filter and the drawn detector, and are not built yet.
+outside CI. The findings that concern the drawn bias, buffer and trim, the
+centring, the trimmed mode, the CI budget and the re-enable are below. R14 and the
+rest of R13 concern the drawn filter and the drawn detector, and are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,21 @@ the drawn filter and the drawn detector, and are not built yet.
        2.56 fC. Three attempts are recorded; 2 fC and 10 ps are missed at slow and
        fast (design note 22).
      - qnet at every corner; the model bench's offset per corner
+   * - R12
+     - Trim held from 27 C over the window: a leg adds a current that does not
+       follow VCP, and a held code leaves part of each sample's mismatch at -40 and
+       125 C. With a 0.25 % step, quantisation alone takes most of a 0.3 % target.
+     - the window target would miss for every sample; the trim-point target is at
+       risk
+     - Targets at VDD/2 (0.3 % at the trim point, 0.6 % held), the trimmed window
+       held to mismatch_sys's 2 %. Step 0.125 %, five magnitude bits of repeated
+       units behind series switches; the search measures the nearest code and both
+       neighbours (section 9.5 of the datasheet, design note 26). The code is held
+       at -40 and 125 C and at 3.0 and 3.6 V; the four joint points of supply and
+       temperature are printed beside the row.
+     - trim_residual, trim_held and trim_window over 30 samples at tt in CI, the
+       same search at the slow and fast processes once outside it (run T of the
+       datasheet); trim_step at every corner
    * - R13
      - Rows that cannot see their own block's slips. For the drawn bias and buffer,
        a row on the whole macro would pass a wrong resistor length or a cut tail
@@ -217,8 +232,9 @@ the drawn filter and the drawn detector, and are not built yet.
      - Each drawn block has its own configuration with its locked row on that block
        alone and one planted layout fault: a missing Via2 at the generator
        resistors of cp_bias, a missing tail jumper in the NMOS input quad of
-       cp_buffer.
-     - bias_mismatch_sys, buffer_pm_drawn; both faults caught by LVS
+       cp_buffer, a missing Via2 on leg 2 of the DN side of cp_trim.
+     - bias_mismatch_sys, buffer_pm_drawn, trim_mismatch_sys; the three faults
+       caught by LVS
    * - R15
      - CI budget: chain (13 CPU-minutes a corner) and powerup (8.4) broke the
        8-minute limit for one ngspice run, and the pass was about 155 CPU-minutes

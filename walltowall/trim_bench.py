@@ -15,12 +15,15 @@ from walltowall.waveform import DataError, read_table
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
 
-# Held points as the deck writes them. Every share is of ICP at the trim point
-# with the code at zero, which moves by less than 0.5 % over these points.
-HELD = {"cold_low":  "window_3.0_-40.dat",
-        "hot_low":   "window_3.0_125.dat",
-        "cold_high": "window_3.6_-40.dat",
-        "hot_high":  "window_3.6_125.dat"}
+# Held points: one supply or temperature moved from the trim point, at VDD/2,
+# and both moved together, over the window, as the deck writes them. Every share
+# is of ICP at the trim point with the code at zero, which moves by less than
+# 0.5 % over these points.
+HELD = ["cold", "hot", "low", "high"]
+EXTREMES = {"cold_low":  "window_3.0_-40.dat",
+            "hot_low":   "window_3.0_125.dat",
+            "cold_high": "window_3.6_-40.dat",
+            "hot_high":  "window_3.6_125.dat"}
 WINDOW_POINTS = 21
 
 # codes that the step stage reads, as the deck names them
@@ -64,19 +67,20 @@ def residuals(codes, icp, directory, header, netlist):
 
 
 def held(code, icp, directory, header, netlist):
-    """I_UP - I_DN in % of ICP at VDD/2 and its worst |.| over the window at each
-    held point, and the same share at the trim point again."""
+    """Shares of ICP, in %, with the code held: at VDD/2 at each held point, at VDD/2
+    and the worst over the window at each extreme, and at the trim point again."""
     log, folder = run("held", {"stage": 2, "code": code}, directory, header, netlist)
     middle, window = {}, {}
-    for point, name in HELD.items():
+    for point, name in EXTREMES.items():
         _, columns = read_table(folder / name, ["inet"])
         inet = np.asarray(columns["inet"], float)
         if len(inet) != WINDOW_POINTS:
             raise DataError(f"{folder / name}: {len(inet)} points, not {WINDOW_POINTS}")
         middle[point] = trim.mismatch_pct(float(inet[WINDOW_POINTS // 2]), icp)
         window[point] = trim.mismatch_pct(float(np.max(np.abs(inet))), icp)
-    repeat = trim.read_measurements(log, ["inet"])["inet"]
-    return middle, window, trim.mismatch_pct(repeat, icp)
+    values = trim.read_measurements(log, [f"inet_{point}" for point in HELD] + ["inet"])
+    points = {point: trim.mismatch_pct(values[f"inet_{point}"], icp) for point in HELD}
+    return points, middle, window, trim.mismatch_pct(values["inet"], icp)
 
 
 def search(directory, header, netlist):
@@ -84,7 +88,7 @@ def search(directory, header, netlist):
     nominal = trim.nearest_code(zero_pct)
     measured = residuals(trim.candidates(nominal), icp, directory, header, netlist)
     code = trim.best_code(measured)
-    middle, window, repeat = held(code, icp, directory, header, netlist)
+    points, extremes, window, repeat = held(code, icp, directory, header, netlist)
 
     if abs(repeat - measured[code]) > REPEAT_PCT:
         raise DataError(f"code {code}: the held run reads {repeat:.4f} % at the trim point, "
@@ -95,8 +99,10 @@ def search(directory, header, netlist):
         "nominal_code": nominal,
         "code": code,
         "residual_pct": measured[code],
-        "held_pct": max(middle.values(), key=abs),
-        **{f"{point}_pct": value for point, value in middle.items()},
+        "held_pct": max(points.values(), key=abs),
+        **{f"{point}_pct": value for point, value in points.items()},
+        "extremes_pct": max(extremes.values(), key=abs),
+        **{f"{point}_pct": value for point, value in extremes.items()},
         "window_pct": max(window.values()),
     }
 

@@ -28,9 +28,10 @@ between the two when the current changes branch.
 
 Every figure below comes from one run of `make test`, the command that CI runs
 (pytest, then `signoff run` on each configuration in signoff/), named with its date
-under the table. cp_core, cp_bias and cp_buffer are simulated from their extracted
-layouts in every bench, and the PFD and filter from their schematics with estimated
-wire loads, so each circuit figure is marked "extracted blocks". Each figure
+under the table. cp_core, cp_bias, cp_buffer and cp_trim are simulated from their
+extracted layouts in every bench, the trim at code zero, and the PFD and filter
+from their schematics with estimated wire loads, so each circuit figure is marked
+"extracted blocks". Each figure
 is the worst over the corners tt, slow, slow_cold and fast, and over the supply and
 temperature points that a row names. The logic rows run once, at no process corner.
 
@@ -40,12 +41,12 @@ temperature points that a row names. The logic rows run once, at no process corn
 | core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted core |
 | icp_deviation, I_UP or I_DN from its value at VDD/2 | at most 3 % | 0.52 % | fast | extracted blocks |
 | mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -2.07 % to 2.16 % | tt | extracted blocks, mismatch models |
-| qnet, net charge per cycle at zero phase error | at most 15 fC | 2.56 fC | slow | extracted blocks |
-| model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 0.51 fC | fast | model and extracted blocks |
-| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 97.15 fC/ns | tt | extracted blocks |
-| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.68 fC/ns | tt | extracted blocks |
-| chain_gain_lo | at least 95 fC/ns | 95.45 fC/ns | slow_cold | extracted blocks |
-| chain_gain_hi | at most 105 fC/ns | 102.30 fC/ns | slow_cold | extracted blocks |
+| qnet, net charge per cycle at zero phase error | at most 15 fC | 2.61 fC | slow | extracted blocks |
+| model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 0.51 fC | slow | model and extracted blocks |
+| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 97.03 fC/ns | tt | extracted blocks |
+| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.73 fC/ns | tt | extracted blocks |
+| chain_gain_lo | at least 95 fC/ns | 95.51 fC/ns | slow_cold | extracted blocks |
+| chain_gain_hi | at most 105 fC/ns | 102.39 fC/ns | slow_cold | extracted blocks |
 | supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 0.887 mA | tt | extracted blocks |
 | buffer_pm, buffer phase margin with the idle branch | at least 55 deg | 63.6 deg | fast | extracted blocks |
 | pfd_bench, failures of the PFD logic view against its reference model | 0 | 0 | none | logic, Icarus |
@@ -57,50 +58,66 @@ temperature points that a row names. The logic rows run once, at no process corn
 | noise (stretch), output noise current at 1 MHz, from .noise | at most 10 pA/rtHz | 8.17 pA/rtHz | slow | extracted blocks, estimate |
 | disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.82 nA | slow_cold | extracted blocks |
 | disable_supply (own row), supply current with EN low | at most 20 uA | 9.39 uA | fast | extracted blocks |
-| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 3.18 nA | slow_cold | extracted blocks |
+| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 3.17 nA | slow_cold | extracted blocks |
 | powerup_supply (own row), supply current after power-up with EN low | at most 20 uA | 9.37 uA | fast | extracted blocks |
 | startup_off (own row), source current with EN low | at most 0.1 uA | 0.00051 uA | slow | extracted blocks |
 | startup_vbn_peak (own row), peak of VBN | at most 3.3 V | 1.43 V | slow_cold | extracted blocks |
 | route_error (own row, signoff/cp_core.toml), current error of the drawn source routes | at most 0.2 % | 0.017 % | fast | layout script and extracted core |
 | bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted bias |
 | buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 63.7 deg | fast | extracted buffer |
-| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.82 mV | fast | extracted blocks |
-| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 6.72 mV | slow | extracted blocks |
+| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.78 mV | fast | extracted blocks |
+| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 7.03 mV | slow | extracted blocks |
+| trim_residual (own row), mean +- 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples | within +-0.3 % | -0.133 % to 0.127 % | tt | extracted blocks, mismatch models |
+| trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C | within +-0.6 % | -0.456 % to 0.495 % | tt | extracted blocks, mismatch models |
+| trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held | at most 2 % | 0.86 % | tt | extracted blocks, mismatch models |
+| trim_step (own row), worst departure of a trim step from 0.125 % of ICP | at most 20 % | 4.2 % | slow | extracted blocks |
+| trim_mismatch_sys (signoff/cp_trim.toml), mismatch_sys with the drawn trim alone at code zero | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted trim |
 
 Each drawn block has no DRC error in the kit's KLayout deck, and its layout matches
-its schematic (cp_core in 39 devices and 12 ports, cp_bias in 30 and 9, cp_buffer in
-38 and 8). All six planted faults were caught, each a patch applied to a copy:
+its schematic (cp_core in 39 devices and 14 ports, cp_bias in 30 and 9, cp_buffer in
+38 and 8, cp_trim in 86 and 12). All seven planted faults were caught, each a patch
+applied to a copy:
 
 | Fault | Caught by | Figure of the faulty copy |
 |---|---|---|
 | tests/faults/pfd_dn_falling_edge.patch, the logic view's DN flip-flop on the falling FB edge | pfd_bench | 28236 failures |
-| tests/faults/pfd_pass_gate_rail.patch, one pass gate of the pfd's DN driver tied to VDD, which moves the model's UP-DN width difference | qnet | 19.6 to 68.6 fC |
+| tests/faults/pfd_pass_gate_rail.patch, one pass gate of the pfd's DN driver tied to VDD, which moves the model's UP-DN width difference | qnet | 19.1 to 68.0 fC |
 | tests/faults/bias_resistor_short.patch, the cp_bias resistor entered as 9.6 um (signoff/cp_core.toml) | core_mismatch_sys | 6.07 % |
 | tests/faults/gate_stub_via.patch, the cp_core gate stubs drawn without their Via2 (signoff/cp_core.toml) | LVS | layout does not match |
 | tests/faults/bias_resistor_head_via.patch, the inner head of each generator resistor of cp_bias without its Via2 (signoff/cp_bias.toml) | LVS | nx and px unmatched |
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
+| tests/faults/trim_leg_via.patch, the strips of DN leg 2 of cp_trim without their Via2 (signoff/cp_trim.toml) | LVS | nl0, nl1, nl2 and 2 more unmatched |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run F
-of the datasheet), 23.2 min of wall time on 8 cores, 158.2 CPU-minutes (154.1 of them
-in 179 ngspice runs), the longest ngspice run 5.32 CPU-minutes. That is 8
-CPU-minutes above the 150 that CI aims at on a 2-core machine (design note 25). Verdicts: SIGNOFF PASS for
-walltowall_cp, cp_core, cp_bias and cp_buffer.
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run G
+of the datasheet), 26.2 min of wall time on 8 cores, 179.6 CPU-minutes (174.6 of them
+in 289 ngspice runs), the longest ngspice run 5.67 CPU-minutes. That is about 30
+CPU-minutes above the 150 that CI aims at on a 2-core machine, most of it the trim
+bench and the trim's devices in every transient of the macro (design note 29).
+Verdicts: SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim.
 
 `signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
 gives each antiphase dummy switch, whose drain and source are one net, the whole
 net's diffusion a second time, about 60 fF on each cascode source node that is not
 drawn. Every row is judged on that extraction, which errs on the slow side (design
-note 11). pfd, cp_filter, cp_trim and the macro cell cp_top have their locked limits
-copied but no configuration yet.
+note 11). pfd, cp_filter and the macro cell cp_top have their locked limits copied
+but no configuration yet.
 
-The net charge at zero phase error was centred from 5.3 to 2.57 fC (worst, slow).
+The net charge at zero phase error was centred from 5.3 to 2.61 fC (worst, slow).
 The aim of 2 fC and of a static phase offset of 10 ps at every corner is missed at
 slow and fast after three recorded attempts (design note 22).
 
 The crossings of the specification's ranges, the random mismatch at slow and fast
 and the buffer margin over the whole window are recorded outside CI, in
 doc/crossings.rst, doc/mismatch.rst and doc/pm_sweep.rst, each with the command and
-date of its runs.
+date of its runs. Those three were made on 2026-12-22, before the ready timer of
+design note 23 and the trim, and have not been run again. The reference-range record,
+doc/reference_range.rst, holds mismatch_sys and icp_deviation at 50 to 150 uA of
+IREF; both limits hold from 80 to 150 uA at every corner.
+
+The trim (datasheet section 9.5) takes the random mismatch of 30 samples at tt from
+-2.07 % to 2.16 % (mean +- 3 sigma) to -0.13 % to 0.13 % at the trim point, 27 C and
+3.3 V, and to -0.46 % to 0.49 % with the code held at -40 and 125 C and at 3.0 and
+3.6 V.
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the operating
 conditions, every figure with its limit, corner, source and run, the model's
@@ -120,7 +137,7 @@ last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit un
     make plots   # the datasheet's curves from the sign-off run's folders
 
 `make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `make layout` draws
-cp_core, cp_bias and cp_buffer into `build/gds/` and prints the resistance of the
+cp_core, cp_bias, cp_buffer and cp_trim into `build/gds/` and prints the resistance of the
 core's source routes, and `make layout-png` also redraws `doc/BLOCK_layout.png`.
 `make test` draws the layouts before sign-off. The Python packages live in a virtual
 environment, `build/venv`, which make creates from `requirements.txt`, so the
@@ -129,7 +146,7 @@ packages that the project uses, runs `make test`, and prints the CPU time of the
 pass and of its longest ngspice runs. Icarus, Yosys and the OpenROAD flow of the kit
 (`$FLOW_HOME`) are needed for the logic rows.
 
-Three records are made by hand, outside CI, and each rewrites its document in doc/
+Four records are made by hand, outside CI, and each rewrites its document in doc/
 with the date and command of every run. A run that fails is recorded as failed and
 makes the target exit non-zero.
 
@@ -138,6 +155,7 @@ makes the target exit non-zero.
 | make crossings | sources, pm, startup, disable and qnet at each corner of `crossings/walltowall_cp.toml` | doc/crossings.rst |
 | make mismatch | the 30-sample sources run at tt, slow and fast | doc/mismatch.rst |
 | make pm-sweep | pm from 0.5 V to VDD-0.5 V in 0.1 V steps at slow_cold and fast, and at its own points | doc/pm_sweep.rst |
+| make reference-range | the sources bench at IREF of 50, 80, 100, 120 and 150 uA at the four corners | doc/reference_range.rst |
 
 ## 3 Files
 
@@ -145,11 +163,11 @@ makes the target exit non-zero.
 |---|---|
 | spice/ | the blocks and cp_top |
 | benches/ | one ngspice deck a bench (chain and powerup have one deck a macro), the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, and in `benches/model/` the block runs of the model |
-| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), and the deck runner both use (`decks.py`) |
+| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), the trim search and its code choice (`trim_bench.py`, `trim.py`), and the deck runner they use (`decks.py`) |
 | rtl/ | the PFD logic view in SystemVerilog |
 | tb/ | the self-checking Icarus bench and the reset test of the logic view |
 | flow/ | the stock-flow settings and script for the logic view, and the slack and violation reader |
-| layout/ | one klayout.db script a drawn block (cp_core, cp_bias, cp_buffer), the kit facts they share (`kit.py`), and the route-resistance arithmetic |
+| layout/ | one klayout.db script a drawn block (cp_core, cp_bias, cp_buffer, cp_trim), the kit facts they share (`kit.py`), and the route-resistance arithmetic |
 | tests/ | pytest tests of the measurement scripts, the model, the layout script's arithmetic and the record reader, their small input tables in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off one |
