@@ -121,28 +121,28 @@ end
 * then at VDD/2 at 3.0, 3.3 (the trim point again) and 3.6 V at 27 C, and at -40
 * and 125 C at 3.3 V
 if stage > 1.5
-if stage < 2.5
-  foreach supply 3.0 3.6
-    alter vdd dc=$supply
-    foreach celsius -40 125
-      option temp=$celsius
-      dc vposition 0 1 0.05
-      let inet = i(vcp)
-      wrdata window_{$supply}_{$celsius}.dat inet
+  if stage < 2.5
+    foreach supply 3.0 3.6
+      alter vdd dc=$supply
+      foreach celsius -40 125
+        option temp=$celsius
+        dc vposition 0 1 0.05
+        let inet = i(vcp)
+        wrdata window_{$supply}_{$celsius}.dat inet
+      end
     end
+    option temp=27
+    dc vdd 3.0 3.6 0.3
+    let inet_low = i(vcp)[0]
+    let inet = i(vcp)[1]
+    let inet_high = i(vcp)[2]
+    print inet_low inet inet_high
+    alter vdd dc=3.3
+    dc temp -40 125 165
+    let inet_cold = i(vcp)[0]
+    let inet_hot = i(vcp)[1]
+    print inet_cold inet_hot
   end
-  option temp=27
-  dc vdd 3.0 3.6 0.3
-  let inet_low = i(vcp)[0]
-  let inet = i(vcp)[1]
-  let inet_high = i(vcp)[2]
-  print inet_low inet inet_high
-  alter vdd dc=3.3
-  dc temp -40 125 165
-  let inet_cold = i(vcp)[0]
-  let inet_hot = i(vcp)[1]
-  print inet_cold inet_hot
-end
 end
 
 * steps at the corner: both ends, the least bit and the carry into TRIM4

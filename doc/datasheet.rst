@@ -392,7 +392,10 @@ The runs are listed below.
        2026-12-23, 26.2 min alone on 8 cores, 179.6 CPU-minutes (design note 29);
        SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim
    * - H
-     - H_TEXT
+     - ``bash .ci/run`` in a clean clone of the present macro on 2026-12-23, after
+       trim_held moved to its own held points, 26.6 min alone on 8 cores, 180.0
+       CPU-minutes; SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and
+       cp_trim, every figure as in run G but trim_held
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
        fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)

@@ -819,8 +819,10 @@ on VCP, then each source alone for ICP, the search reads the nearest code and it
 neighbours as three operating points, and the held run reads I_UP - I_DN over the
 window at 3.0 and 3.6 V, each at -40 and 125 C, then at VDD/2 in one sweep of the
 supply (3.0, 3.3 and 3.6 V) and one of the temperature (-40 and 125 C), the 3.3 V
-point repeating the trim point. Every held share is of ICP at the trim point, which
-moves by less than 0.5 % over those points. `.option noopiter itl2=15` skips the
+point repeating the trim point. Every share is of ICP at the trim point with the
+code at zero. A code of 16 moves ICP by 1 % and the held points moved it by 0.2 %
+at most in one sample at tt, so no share moves by more than 0.01 of a percentage
+point. `.option noopiter itl2=15` skips the
 plain Newton that fails before each gmin stepping. 30 samples then took about 10
 CPU-minutes on the extracted blocks.
 
@@ -839,7 +841,7 @@ and UP on VCP from one operating point gave the same ICP, but its held figure re
 current through the idle switch and cascode, whose random mismatch differs from the
 VCP side's. The search figures must come from the branch that the PLL uses. ICP at
 each held point from a sweep over temperature added two gmin-stepped starts for a
-change of less than 0.003 % in any share, and went.
+change of less than 0.003 of a percentage point in any share, and went.
 
 Three control-language slips failed whole runs on the way: `wrdata window_$point.dat`
 reads a variable named `point.dat` (written `{$point}` now); a `.param last` is not
@@ -921,8 +923,10 @@ qnet at slow and 11 % at tt in pairs of runs made side by side, with the same fi
 to five digits (qnet 2.6054 fC at slow either way); the noise deck keeps Sparse
 because KLU breaks .noise. The trim
 bench was cut from about 45 to 10 CPU-minutes (design note 26). The pass stays
-about 30 CPU-minutes above the 150 that CI aims at. On a 2-core machine that is
-about 90 minutes of the 120 allowed, if the pass keeps both cores busy.
+about 30 CPU-minutes above the 150 that CI aims at; run H, after the held points of
+design note 26 changed, counted 180.0. On a 2-core machine that is about 90 minutes
+of the 120 allowed, if the pass keeps both cores busy. The overrun stands in
+signoff/pending.
 
 The rows that the trim at code zero could move were compared between runs F and G,
 per corner. qnet moved from 1.05, 2.56, 0.92 and 2.48 fC to 0.95, 2.61, 0.95 and

@@ -17,8 +17,9 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "trim.sp"
 
 # Held points: one supply or temperature moved from the trim point, at VDD/2,
 # and both moved together, over the window, as the deck writes them. Every share
-# is of ICP at the trim point with the code at zero, which moves by less than
-# 0.5 % over these points.
+# is of ICP at the trim point with the code at zero. A code of 16 moves ICP by
+# 1 %, and the held points moved it by 0.2 % at most where it was read, so no
+# share moves by more than 0.01 of a percentage point.
 HELD = ["cold", "hot", "low", "high"]
 EXTREMES = {"cold_low":  "window_3.0_-40.dat",
             "hot_low":   "window_3.0_125.dat",

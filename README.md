@@ -88,11 +88,12 @@ applied to a copy:
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
 | tests/faults/trim_leg_via.patch, the strips of DN leg 2 of cp_trim without their Via2 (signoff/cp_trim.toml) | LVS | nl0, nl1, nl2 and 2 more unmatched |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run G
-of the datasheet), 26.2 min of wall time on 8 cores, 179.6 CPU-minutes (174.6 of them
-in 289 ngspice runs), the longest ngspice run 5.67 CPU-minutes. That is about 30
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run H
+of the datasheet), 26.6 min of wall time on 8 cores, 180.0 CPU-minutes (175.4 of them
+in 289 ngspice runs), the longest ngspice run 5.86 CPU-minutes. That is 30
 CPU-minutes above the 150 that CI aims at on a 2-core machine, most of it the trim
-bench and the trim's devices in every transient of the macro (design note 29).
+bench and the trim's devices in every transient of the macro (design note 29); it
+stands in signoff/pending.
 Verdicts: SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim.
 
 `signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
