@@ -6,7 +6,7 @@ import argparse
 import re
 from pathlib import Path
 
-from kit import Canvas, schematic_devices, snap, write_png
+from kit import Canvas, MosShape, schematic_devices, snap, write_png
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_trim.spice"
@@ -150,27 +150,6 @@ class Band:
 # Devices
 # ------------------------------------------------------------------------------
 
-class Shape:
-    """Measured MOS PCell, in um, Activ from (0, 0)."""
-
-    def __init__(self, canvas, kind, w, l, ng):
-        name = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
-        self.kind = kind
-        self.cell = canvas.pcell(name, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        dbu = canvas.layout.dbu
-        active = canvas.region(self.cell, "Activ").bbox()
-        if active.left != 0 or active.bottom != 0:
-            raise SystemExit(f"{name} w={w} l={l}: Activ does not start at the origin")
-        self.width, self.height = active.width() * dbu, active.height() * dbu
-        strips = sorted(polygon.bbox().center().x * dbu for polygon in canvas.region(self.cell, "Metal1").each())
-        self.strips = [snap(x) for x in strips]
-        fingers = canvas.region(self.cell, "GatPoly") & canvas.region(self.cell, "Activ")
-        edges = sorted(x * dbu for box in (p.bbox() for p in fingers.each()) for x in (box.left, box.right))
-        self.gate_span = (edges[0], edges[-1])
-        if len(self.strips) != ng + 1 or len(edges) != 2 * ng:
-            raise SystemExit(f"{name} w={w} l={l} ng={ng}: unexpected PCell geometry")
-
-
 def draw_mos(canvas, band, shape, nets, x):
     drain, gate, source = nets
     canvas.place(shape.cell, x, band.edge, band.mirrored)
@@ -215,7 +194,7 @@ def row_entries(canvas, devices, names, shapes):
         drain, gate, source, kind, w, l, ng = devices[name]
         key = (kind, w, l, ng)
         if key not in shapes:
-            shapes[key] = Shape(canvas, kind, w, l, ng)
+            shapes[key] = MosShape(canvas, kind, w, l, ng)
         supply = "VSS" if kind == "nmos" else "VDD"
         nets = (supply, supply, supply) if entry.startswith("dummy:") else (drain, gate, source)
         entries.append((entry, shapes[key], nets))

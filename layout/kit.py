@@ -162,6 +162,27 @@ class Canvas:
         return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
+class MosShape:
+    """Measured MOS PCell, in um, Activ from (0, 0)."""
+
+    def __init__(self, canvas, kind, w, l, ng):
+        name = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
+        self.kind = kind
+        self.cell = canvas.pcell(name, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        dbu = canvas.layout.dbu
+        active = canvas.region(self.cell, "Activ").bbox()
+        if active.left != 0 or active.bottom != 0:
+            raise SystemExit(f"{name} w={w} l={l}: Activ does not start at the origin")
+        self.width, self.height = active.width() * dbu, active.height() * dbu
+        strips = sorted(polygon.bbox().center().x * dbu for polygon in canvas.region(self.cell, "Metal1").each())
+        self.strips = [snap(x) for x in strips]
+        fingers = canvas.region(self.cell, "GatPoly") & canvas.region(self.cell, "Activ")
+        edges = sorted(x * dbu for box in (p.bbox() for p in fingers.each()) for x in (box.left, box.right))
+        self.gate_span = (edges[0], edges[-1])
+        if len(self.strips) != ng + 1 or len(edges) != 2 * ng:
+            raise SystemExit(f"{name} w={w} l={l} ng={ng}: unexpected PCell geometry")
+
+
 def write_png(gds, png, width=700, height=860):
     import klayout.lay as lay
     view = lay.LayoutView()
