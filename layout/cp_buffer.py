@@ -6,7 +6,7 @@ import argparse
 import copy
 from pathlib import Path
 
-from kit import Canvas, schematic_devices, snap
+from kit import Canvas, MosShape, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_buffer.spice"
@@ -106,24 +106,13 @@ SEGMENT_PITCH = 1.40      # SalBlock 0.5 apart, Sal.b asks 0.42
 # Devices
 # ------------------------------------------------------------------------------
 
-class Mos:
+class Mos(MosShape):
     """An nmosHV or pmosHV PCell with its nets, measured in um."""
 
     def __init__(self, canvas, name, kind, w, l, ng, drain, gate, source):
-        self.name, self.kind = name, kind
+        super().__init__(canvas, kind, w, l, ng)
+        self.name = name
         self.drain, self.gate, self.source = drain, gate, source
-        self.cell = canvas.pcell({"nmos": "nmosHV", "pmos": "pmosHV"}[kind], w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        dbu = canvas.layout.dbu
-        active = canvas.region(self.cell, "Activ").bbox()
-        if active.left != 0 or active.bottom != 0:
-            raise SystemExit(f"{name}: Activ does not start at the origin")
-        self.width, self.height = active.width() * dbu, active.height() * dbu
-        metal = sorted(box.bbox() for box in canvas.region(self.cell, "Metal1").each())
-        self.strips = [snap((box.left + box.right) / 2 * dbu) for box in metal]
-        poly = canvas.region(self.cell, "GatPoly") & canvas.region(self.cell, "Activ")
-        self.fingers = sorted((box.bbox().left * dbu, box.bbox().right * dbu) for box in poly.each())
-        if len(self.strips) != ng + 1 or len(self.fingers) != ng:
-            raise SystemExit(f"{name}: unexpected PCell geometry")
 
 
 class Resistor:

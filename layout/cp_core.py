@@ -6,7 +6,7 @@ import argparse
 from pathlib import Path
 
 import routes
-from kit import CUT_RULES, Canvas, schematic_devices, snap
+from kit import CUT_RULES, Canvas, MosShape, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -126,30 +126,6 @@ def check_table(path):
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
-
-class Shape:
-    """Measured shapes of one PCell, in um, Activ from (0, 0)."""
-
-    def __init__(self, canvas, kind, w, l, ng):
-        self.kind = kind
-        name = {"nmos": "nmosHV", "pmos": "pmosHV"}[kind]
-        self.cell = canvas.pcell(name, w=f"{w}u", l=f"{l}u", ng=str(ng))
-        dbu = canvas.layout.dbu
-        active = canvas.region(self.cell, "Activ").bbox()
-        if active.left != 0 or active.bottom != 0:
-            raise SystemExit(f"{name} w={w} l={l}: Activ does not start at the origin")
-        self.width, self.height = active.width() * dbu, active.height() * dbu
-        strips = sorted((box.left * dbu, box.right * dbu) for box in
-                        (polygon.bbox() for polygon in canvas.region(self.cell, "Metal1").each()))
-        self.strips = [snap((left + right) / 2) for left, right in strips]
-        fingers = canvas.region(self.cell, "GatPoly") & canvas.region(self.cell, "Activ")
-        self.fingers = sorted((box.left * dbu, box.right * dbu) for box in (p.bbox() for p in fingers.each()))
-        contacts = [polygon.bbox() for polygon in canvas.region(self.cell, "Cont").each()]
-        self.contacts = [sum(1 for box in contacts if left <= box.left * dbu and box.right * dbu <= right)
-                         for left, right in strips]
-        if len(self.strips) != ng + 1 or len(self.fingers) != ng or min(self.contacts) < 1:
-            raise SystemExit(f"{name} w={w} l={l} ng={ng}: unexpected PCell geometry")
-
 
 class Resistor:
     """Measured rppd PCell, in um, body from (0, 0) up, pads sorted from the bottom."""
@@ -313,7 +289,7 @@ class Core:
     def shape(self, kind, w, l, ng):
         key = (kind, w, l, ng)
         if key not in self.shapes:
-            self.shapes[key] = Shape(self.canvas, kind, w, l, ng)
+            self.shapes[key] = MosShape(self.canvas, kind, w, l, ng)
         return self.shapes[key]
 
     def track(self, net, bottom, width=TRACK):

@@ -174,13 +174,20 @@ class MosShape:
         if active.left != 0 or active.bottom != 0:
             raise SystemExit(f"{name} w={w} l={l}: Activ does not start at the origin")
         self.width, self.height = active.width() * dbu, active.height() * dbu
-        strips = sorted(polygon.bbox().center().x * dbu for polygon in canvas.region(self.cell, "Metal1").each())
-        self.strips = [snap(x) for x in strips]
+        strips = sorted((box.left * dbu, box.right * dbu) for box in
+                        (polygon.bbox() for polygon in canvas.region(self.cell, "Metal1").each()))
+        self.strips = [snap((left + right) / 2) for left, right in strips]
         fingers = canvas.region(self.cell, "GatPoly") & canvas.region(self.cell, "Activ")
-        edges = sorted(x * dbu for box in (p.bbox() for p in fingers.each()) for x in (box.left, box.right))
-        self.gate_span = (edges[0], edges[-1])
-        if len(self.strips) != ng + 1 or len(edges) != 2 * ng:
+        self.fingers = sorted((box.left * dbu, box.right * dbu) for box in (p.bbox() for p in fingers.each()))
+        contacts = [polygon.bbox() for polygon in canvas.region(self.cell, "Cont").each()]
+        self.contacts = [sum(1 for box in contacts if left <= box.left * dbu and box.right * dbu <= right)
+                         for left, right in strips]
+        if len(self.strips) != ng + 1 or len(self.fingers) != ng or min(self.contacts) < 1:
             raise SystemExit(f"{name} w={w} l={l} ng={ng}: unexpected PCell geometry")
+
+    @property
+    def gate_span(self):
+        return self.fingers[0][0], self.fingers[-1][1]
 
 
 def write_png(gds, png, width=700, height=860):
