@@ -383,5 +383,6 @@ def main():
         write_png(options.gds, options.png, 600, round(600 * height / width))
         print(f"wrote {options.png}")
 
+
 if __name__ == "__main__":
     main()
