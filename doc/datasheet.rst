@@ -396,6 +396,11 @@ The runs are listed below.
        trim_held moved to its own held points, 26.6 min alone on 8 cores, 180.0
        CPU-minutes; SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and
        cp_trim, every figure as in run G but trim_held
+   * - I
+     - ``bash .ci/run`` in a clean clone of the present macro on 2026-12-23, after the
+       layout scripts' MOS measurement became one class (every GDS identical), 21.8
+       min alone on 8 cores, 151.3 CPU-minutes; SIGNOFF PASS for every
+       configuration, every figure as in run H
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
        fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)

@@ -815,33 +815,33 @@ the steering or of the code inside a sweep costs another gmin stepping (2.5 s), 
 a sweep of all 63 codes in one analysis took 80 s with 34 of them.
 
 The bench now counts starts. The untrimmed run reads I_UP - I_DN with both sources
-on VCP, then each source alone for ICP, the search reads the nearest code and its two
-neighbours as three operating points, and the held run reads I_UP - I_DN over the
-window at 3.0 and 3.6 V, each at -40 and 125 C, then at VDD/2 in one sweep of the
-supply (3.0, 3.3 and 3.6 V) and one of the temperature (-40 and 125 C), the 3.3 V
-point repeating the trim point. Every share is of ICP at the trim point with the
-code at zero. A code of 16 moves ICP by 1 % and the held points moved it by 0.2 %
-at most in one sample at tt, so no share moves by more than 0.01 of a percentage
-point. `.option noopiter itl2=15` skips the
-plain Newton that fails before each gmin stepping. 30 samples then took about 10
-CPU-minutes on the extracted blocks.
+on VCP, then each source alone for ICP, the search reads the nearest code and its
+two neighbours as three operating points, and the held run reads I_UP - I_DN over
+the window at 3.0 and 3.6 V, each at -40 and 125 C, then at VDD/2 in one sweep of
+the supply (3.0, 3.3 and 3.6 V) and one of the temperature (-40 and 125 C), the
+3.3 V point repeating the trim point. Every share is of ICP at the trim point with
+the code at zero. A code of 16 moves ICP by 1 % and the held points moved it by
+0.2 % at most in one sample at tt, so no share moves by more than 0.01 of a
+percentage point. `.option noopiter itl2=15` skips the plain Newton that fails
+before each gmin stepping. 30 samples then took about 10 CPU-minutes on the
+extracted blocks.
 
 The held points first used were the four points of the window check, where supply
 and temperature move together. They read -0.52 % to 0.56 % (mean +- 3 sigma) at tt
 and up to 0.63 % in a first run of the same search at the fast process, over the
-0.6 % target. The target is set at
--40 and 125 C with the code of 27 C held, and the bench now reads the held row
-there, at 3.3 V, and at 3.0 and 3.6 V at 27 C, as the specification of the trim
-lists them. The four joint points stay in the bench's output (extremes_pct) and in
-the datasheet beside the row.
+0.6 % target. The target is set at -40 and 125 C with the code of 27 C held, and the
+bench now reads the held row there, at 3.3 V, and at 3.0 and 3.6 V at 27 C, as the
+specification of the trim lists them. The four joint points stay in the bench's
+output (extremes_pct) and in the datasheet beside the row.
 
 Two shortcuts were tried and dropped. Reading DN in the idle branch (held at VCP)
-and UP on VCP from one operating point gave the same ICP, but its held figure read
-0.604 % where both sources on VCP read 0.558 %, because the idle branch puts DN's
-current through the idle switch and cascode, whose random mismatch differs from the
-VCP side's. The search figures must come from the branch that the PLL uses. ICP at
-each held point from a sweep over temperature added two gmin-stepped starts for a
-change of less than 0.003 of a percentage point in any share, and went.
+and UP on VCP from one operating point gave the same ICP, but its held figure, then
+at the joint points, read 0.604 % where both sources on VCP read 0.558 %, because
+the idle branch puts DN's current through the idle switch and cascode, whose random
+mismatch differs from the VCP side's. The search figures must come from the branch
+that the PLL uses. ICP at each held point from a sweep over temperature added two
+gmin-stepped starts for a change of less than 0.003 of a percentage point in any
+share, and went.
 
 Three control-language slips failed whole runs on the way: `wrdata window_$point.dat`
 reads a variable named `point.dat` (written `{$point}` now); a `.param last` is not
@@ -925,8 +925,13 @@ because KLU breaks .noise. The trim
 bench was cut from about 45 to 10 CPU-minutes (design note 26). The pass stays
 about 30 CPU-minutes above the 150 that CI aims at; run H, after the held points of
 design note 26 changed, counted 180.0. On a 2-core machine that is about 90 minutes
-of the 120 allowed, if the pass keeps both cores busy. The overrun stands in
-signoff/pending.
+of the 120 allowed, if the pass keeps both cores busy. Run I, a later pass of the
+same circuit with identical GDS and every figure the same, counted 151.3 CPU-minutes
+in 21.8 minutes, its longest ngspice run 4.29; powerup and the model's macro deck
+took about a quarter less CPU time than in run H and chain the same. The count of a
+pass thus moves by up to a fifth between passes on this machine, and the trim's cost
+is best read from the trim bench itself (10.2 CPU-minutes in run H). The overrun
+stands in signoff/pending.
 
 The rows that the trim at code zero could move were compared between runs F and G,
 per corner. qnet moved from 1.05, 2.56, 0.92 and 2.48 fC to 0.95, 2.61, 0.95 and
