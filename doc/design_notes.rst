@@ -884,53 +884,59 @@ run between 50 and 80 uA or above 150 uA.
 
 Run G of the datasheet, the first clean-clone pass with cp_trim in the macro,
 counted 179.6 CPU-minutes, 174.6 of them in 289 ngspice runs, against 158.2 in run
-F. The longest ngspice run took 5.67 CPU-minutes and the pass 26.2 minutes of wall
-time on 8 cores. The costs that moved are listed below.
+F, and run H, after the held points of design note 26 changed, 180.0. Run I, a later
+pass of the same circuit with identical GDS and every figure the same, counted 151.3
+CPU-minutes in 21.8 minutes of wall time, its longest ngspice run 4.29 CPU-minutes.
+The costs per group of runs are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Runs
-     - Run F (CPU-minutes)
-     - Run G (CPU-minutes)
+     - Run F
+     - Run H
+     - Run I
    * - powerup, both decks, four corners
      - 31.3
-     - 35.6
+     - 36.7
+     - 28.1
+   * - chain, three decks, four corners
+     - 32.1
+     - 29.4
+     - 28.5
    * - model bench's whole-macro deck, four corners
      - 11.9
-     - 14.3
+     - 15.2
+     - 11.7
    * - trim bench, 30 samples at tt
      - none
-     - 10.4
+     - 10.2
+     - 8.9
    * - trim_steps, four corners
      - none
-     - 1.1
+     - 0.9
+     - 0.9
    * - signoff's own decks (qnet, disable, reenable, supply, sources, pm, startup,
        noise and the faults' reruns)
      - 68.4
-     - 69.5
+     - 71.8
+     - 59.0
 
-The extracted cp_trim adds 90 devices to every whole-macro transient, 62 of them
-unit legs that carry no current at code zero. In the CI runs that cost 13 % on
-powerup and 20 % on the model bench's macro deck, while qnet, chain and the decks
-that signoff runs itself stayed within 5 % of run F, with KLU. The units stay
-separate instances: as fingers of one device per leg the kit draws one width
+The same decks took up to a fifth more or less CPU time from one pass to the next on
+this machine, so the cost of cp_trim's 90 extracted devices in the macro's
+transients (62 of them unit legs that carry no current at code zero) lies within
+that spread, and the trim bench is the cost that the trimmed mode adds. The units
+stay separate instances: as fingers of one device per leg the kit draws one width
 deviation for the whole leg, which would understate the legs' own mismatch that the
 search must absorb.
 
 Two savings were kept. The macro's configuration now selects KLU, which took 8 % off
 qnet at slow and 11 % at tt in pairs of runs made side by side, with the same figures
 to five digits (qnet 2.6054 fC at slow either way); the noise deck keeps Sparse
-because KLU breaks .noise. The trim
-bench was cut from about 45 to 10 CPU-minutes (design note 26). The pass stays
-about 30 CPU-minutes above the 150 that CI aims at; run H, after the held points of
-design note 26 changed, counted 180.0. On a 2-core machine that is about 90 minutes
-of the 120 allowed, if the pass keeps both cores busy. Run I, a later pass of the
-same circuit with identical GDS and every figure the same, counted 151.3 CPU-minutes
-in 21.8 minutes, its longest ngspice run 4.29; powerup and the model's macro deck
-took about a quarter less CPU time than in run H and chain the same. The count of a
-pass thus moves by up to a fifth between passes on this machine, and the trim's cost
-is best read from the trim bench itself (10.2 CPU-minutes in run H). The overrun
+because KLU breaks .noise. The trim bench was cut from about 45 to 10 CPU-minutes
+(design note 26). The passes of the present circuit counted 151.3 to 185.7
+CPU-minutes, above the 150 that CI aims at; on a 2-core machine the worst of them is
+about 93 minutes of the 120 allowed, if the pass keeps both cores busy. The overrun
 stands in signoff/pending.
 
 The rows that the trim at code zero could move were compared between runs F and G,

@@ -94,8 +94,8 @@ in 289 ngspice runs), the longest ngspice run 5.86 CPU-minutes. Run I, a later p
 of the same circuit with every figure the same, took 21.8 min and 151.3 CPU-minutes
 (longest ngspice run 4.29), so the CPU count of a pass moves by up to a fifth between
 passes on this machine. Both are above the 150 CPU-minutes that CI aims at on a
-2-core machine, most of the rise being the trim bench and the trim's devices in every
-transient of the macro (design note 29); it stands in signoff/pending.
+2-core machine; the trimmed mode adds the trim bench, 9 to 10 CPU-minutes (design
+note 29). The overrun stands in signoff/pending.
 Verdicts: SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim.
 
 `signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
