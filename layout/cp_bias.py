@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from kit import Canvas, MosShape, schematic_devices, snap
+from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_bias.spice"
@@ -80,10 +80,7 @@ TIMER_CLEAR   = 0.65      # rail to the timer MIM, for TopMetal1 space to the pa
                           # at some sizes the PCell's top plate overhangs its MIM by 0.04
 TIMER_REACH   = 1.90      # timer MIM edge to its landing, clear of the bottom plate
 
-# gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
-BAR           = (-0.62, -0.18)
-BAR_CONT      = (-0.54, -0.38)
-GATE_METAL    = (-0.59, -0.33)
+# gate via on the gate bar's Metal1, in the device's own y
 GATE_VIA      = -0.46
 
 

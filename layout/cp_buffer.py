@@ -6,7 +6,7 @@ import argparse
 import copy
 from pathlib import Path
 
-from kit import Canvas, MosShape, schematic_devices, snap
+from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_buffer.spice"
@@ -88,10 +88,6 @@ WELL_MARGIN   = 0.70
 WELL_EDGE     = 2.60      # NWell below the gate edge of the first PMOS row
 CAP_GAP       = 2.50      # between a capacitor's plate and the metal beside it
 
-# gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
-BAR           = (-0.62, -0.18)
-BAR_CONT      = (-0.54, -0.38)
-GATE_METAL    = (-0.59, -0.33)
 
 # top-plate tabs of the MIM capacitors
 TAB           = 2.10      # TopMetal1 and Metal5 tab width, two TopVia1 across

@@ -6,7 +6,7 @@ import argparse
 from pathlib import Path
 
 import routes
-from kit import CUT_RULES, Canvas, MosShape, schematic_devices, snap
+from kit import BAR, BAR_CONT, CUT_RULES, GATE_METAL, Canvas, MosShape, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -104,10 +104,6 @@ GATE_CLEAR    = 1.00      # Activ edge to the first gate-side track
 DRAIN_CLEAR   = 0.60      # Activ edge to the first drain-side track
 WELL_MARGIN   = 0.70      # row ThickGateOx and pSD beyond Activ
 
-# gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
-BAR           = (-0.62, -0.18)
-BAR_CONT      = (-0.54, -0.38)
-GATE_METAL    = (-0.59, -0.33)
 
 # ------------------------------------------------------------------------------
 # Size table against the schematic

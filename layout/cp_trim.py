@@ -6,7 +6,7 @@ import argparse
 import re
 from pathlib import Path
 
-from kit import Canvas, MosShape, schematic_devices, snap, write_png
+from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, schematic_devices, snap, write_png
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_trim.spice"
@@ -73,10 +73,7 @@ TAP_MARGIN    = 0.60      # tap beyond the row's Activ
 WELL_MARGIN   = 0.70
 EDGE          = 1.00      # outer shapes to the block edge
 
-# gate bar, its contacts and Metal1, in the device's own y (Activ from 0 up)
-BAR           = (-0.62, -0.18)
-BAR_CONT      = (-0.54, -0.38)
-GATE_METAL    = (-0.59, -0.33)
+# gate via on the gate bar's Metal1, in the device's own y
 GATE_VIA      = -0.46
 
 

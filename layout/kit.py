@@ -30,6 +30,13 @@ CUT_RULES = {   # size, space, and space in arrays over 3 x 3
 }
 
 
+# gate bar of an nmosHV or pmosHV row, its contacts and Metal1, in the device's
+# own y (Activ from 0 up)
+BAR        = (-0.62, -0.18)
+BAR_CONT   = (-0.54, -0.38)
+GATE_METAL = (-0.59, -0.33)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
