@@ -88,7 +88,6 @@ WELL_MARGIN   = 0.70
 WELL_EDGE     = 2.60      # NWell below the gate edge of the first PMOS row
 CAP_GAP       = 2.50      # between a capacitor's plate and the metal beside it
 
-
 # top-plate tabs of the MIM capacitors
 TAB           = 2.10      # TopMetal1 and Metal5 tab width, two TopVia1 across
 PLATE         = 0.60      # Metal5 beyond MIM, drawn by the PCell
