@@ -26,7 +26,6 @@ Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
 Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_core
 Xbuffer     vcp  buffer buffer ibuf en rdy vdd 0                    cp_buffer
 Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0            cp_trim
-Cw_vidle    vidle 0 15f
 
 * ------------------------------------------------------------------------------
 * Supply, enable and code
