@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, schematic_devices, snap
+from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, RppdStrip, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_bias.spice"
@@ -256,47 +256,29 @@ def draw_link(canvas, band, net, after):
 
 def draw_resistor(canvas, band, device, x):
     """Straight segments in series, the first one's head on the rail and the last one's
-    on the inner track, joined in Metal1 at alternate ends."""
+    on the inner track."""
     plus, minus, _, kind, w, l, bends = device
     if bends != 0 or SEGMENTS % 2 == 0:
         raise SystemExit(f"rppd w={w} l={l} b={bends}: drawn as an odd count of straight segments")
-    # The segments keep the schematic's length, which LVS compares. Each joint adds
-    # two contact heads of the kit's model (35 Ohm um / w each), 1.1 % in all.
-    length = snap(l / SEGMENTS)
-    cell = canvas.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
-    dbu = canvas.layout.dbu
-    pads = sorted((p.bbox() for p in canvas.region(cell, "Metal1").each()), key=lambda box: box.bottom)
-    if len(pads) != 2:
-        raise SystemExit("rppd: unexpected PCell geometry")
-    pad_x = (pads[0].left * dbu, pads[0].right * dbu)
-    head = -(pads[0].bottom + pads[0].top) * dbu / 2
+    # The segments keep the schematic's length. Each joint adds two contact heads
+    # of the kit's model (35 Ohm um / w each), 1.1 % in all.
+    strip = RppdStrip(canvas, w, l, SEGMENTS, SEGMENT_PITCH)
 
-    # bodies from the rail side, the first head centred on the rail
-    rail_pad = band.rail.centre
-    bottom = rail_pad + head if band.sign > 0 else rail_pad - head - length
-    inner_pad = rail_pad + band.sign * (length + 2 * head)
-    pad = lambda y: (y - 0.15, y + 0.15)
-    for index in range(SEGMENTS):
-        canvas.place(cell, x + index * SEGMENT_PITCH, bottom)
-
-    # Metal1 joints, inner side first
-    for index in range(SEGMENTS - 1):
-        y1, y2 = pad(inner_pad if index % 2 == 0 else rail_pad)
-        canvas.box("Metal1", x + index * SEGMENT_PITCH + pad_x[0], y1,
-                   x + (index + 1) * SEGMENT_PITCH + pad_x[1], y2)
+    # segments from the rail side, the first head centred on the rail
+    first = "low" if band.sign > 0 else "high"
+    rail_head, inner_head = strip.draw(x, band.rail.centre - strip.centre(first), first)
 
     # rail head and inner head
     inner_net = minus if plus == band.rail_net else plus
-    y1, y2 = pad(rail_pad)
-    canvas.cuts("Via1", x + pad_x[0] + 0.05, y1 + 0.05, x + pad_x[1] - 0.05, y2 - 0.05)
-    last = x + (SEGMENTS - 1) * SEGMENT_PITCH
-    y1, y2 = pad(inner_pad)
-    canvas.cuts("Via1", last + pad_x[0] + 0.05, y1 + 0.05, last + pad_x[1] - 0.05, y2 - 0.05)
+    x1, y1, x2, y2 = rail_head
+    canvas.cuts("Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+    x1, y1, x2, y2 = inner_head
+    canvas.cuts("Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
     track = band.drain[inner_net]
-    canvas.box("Metal2", last + pad_x[0], min(y1, track.y1), last + pad_x[1], max(y2, track.y2))
-    canvas.cuts("Via2", last + pad_x[0] + 0.05, track.y1 + 0.06, last + pad_x[1] - 0.05, track.y2 - 0.06)
-    track.spans.append((last + pad_x[0], last + pad_x[1]))
-    return length, last + w
+    canvas.box("Metal2", x1, min(y1, track.y1), x2, max(y2, track.y2))
+    canvas.cuts("Via2", x1 + 0.05, track.y1 + 0.06, x2 - 0.05, track.y2 - 0.06)
+    track.spans.append((x1, x2))
+    return strip.length, x + (SEGMENTS - 1) * SEGMENT_PITCH + w
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import argparse
 import copy
 from pathlib import Path
 
-from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, schematic_devices, snap
+from kit import BAR, BAR_CONT, GATE_METAL, Canvas, MosShape, RppdStrip, schematic_devices, snap
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "spice/cp_buffer.spice"
@@ -365,18 +365,10 @@ def draw_filter(canvas, schematic, rows, channels):
     if plate is None:
         raise SystemExit(f"{capacitor}: no track for its bottom plate {bottom_plate}")
 
-    # LVS merges the segments and compares the sum with the schematic's l.
-    length = snap(l / SEGMENTS)
-    if bends or SEGMENTS % 2 or abs(length * SEGMENTS - l) > 1e-6:
-        raise SystemExit(f"{resistor} l={l:g}u b={bends}: not {SEGMENTS} straight segments on the grid")
-    cell = canvas.pcell("rppd", w=f"{w:g}u", l=f"{length:g}u", b="0")
-    frame = cell.dbbox()
-    dbu = canvas.layout.dbu
-    heads = sorted((box.bbox() for box in canvas.region(cell, "Metal1").each()), key=lambda box: box.bottom)
-    if len(heads) != 2:
-        raise SystemExit("rppd: unexpected PCell geometry")
-    pad_x = (heads[0].left * dbu, heads[0].right * dbu)
-    low, high = [(box.bottom * dbu, box.top * dbu) for box in heads]
+    if bends or SEGMENTS % 2:
+        raise SystemExit(f"{resistor} l={l:g}u b={bends}: not {SEGMENTS} straight segments")
+    strip = RppdStrip(canvas, w, l, SEGMENTS, SEGMENT_PITCH)
+    frame = strip.frame
 
     # heights, then the column right of the rows beside them
     vss = channel["VSS"]
@@ -400,27 +392,16 @@ def draw_filter(canvas, schematic, rows, channels):
     via_stack(canvas, island_x, near.y1, island_x + TAB, near.y2)
     near.spans.append((island_x, island_x + TAB))
 
-    # segments, joined in Metal1 at alternate ends, top first
+    # segments, both heads down to their tracks
     x = island[2] + GAP - frame.left
-    for index in range(SEGMENTS):
-        canvas.place(cell, x + index * SEGMENT_PITCH, bottom)
-    for index in range(SEGMENTS - 1):
-        y1, y2 = high if index % 2 == 0 else low
-        canvas.box("Metal1", x + index * SEGMENT_PITCH + pad_x[0], bottom + y1,
-                   x + (index + 1) * SEGMENT_PITCH + pad_x[1], bottom + y2)
-
-    # inner and outer heads down to their tracks
-    for index, net in ((0, inner), (SEGMENTS - 1, outer)):
-        x1, x2 = x + index * SEGMENT_PITCH + pad_x[0], x + index * SEGMENT_PITCH + pad_x[1]
-        y1, y2 = bottom + low[0], bottom + low[1]
+    heads = strip.draw(x, bottom, "low")
+    for (x1, y1, x2, y2), net in zip(heads, (inner, outer)):
         track = channel[net]
         canvas.cuts("Via1", x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
         canvas.box("Metal2", x1, track.y1, x2, y2)
         canvas.cuts("Via2", x1 + 0.05, track.y1 + 0.06, x2 - 0.05, track.y2 - 0.06)
         track.spans.append((x1, x2))
-
-    last = x + (SEGMENTS - 1) * SEGMENT_PITCH
-    return x + frame.left, bottom + frame.bottom, last + frame.right, bottom + frame.top
+    return strip.footprint(x, bottom)
 
 
 def build(canvas):

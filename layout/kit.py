@@ -197,6 +197,56 @@ class MosShape:
         return self.fingers[0][0], self.fingers[-1][1]
 
 
+class RppdStrip:
+    """Straight rppd segments side by side, in series through Metal1 joints at
+    alternate ends. Sizes in um, from each segment's PCell origin."""
+
+    def __init__(self, canvas, w, l, count=1, pitch=0.0):
+        self.canvas, self.count, self.pitch = canvas, count, pitch
+        self.length = snap(l / max(count, 1))
+        if count < 1 or abs(self.length * count - l) > 1e-6:
+            raise SystemExit(f"rppd l={l:g}u: not {count} segments on the {GRID} um grid")
+        self.cell = canvas.pcell("rppd", w=f"{w:g}u", l=f"{self.length:g}u", b="0")
+        self.frame = self.cell.dbbox()
+        dbu = canvas.layout.dbu
+        heads = sorted((polygon.bbox() for polygon in canvas.region(self.cell, "Metal1").each()),
+                       key=lambda box: box.bottom)
+        if len(heads) != 2:
+            raise SystemExit("rppd: unexpected PCell geometry")
+        self.heads = {end: (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
+                      for end, box in zip(("low", "high"), heads)}
+
+    def centre(self, end):
+        """Height of a head's centre above the origin."""
+        _, y1, _, y2 = self.heads[end]
+        return (y1 + y2) / 2
+
+    def footprint(self, x, y):
+        last = x + (self.count - 1) * self.pitch
+        return x + self.frame.left, y + self.frame.bottom, last + self.frame.right, y + self.frame.top
+
+    def draw(self, x, y, first="low"):
+        """Place the segments from (x, y) with the first one's head at the end first
+        left free, and return the Metal1 boxes of the first and the last free head."""
+        other = {"low": "high", "high": "low"}[first]
+        for index in range(self.count):
+            self.canvas.place(self.cell, x + index * self.pitch, y)
+
+        # joints, away from the first head first
+        for index in range(self.count - 1):
+            x1, y1, x2, y2 = self.heads[other if index % 2 == 0 else first]
+            self.canvas.box("Metal1", x + index * self.pitch + x1, y + y1,
+                            x + (index + 1) * self.pitch + x2, y + y2)
+
+        last_end = first if self.count % 2 == 0 else other
+        heads = []
+        for index, end in ((0, first), (self.count - 1, last_end)):
+            x1, y1, x2, y2 = self.heads[end]
+            left = x + index * self.pitch
+            heads.append((left + x1, y + y1, left + x2, y + y2))
+        return heads
+
+
 def write_png(gds, png, width=700, height=860):
     import klayout.lay as lay
     view = lay.LayoutView()

@@ -24,9 +24,4 @@ XCI4   nz     VSS          cap_cmim  w=57.7u  l=57.7u
 * ------------------------------------------------------------------------------
 XCS    VCP    VSS          cap_cmim  w=36.5u  l=36.5u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_nz   nz   VSS  15f
-
 .ends cp_filter
