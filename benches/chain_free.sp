@@ -27,8 +27,6 @@ Ren         en_s   en  200
 .ic v(vcp)={vstart} v(xdut.xfilter.nz)={vstart}
 
 .save v(ref) v(fb) v(vcp) v(xdut.xfilter.nz)
-.save @c.xdut.xfilter.xci1.c1[i] @c.xdut.xfilter.xci2.c1[i] @c.xdut.xfilter.xci3.c1[i]
-.save @c.xdut.xfilter.xci4.c1[i] @c.xdut.xfilter.xcs.c1[i]
 
 .control
 set wr_singlescale
@@ -36,14 +34,13 @@ set wr_vecnames
 option numdgt=10
 tran 0.1n 1130n
 
-* charge into VCP, from the filter capacitors
+* The filter's two node voltages carry its charge; the bench's filter run at the
+* same corner gives the capacitances. A failed operating point drops the .ic
+* values, so the start is written for the check.
 let ref = v(ref)
 let fb = v(fb)
-let icp = @c.xdut.xfilter.xci1.c1[i] + @c.xdut.xfilter.xci2.c1[i] + @c.xdut.xfilter.xci3.c1[i] + @c.xdut.xfilter.xci4.c1[i] + @c.xdut.xfilter.xcs.c1[i]
-
-* A failed operating point drops the .ic values, so the start is written for the check.
 let nz = v(xdut.xfilter.nz)
 let vset = vstart + 0 * vcp
-wrdata chain.dat ref fb icp vcp nz vset
+wrdata chain.dat ref fb vcp nz vset
 .endc
 .end

@@ -7,9 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from walltowall.figures import (chain_figures, check_start, disable_figures, pm_figures,
-                                powerup_figures, qnet_figures, reenable_figures,
-                                sources_figures, startup_figures, supply_figures)
+from walltowall.figures import (chain_figures, check_start, disable_figures, filter_charge,
+                                pm_figures, powerup_figures, qnet_figures, reenable_figures,
+                                source_charge, sources_figures, startup_figures,
+                                supply_figures)
 from walltowall.waveform import DataError
 
 NS = 1e-9
@@ -198,16 +199,20 @@ def chain_run(gain=100.0, q0=3.0, low_gain=None, first_charge=500.0, second_char
             signal(time, icp_corners))
 
 
+def held(time, ref, fb, icp):
+    return time, ref, fb, source_charge(time, icp)
+
+
 def test_chain_known_gain():
-    figures = chain_figures({"chain_mid.dat": chain_run()})
+    figures = chain_figures({"chain_mid.dat": held(*chain_run())})
     assert figures["gain_lo"] == pytest.approx(100, rel=1e-6)
     assert figures["gain_hi"] == pytest.approx(100, rel=1e-6)
     assert figures["q0_mid_fc"] == pytest.approx(3, rel=1e-6)
 
 
 def test_chain_low_gain_shows_in_either_order():
-    normal = chain_run()
-    weak = chain_run(low_gain=80.0, q0=-2.0)
+    normal = held(*chain_run())
+    weak = held(*chain_run(low_gain=80.0, q0=-2.0))
     for runs in ({"chain_mid": normal, "chain_low": weak},
                  {"chain_low": weak, "chain_mid": normal}):
         figures = chain_figures(runs)
@@ -220,7 +225,31 @@ def test_chain_needs_a_zero_error_cycle():
     time, ref, fb, icp = chain_run()
     late = np.interp(time - 2 * NS, time, fb)
     with pytest.raises(DataError, match="chain_x: no zero-error cycle"):
-        chain_figures({"chain_x": (time, ref, late, icp)})
+        chain_figures({"chain_x": held(time, ref, late, icp)})
+
+
+def test_filter_charge_counts_both_capacitors():
+    # 20 pF behind the resistor rises 10 mV, 2 pF at VCP falls 5 mV: 190 fC
+    time = np.linspace(0, 100 * NS, 201)
+    vcp = 1.65 - 5e-3 * time / time[-1]
+    nz = 1.65 + 10e-3 * time / time[-1]
+    charge = filter_charge(time, vcp, nz, integrating=20e-12, ripple=2e-12)
+    assert charge(0, 100 * NS) / FC == pytest.approx(190, rel=1e-9)
+    assert charge(25 * NS, 75 * NS) / FC == pytest.approx(95, rel=1e-9)
+    swapped = filter_charge(time, vcp, nz, integrating=2e-12, ripple=20e-12)
+    assert swapped(0, 100 * NS) / FC == pytest.approx(-80, rel=1e-9)
+
+
+def test_chain_gain_from_filter_voltages():
+    # the pump's charge lands on the filter; the voltages carry it back
+    time, ref, fb, icp = chain_run()
+    integrating, ripple = 20e-12, 2e-12
+    moved = np.concatenate(([0.0], np.cumsum(0.5 * (icp[1:] + icp[:-1]) * np.diff(time))))
+    vcp = 1.65 + moved / (integrating + ripple)
+    figures = chain_figures({"chain_mid": (time, ref, fb,
+                                           filter_charge(time, vcp, vcp, integrating, ripple))})
+    assert figures["gain_lo"] == pytest.approx(100, rel=1e-6)
+    assert figures["q0_mid_fc"] == pytest.approx(3, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------

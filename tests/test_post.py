@@ -173,12 +173,56 @@ def test_chain_free_run_checked_for_its_start(tmp_path, capsys):
     write_pulse_run(tmp_path / "chain_mid.dat", 10e-15,
                     extra=[("fb", low), ("vcp", set_point), ("nz", start_at_zero),
                            ("vset", set_point)])
+    write_filter(tmp_path)
     assert main(["chain", "--dir", str(tmp_path)]) != 0
     assert "chain_mid.dat: nz starts at 0.0000 V" in capsys.readouterr().err
 
     (tmp_path / "chain_mid.dat").unlink()
     assert main(["chain", "--dir", str(tmp_path)]) != 0
     assert "chain_mid.dat: file not found" in capsys.readouterr().err
+
+
+def write_filter(folder, resistance=10e3, integrating=20e-12, ripple=2e-12):
+    """Admittance of the loop filter seen from VCP, as the filter's AC run writes it."""
+    frequency = np.logspace(3, 9, 7)
+    omega = 2 * np.pi * frequency
+    admittance = 1j * omega * ripple + 1j * omega * integrating / (1 + 1j * omega * resistance * integrating)
+    write_table(folder / "filter.dat", ["frequency", "yre", "yim"],
+                [frequency, admittance.real, admittance.imag])
+
+
+def test_chain_free_run_charge_from_filter_voltages(tmp_path, capsys):
+    # One step of 1 ns: the held run's source carries 100 fC, the free run's filter
+    # rises by 100 fC / 22 pF on both nodes. Each run's zero-error cycles carry none.
+    period = 50e-9
+    time = np.arange(0, 16 * period, 0.1e-9)
+    cycle = np.floor(time / period)
+    phase = time - cycle * period
+    ref = np.where(phase < period / 2, 3.3, 0.0)
+    late = np.where(cycle >= 10, 1e-9, 0.0)
+    fb = np.where((phase >= late) & (phase < period / 2 + late), 3.3, 0.0)
+    pumping = (cycle >= 10) & (phase >= 10e-9) & (phase < 20e-9)
+    icp = np.where(pumping, 100e-15 / 10e-9, 0.0)
+    moved = np.concatenate(([0.0], np.cumsum(0.5 * (icp[1:] + icp[:-1]) * np.diff(time))))
+    vcp = 1.65 + moved / 22e-12
+    write_table(tmp_path / "chain_low.dat", ["time", "ref", "fb", "icp"], [time, ref, fb, icp])
+    write_table(tmp_path / "chain_mid.dat", ["time", "ref", "fb", "vcp", "nz", "vset"],
+                [time, ref, fb, vcp, vcp, np.full_like(time, 1.65)])
+    write_filter(tmp_path)
+    assert main(["chain", "--dir", str(tmp_path)]) == 0
+    found = figures_of(capsys.readouterr().out)
+    assert found["gain_lo"] == pytest.approx(100, rel=1e-3)
+    assert found["gain_hi"] == pytest.approx(100, rel=1e-3)
+    assert found["q0_mid_fc"] == pytest.approx(0, abs=1e-6)
+
+    # a filter fitted twice as large reads twice the charge
+    write_filter(tmp_path, integrating=40e-12, ripple=4e-12)
+    assert main(["chain", "--dir", str(tmp_path)]) == 0
+    assert figures_of(capsys.readouterr().out)["gain_hi"] == pytest.approx(200, rel=1e-3)
+
+    (tmp_path / "filter.dat").unlink()
+    assert main(["chain", "--dir", str(tmp_path)]) != 0
+    assert "filter.dat: file not found" in capsys.readouterr().err
 
 
 def test_missing_file_exits_non_zero(tmp_path):

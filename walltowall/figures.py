@@ -105,8 +105,24 @@ def qnet_figures(runs):
 # Detector and pump gain
 # ------------------------------------------------------------------------------
 
-def chain_cycles(time, ref, fb, icp, label="chain"):
-    """Phase error (ns) and charge (fC) of every settled cycle.
+def source_charge(time, icp):
+    """Charge (C) between two times, from the current of a source that holds VCP."""
+    return lambda start, end: integrate(time, icp, start, end)
+
+
+def filter_charge(time, vcp, nz, integrating, ripple):
+    """Charge (C) into the filter between two times, from its node voltages and its
+    fitted capacitances: C2 across VCP and C1 across nz."""
+    def between(start, end):
+        def step(node):
+            return float(np.interp(end, time, node) - np.interp(start, time, node))
+        return ripple * step(vcp) + integrating * step(nz)
+    return between
+
+
+def chain_cycles(time, ref, fb, charge, label="chain"):
+    """Phase error (ns) and charge (fC) of every settled cycle; charge(start, end)
+    gives the charge of one window.
 
     The first START_CYCLES cycles, and the first cycle after each change of phase
     error, are dropped: the charge that the VCP node's own capacitance still holds
@@ -122,7 +138,7 @@ def chain_cycles(time, ref, fb, icp, label="chain"):
     for edge, start, end in cycle_windows(time, ref, label):
         nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
         errors.append((nearest - edge) * NANO)
-        charges.append(integrate(time, icp, start, end) * FEMTO)
+        charges.append(charge(start, end) * FEMTO)
     errors, charges = np.array(errors), np.array(charges)
     settled = np.zeros(errors.size, bool)
     settled[1:] = np.abs(np.diff(errors)) < ZERO_ERROR_NS
@@ -144,7 +160,8 @@ def run_name(label, prefix):
 
 
 def chain_figures(runs):
-    """runs maps a label (chain_mid.dat, ...) to (time, ref, fb, icp)."""
+    """runs maps a label (chain_mid.dat, ...) to (time, ref, fb, charge), charge as
+    for chain_cycles."""
     zero_charges, gains = {}, []
     for label, arrays in runs.items():
         errors, charges = chain_cycles(*arrays, label=label)

@@ -12,7 +12,7 @@ import numpy as np
 
 from walltowall import figures, post
 from walltowall.decks import SettingsError, check_end, corner_settings, simulate, tran_stop
-from walltowall.model import (ChargePumpModel, Injection, LoopFilter, NoiseDensity,
+from walltowall.model import (ChargePumpModel, Injection, NoiseDensity,
                               PulseWidths, Sources, worst_difference)
 from walltowall.waveform import DataError, crossings, cycle_windows, read_table
 
@@ -106,11 +106,6 @@ def read_pfd(directory, stop):
     return widths, timing, period
 
 
-def read_filter(directory):
-    frequency, table = read_table(directory / "filter.dat", ["yre", "yim"])
-    return LoopFilter.fit(frequency, table["yre"] + 1j * table["yim"])
-
-
 def read_noise(text, points):
     found = re.findall(r"^noise_point\s+(\S+)\s+(\S+)\s*$", text, flags=re.MULTILINE)
     if len(found) != len(points):
@@ -149,7 +144,7 @@ def build_model(directory, header, netlist, points):
     widths, timing, period = read_pfd(directory, tran_stop(DECKS["pfd"].read_text(), "pfd"))
 
     simulate(DECKS["filter"], "filter", directory, header, netlist)
-    loop_filter = read_filter(directory)
+    loop_filter = post.read_filter(directory / "filter.dat")
 
     noise = read_noise(simulate(DECKS["noise"], "noise", directory, header, netlist), points)
 

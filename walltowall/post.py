@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from walltowall import figures
+from walltowall.model import LoopFilter
 from walltowall.waveform import DataError, read_table
 
 
@@ -71,9 +72,32 @@ def qnet(directory, options):
     return figures.qnet_figures(load_all(directory, "qnet", ["ref", "icp"]))
 
 
+def read_filter(path):
+    """R, C1 and C2 fitted to the admittance table of an AC run of the filter."""
+    frequency, table = read_table(path, ["yre", "yim"])
+    return LoopFilter.fit(frequency, table["yre"] + 1j * table["yim"])
+
+
 def chain(directory, options):
-    runs = load_all(directory, "chain", ["ref", "fb", "icp"])
-    started_as_set(required(directory, "chain_mid.dat"))
+    """Held runs count the charge of their source. The free run counts the filter's
+    own, from its node voltages and the capacitances that the filter run fits at
+    the same corner, which an extracted filter also gives."""
+    paths = sorted(directory.glob("chain_*.dat"))
+    if not paths:
+        raise DataError(f"{directory / 'chain_*.dat'}: no such file")
+    free = required(directory, "chain_mid.dat")
+    started_as_set(free)
+    loop_filter = read_filter(required(directory, "filter.dat"))
+
+    runs = {}
+    for path in paths:
+        if path == free:
+            time, ref, fb, vcp, nz = load(path, ["ref", "fb", "vcp", "nz"])
+            charge = figures.filter_charge(time, vcp, nz, loop_filter.integrating, loop_filter.ripple)
+        else:
+            time, ref, fb, icp = load(path, ["ref", "fb", "icp"])
+            charge = figures.source_charge(time, icp)
+        runs[str(path)] = (time, ref, fb, charge)
     return figures.chain_figures(runs)
 
 

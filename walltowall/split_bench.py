@@ -13,28 +13,30 @@ from walltowall.waveform import DataError
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
-# Each run: its name, its deck, and the parameters of the deck's .param line at
-# the supply vdd. A run writes BENCH.dat in a folder of its own, and the table
+# Each run: its name, its deck, the table that the deck writes in a folder of its
+# own, and the parameters of the deck's .param line at the supply vdd. The table
 # is kept as RUN.dat beside the others for the bench's figures.
 RUNS = {
     "chain": [
-        ("chain_low",  "chain_held.sp", lambda vdd: {"hold": 0.5}),
-        ("chain_high", "chain_held.sp", lambda vdd: {"hold": vdd - 0.5}),
-        ("chain_mid",  "chain_free.sp", lambda vdd: None),
+        ("chain_low",  "chain_held.sp",   "chain",  lambda vdd: {"hold": 0.5}),
+        ("chain_high", "chain_held.sp",   "chain",  lambda vdd: {"hold": vdd - 0.5}),
+        ("chain_mid",  "chain_free.sp",   "chain",  lambda vdd: None),
+        ("filter",     "model/filter.sp", "filter", lambda vdd: None),
     ],
     "powerup": [
-        ("powerup_low",  "powerup.sp", lambda vdd: {"hold": 0.5, "start": 0.5, "stop": 3.5e-6}),
-        ("powerup_high", "powerup.sp", lambda vdd: {"hold": vdd - 0.5, "start": 0.0,
-                                                    "stop": 5.0e-6}),
+        ("powerup_low",  "powerup.sp", "powerup",
+         lambda vdd: {"hold": 0.5, "start": 0.5, "stop": 3.5e-6}),
+        ("powerup_high", "powerup.sp", "powerup",
+         lambda vdd: {"hold": vdd - 0.5, "start": 0.0, "stop": 5.0e-6}),
     ],
 }
 
 
-def run(bench, name, deck, parameters, directory, header, netlist):
+def run(name, deck, table, parameters, directory, header, netlist):
     folder = directory / name
     folder.mkdir(exist_ok=True)
     simulate(BENCHES / deck, name, folder, header, netlist, parameters)
-    table = folder / f"{bench}.dat"
+    table = folder / f"{table}.dat"
     if not table.is_file():
         raise DataError(f"{name}: {table} was not written")
     table.replace(directory / f"{name}.dat")
@@ -50,9 +52,9 @@ def main(argv=None):
         directory, header, netlist, vdd = corner_settings()
         runs = RUNS[options.bench]
         with ThreadPoolExecutor(len(runs)) as pool:
-            jobs = [pool.submit(run, options.bench, name, deck, parameters(vdd),
+            jobs = [pool.submit(run, name, deck, table, parameters(vdd),
                                 directory, header, netlist)
-                    for name, deck, parameters in runs]
+                    for name, deck, table, parameters in runs]
             for job in jobs:
                 job.result()
         results = post.BENCHES[options.bench](directory, None)
