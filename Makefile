@@ -64,7 +64,7 @@ plots: venv
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # drawn blocks from the kit's PCells; cp_core also writes its source-route resistance
-DRAWN := cp_core cp_bias cp_buffer cp_trim cp_filter
+DRAWN := pfd cp_core cp_bias cp_buffer cp_trim cp_filter cp_top
 
 layout: venv
 	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done

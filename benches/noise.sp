@@ -12,7 +12,7 @@ Xbias       en   iref vbnc vbp vbpc ibuf rdy vdd 0                  cp_bias
 * the trim is left off the sum nodes: at code zero its legs are off
 Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_core
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
-Cw_vidle    vidle 0 15f
+Cw_vidle    vidle 0 13.1f   ; VIDLE's wire in spice/cp_top_wires.spice
 
 * ------------------------------------------------------------------------------
 * Supply, enable, steering and VCP

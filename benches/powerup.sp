@@ -18,8 +18,9 @@ Xcode       t0 t1 t2 t3 t4 ts                            untrimmed
 * VCP goes from start to hold with the supply ramp, and the filter starts charged
 * to start. At the low end it holds 0.5 V throughout, so the filter is charged
 * from the start; at the high end it follows the supply, since above it a drain
-* junction would conduct. With uic the capacitors' own inner nodes need the start
-* too, or their series resistor empties nz at once.
+* junction would conduct. The run starts from an operating point with the supply
+* at zero, which charges the capacitors' inner nodes behind their series
+* resistors with nz; under uic they would start empty and drain nz at once.
 .param hold=0.5 start=0.5 stop=3.5u
 .csparam stop={stop}
 Vdd         vdd        0  pwl(0 0 1u {vdd})
@@ -36,8 +37,7 @@ Bclock_fb   fb_s       0  v = v(vdd) * v(phase_fb)
 Rclock_fb   fb_s       fb 200
 
 Vhold       vcp        0  pwl(0 {start} 1u {hold})
-.ic v(xdut.xfilter.nz)={start} v(xdut.xfilter.xci1.1)={start} v(xdut.xfilter.xci2.1)={start}
-.ic v(xdut.xfilter.xci3.1)={start} v(xdut.xfilter.xci4.1)={start} v(xdut.xfilter.xcs.1)={start}
+.ic v(xdut.xfilter.nz)={start}
 .csparam start={start}
 
 .save v(vdd) v(ref) v(vcp) v(xdut.xfilter.nz) i(vhold) i(vdd)
@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 * The low end is measured from 3 us, the high end from 4.5 us, 8 cycles each.
-tran 0.5n $&stop uic
+tran 0.5n $&stop
 
 let vdd = v(vdd)
 let ref = v(ref)

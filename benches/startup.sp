@@ -12,12 +12,12 @@ Xbias_up    en iref_up vbnc_up vbp_up vbpc_up ibuf_up rdy_up vdd 0              
 * the trim is left off the sum nodes: at code zero its legs are off
 Xcore_up    iref_up vbnc_up vbp_up vbpc_up high low low high vcp_up vidle_up upsum_up dnsum_up vdd 0  cp_core
 Xbuffer_up  vcp_up vidle_up vidle_up ibuf_up en rdy_up vdd 0                     cp_buffer
-Cw_up       vidle_up 0 15f
+Cw_up       vidle_up 0 13.1f   ; VIDLE's wire in spice/cp_top_wires.spice
 Xref_dn     iref_dn vdd                                                   reference_ramp
 Xbias_dn    en iref_dn vbnc_dn vbp_dn vbpc_dn ibuf_dn rdy_dn vdd 0               cp_bias
 Xcore_dn    iref_dn vbnc_dn vbp_dn vbpc_dn low high high low vcp_dn vidle_dn upsum_dn dnsum_dn vdd 0  cp_core
 Xbuffer_dn  vcp_dn vidle_dn vidle_dn ibuf_dn en rdy_dn vdd 0                     cp_buffer
-Cw_dn       vidle_dn 0 15f
+Cw_dn       vidle_dn 0 13.1f
 
 * ------------------------------------------------------------------------------
 * 1 us supply ramp, EN low from 12 us to 14 us

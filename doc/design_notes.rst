@@ -951,3 +951,152 @@ Sparse and 1.368 nA with KLU, against 1.743 nA in run F, so the trim moved it by
 0.01 nA. With EN low and the code at +31 or -31 that deck read 1.73 and 1.37 nA,
 within the same spread. reenable_peak rose from 6.72 to 7.03 mV at slow, within its
 10 mV limit.
+
+30 Reset pulse that spread over the corners
+===========================================
+
+The weak reset driver of design note 13 (Xrst_drv_n 1/1) set a reset pulse of 0.93
+ns at fast and 2.15 ns at slow, a spread of 2.3 times, and the slow pulse multiplied
+the rise of I_DN over the window into 2.65 fC of the net charge's spread there
+(design note 22). Every width below is the mean low time of UPB and high time of DN
+at their mid-supply crossings with REF = FB, the pfd loaded by the core's switch
+gates (a copy of the model's pfd deck with measures, `signoff sim` at each corner on
+2026-12-23).
+
+A normal driver (2/0.6) gave 0.70 ns at fast and 1.56 ns at slow, the loop's own
+delay, which spreads as much as the weak driver. The reset now runs through an rppd
+into a small MIM ahead of the driver (Xrst_r, Xrst_c), because an RC spreads only
+about 1.5 times from fast to slow (both passives at bcs and wcs, the driver's
+threshold a fixed share of the supply). The NAND that charges the RC has 3 um pull-ups
+so that its own resistance stays small against the rppd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset delay, schematic pfd
+     - tt (ns)
+     - slow (ns)
+     - slow_cold (ns)
+     - fast (ns)
+   * - weak driver 1/1, as before
+     - 1.36
+     - 2.15
+     - 1.33
+     - 0.93
+   * - driver 2/0.6, no RC
+     - 1.01
+     - 1.56
+     - 1.03
+     - 0.70
+   * - rppd 0.5/27, MIM 2 x 2 um, driver 5/0.5 and 4/0.6
+     - 1.28
+     - 1.86
+     - 1.34
+     - 0.95
+
+The schematic pfd with the RC reset took the slow pulse from 2.15 to 1.86 ns at the
+same fast pulse. Drawn, the reset section carries more wiring than the schematic's
+estimates (the rstb trunk, the rppd turned along the NMOS row, the MIM's TopMetal1
+tab), and the same sizes gave 1.14 ns at fast and 2.32 ns at slow. The rppd was
+shortened to 15 um, which gives 0.99 and 2.12 ns (1.39 ns at tt, 1.47 ns at
+slow_cold). A stronger driver (10/0.5 and 8/0.6) loaded the RC node and lengthened
+the pulse (1.09 ns at fast, 2.26 ns at slow). In the drawn pfd the loop's own delay
+is the larger part of the pulse, so the spread from fast to slow is 2.1 times, where
+the schematic's weak driver gave 2.3.
+
+The net charge was then centred again on the drawn pfd with the UPB pull-down of the
+output stage, the one device in which the halves differ. Each attempt below is qnet
+at the four corners with the extracted pfd and the other blocks as schematics
+(`signoff sim` of signoff/pfd.toml's qnet bench, 2026-12-23), as the signed value at
+0.5 V and at VDD-0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt (fC)
+     - slow (fC)
+     - slow_cold (fC)
+     - fast (fC)
+   * - 1, schematic pfd, RC reset, UPB pull-down 10.4/0.6 ng=2
+     - +0.15 to -1.05
+     - +2.44 to -0.05
+     - +0.81 to +0.14
+     - -1.93 to -2.56
+   * - 2, drawn pfd, rppd 15 um, UPB pull-down 10.4
+     - -3.62 to -4.70
+     - -0.57 to -2.60
+     - -2.10 to -2.66
+     - -5.79 to -6.58
+   * - 3, drawn pfd, rppd 15 um, UPB pull-down 14
+     - -0.08 to -1.23
+     - +4.00 to +1.91
+     - +1.17 to +0.58
+     - -2.79 to -3.60
+   * - kept, drawn pfd, rppd 15 um, UPB pull-down 13.8
+     - -0.29 to -1.39
+     - +3.77 to +1.68
+     - +1.03 to +0.44
+     - -2.95 to -3.77
+
+The drawn pfd moved the charge by -2.9 to -4.2 fC at every corner at the same sizes
+(attempt 2 against 1, less the shorter rppd). A wider UPB pull-down moves every
+corner up, by 4.5 fC at slow and 3.0 fC at fast for 10.4 to 14 um, so it cannot lift
+fast without lifting slow further. The kept value balances slow against fast at
+3.77 fC, under the 15 fC limit and above the 2 fC aim. At 100 fC/ns these charges
+are a static phase offset of 17 to 38 ps at slow and 30 to 38 ps at fast, above the
+10 ps aim.
+After three recorded attempts on the reset pulse and the UPB edge, both aims are
+missed at slow and fast with this detector. The spread over the window at slow
+(2.1 fC) is I_DN's rise times the 2.1 ns pulse. The model bench of attempt 1 put the
+injected charge at +3.5 to +4.9 fC at slow and -0.7 to -0.8 fC at fast, so the
+remainder changes sign between the corners, as in design note 22.
+A reset pulse that does not grow at slow needs a delay from a reference current,
+which the detector does not have as a port today.
+
+31 Free-filter charge with the filter drawn
+===========================================
+
+The chain bench read the free filter's charge from @c probes of the five
+capacitors of the schematic filter, which an extracted filter does not have. It
+now reads the filter's two node voltages and multiplies their change over each
+cycle by C2 at VCP and C1 at nz, both fitted at the same corner by an AC run of the
+filter in the same command bench (benches/model/filter.sp, the model's deck). Both
+methods were run from the same transients of the free-filter deck, schematic
+filter, every other block drawn, on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - @c probes, lo / hi (fC/ns)
+     - @c probes and rppd body, lo / hi (fC/ns)
+     - node voltages, lo / hi (fC/ns)
+   * - tt
+     - 96.34 / 101.20
+     - 96.77 / 101.14
+     - 96.94 / 100.89
+   * - slow
+     - 98.44 / 100.65
+     - 98.64 / 100.84
+     - 98.54 / 100.55
+   * - slow_cold
+     - 95.62 / 102.10
+     - 96.13 / 101.96
+     - 96.14 / 101.69
+   * - fast
+     - 95.17 / 99.19
+     - 95.54 / 99.37
+     - 95.31 / 99.21
+
+The @c probes alone differ from the voltages by up to 0.81 fC/ns (slow_cold), more
+than the 0.3 fC/ns aimed at. The difference is the rppd's own body capacitance,
+which the probes do not see. A regression of the probes' charge per cycle on the two
+voltage changes gives C2 = 2.004 pF and C1 = 20.012 pF at tt, where the AC fit gives
+2.013 and 20.022 pF, so the AC fit holds about 18 fF more, split between the two
+nodes as a distributed resistor's body is. With the current into the rppd's body
+added to the probes (a copy of the filter with the body through a 0 V source),
+the two methods agree within 0.29 fC/ns at every corner, and the voltages count the
+charge that the whole filter takes. The gains that the 0.1 ns steps give move most,
+because a charge of 0.03 fC in one cycle is 0.3 fC/ns there.
+

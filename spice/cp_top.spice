@@ -16,26 +16,15 @@ Xbuffer  VCP  VIDLE VIDLE IBUF EN  RDY  VDD  VSS                      cp_buffer
 Xfilter  VCP  VSS                                                     cp_filter
 
 * ------------------------------------------------------------------------------
-* Wire loads between blocks
+* Wires between blocks
 * ------------------------------------------------------------------------------
-* PFD outputs run about 100 um to the switch gates
-Cw_up    UP    VSS  15f
-Cw_upb   UPB   VSS  15f
-Cw_dn    DN    VSS  15f
-Cw_dnb   DNB   VSS  15f
-* bias rails along the core
-Cw_vbn   IREF  VSS  20f
-Cw_vbnc  VBNC  VSS  20f
-Cw_vbp   VBP   VSS  20f
-Cw_vbpc  VBPC  VSS  20f
-Cw_ibuf  IBUF  VSS  10f
-* idle branch to the buffer, and VCP to the buffer input and the filter
-Cw_vidle VIDLE VSS  15f
-Cw_vcp   VCP   VSS  30f
-Cw_en    EN    VSS  20f
-Cw_rdy   RDY   VSS  10f
-* sum nodes run about 40 um to the trim beside the core's bottom arrays
-Cw_upsum UPSUM VSS  8f
-Cw_dnsum DNSUM VSS  8f
+Xwires   UP UPB DN DNB IREF VBNC VBP VBPC IBUF VIDLE VCP EN RDY UPSUM DNSUM VSS  cp_top_wires
 
 .ends cp_top
+
+* The drawn macro carries its wires in its own layout, so this view holds no
+* load. A configuration that simulates the blocks one by one includes
+* spice/cp_top_wires.spice from [spice], which ngspice reads ahead of the
+* decks and keeps, as it keeps the first definition of a subcircuit.
+.subckt cp_top_wires UP UPB DN DNB IREF VBNC VBP VBPC IBUF VIDLE VCP EN RDY UPSUM DNSUM VSS
+.ends cp_top_wires

@@ -81,14 +81,19 @@ Xrst_both_p1     both_b         up_det         VDD            VDD  sg13_hv_pmos 
 Xrst_both_p2     both_b         dn_det         VDD            VDD  sg13_hv_pmos  w=1.5u  l=0.5u  ng=1  ; min logic
 Xrst_both_n1     both_b         up_det         both_b_stack   VSS  sg13_hv_nmos  w=1.5u  l=0.6u  ng=1  ; min logic
 Xrst_both_n2     both_b_stack   dn_det         VSS            VSS  sg13_hv_nmos  w=1.5u  l=0.6u  ng=1  ; min logic
-Xrst_en_p1       rst0           both_b         VDD            VDD  sg13_hv_pmos  w=1.5u  l=0.5u  ng=1  ; min logic, EN low holds reset
-Xrst_en_p2       rst0           EN             VDD            VDD  sg13_hv_pmos  w=1.5u  l=0.5u  ng=1  ; min logic, EN low holds reset
+Xrst_en_p1       rst0           both_b         VDD            VDD  sg13_hv_pmos  w=3u    l=0.5u  ng=1  ; charges the reset RC
+Xrst_en_p2       rst0           EN             VDD            VDD  sg13_hv_pmos  w=3u    l=0.5u  ng=1  ; charges the reset RC
 Xrst_en_n1       rst0           both_b         rst0_stack     VSS  sg13_hv_nmos  w=1.5u  l=0.6u  ng=1  ; min logic, EN low holds reset
 Xrst_en_n2       rst0_stack     EN             VSS            VSS  sg13_hv_nmos  w=1.5u  l=0.6u  ng=1  ; min logic, EN low holds reset
 
-* reset driver
-Xrst_drv_p       rstb           rst0           VDD            VDD  sg13_hv_pmos  w=2.5u  l=0.5u  ng=1  ; weak on purpose, trims t_rst
-Xrst_drv_n       rstb           rst0           VSS            VSS  sg13_hv_nmos  w=1u    l=1u    ng=1  ; weak on purpose, sets t_rst (0.95 ns at fast, 2.2 ns at slow)
+* reset delay
+* An rppd into a MIM sets most of the reset pulse. Its RC spreads about 1.5 times
+* from fast to slow, where a starved gate spread 2.3 times, so the pulse at slow
+* is shorter for the same pulse at fast.
+Xrst_r           rst0           rst_rc         VSS            rppd          w=0.5u  l=15u         ; 8 kOhm
+Xrst_c           rst_rc         VSS            cap_cmim      w=2u    l=2u                        ; 6 fF
+Xrst_drv_p       rstb           rst_rc         VDD            VDD  sg13_hv_pmos  w=5u    l=0.5u  ng=1  ; 16 latch gates and the axis wire
+Xrst_drv_n       rstb           rst_rc         VSS            VSS  sg13_hv_nmos  w=4u    l=0.6u  ng=1  ; 16 latch gates and the axis wire
 
 * ------------------------------------------------------------------------------
 * UP and UPB drivers
@@ -120,7 +125,7 @@ Xup_kc_n         up_t2          up_c2          VSS            VSS  sg13_hv_nmos 
 Xup_t3_p         UP             up_t2          VDD            VDD  sg13_hv_pmos  w=36u   l=0.5u  ng=4  ; 0.12 pF switch gate, edge under 0.3 ns
 Xup_t3_n         UP             up_t2          VSS            VSS  sg13_hv_nmos  w=8u    l=0.6u  ng=1  ; P/N ratio trims UP-DN width
 Xup_c3_p         UPB            up_c2          VDD            VDD  sg13_hv_pmos  w=36u   l=0.5u  ng=4  ; 0.12 pF switch gate, edge under 0.3 ns
-Xup_c3_n         UPB            up_c2          VSS            VSS  sg13_hv_nmos  w=10.4u l=0.6u  ng=2  ; earlier UPB fall centres the net charge
+Xup_c3_n         UPB            up_c2          VSS            VSS  sg13_hv_nmos  w=13.8u l=0.6u  ng=2  ; earlier UPB fall centres the net charge
 
 * output cross-couple
 Xup_k3t_p        UPB            UP             VDD            VDD  sg13_hv_pmos  w=27u   l=0.5u  ng=4  ; holds true and complement crossing at mid-supply
@@ -165,46 +170,5 @@ Xdn_k3t_p        DNB            DN             VDD            VDD  sg13_hv_pmos 
 Xdn_k3t_n        DNB            DN             VSS            VSS  sg13_hv_nmos  w=10u   l=0.6u  ng=2  ; holds true and complement crossing at mid-supply
 Xdn_k3c_p        DN             DNB            VDD            VDD  sg13_hv_pmos  w=27u   l=0.5u  ng=4  ; holds true and complement crossing at mid-supply
 Xdn_k3c_n        DN             DNB            VSS            VSS  sg13_hv_nmos  w=10u   l=0.6u  ng=2  ; holds true and complement crossing at mid-supply
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cw_refb              refb           VSS  2f     ; 10 um
-Cw_fbb               fbb            VSS  2f     ; 10 um
-Cw_rstb              rstb           VSS  12f    ; 80 um
-Cw_both_b            both_b         VSS  2f     ; 12 um
-Cw_rst0              rst0           VSS  2f     ; 8 um
-Cw_up_edge           up_edge        VSS  2.25f  ; 15 um
-Cw_up_arm            up_arm         VSS  2f     ; 12 um
-Cw_up_clr            up_clr         VSS  2f     ; 8 um
-Cw_up_qb             up_qb          VSS  3.75f  ; 25 um
-Cw_up_q              up_q           VSS  2.25f  ; 15 um
-Cw_up_det            up_det         VSS  4.5f   ; 30 um
-Cw_up_t1             up_t1          VSS  2f     ; 10 um
-Cw_up_c1             up_c1          VSS  2f     ; 10 um
-Cw_up_t2             up_t2          VSS  4.5f   ; 30 um
-Cw_up_c2             up_c2          VSS  4.5f   ; 30 um
-Cw_dn_edge           dn_edge        VSS  2.25f  ; 15 um
-Cw_dn_arm            dn_arm         VSS  2f     ; 12 um
-Cw_dn_clr            dn_clr         VSS  2f     ; 8 um
-Cw_dn_qb             dn_qb          VSS  3.75f  ; 25 um
-Cw_dn_q              dn_q           VSS  2.25f  ; 15 um
-Cw_dn_det            dn_det         VSS  4.5f   ; 30 um
-Cw_dn_t1             dn_t1          VSS  2f     ; 10 um
-Cw_dn_c1             dn_c1          VSS  2f     ; 10 um
-Cw_dn_t2             dn_t2          VSS  4.5f   ; 30 um
-Cw_dn_c2             dn_c2          VSS  4.5f   ; 30 um
-Cw_up_edge_stack     up_edge_stack  VSS  2f     ; stack node
-Cw_up_arm_stack      up_arm_stack   VSS  2f     ; stack node
-Cw_up_clr_stack      up_clr_stack   VSS  2f     ; stack node
-Cw_up_qb_stack1      up_qb_stack1   VSS  2f     ; stack node
-Cw_up_qb_stack2      up_qb_stack2   VSS  2f     ; stack node
-Cw_dn_edge_stack     dn_edge_stack  VSS  2f     ; stack node
-Cw_dn_arm_stack      dn_arm_stack   VSS  2f     ; stack node
-Cw_dn_clr_stack      dn_clr_stack   VSS  2f     ; stack node
-Cw_dn_qb_stack1      dn_qb_stack1   VSS  2f     ; stack node
-Cw_dn_qb_stack2      dn_qb_stack2   VSS  2f     ; stack node
-Cw_both_b_stack      both_b_stack   VSS  2f     ; stack node
-Cw_rst0_stack        rst0_stack     VSS  2f     ; stack node
 
 .ends pfd

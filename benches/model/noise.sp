@@ -13,9 +13,7 @@ Xcore       iref vbnc vbp vbpc up upb dn dnb vcp vidle upsum dnsum vdd 0  cp_cor
 Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0         cp_trim
 Xcode       t0 t1 t2 t3 t4 ts                                   untrimmed
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
-Cw_vidle    vidle 0 15f
-Cw_upsum    upsum 0 8f
-Cw_dnsum    dnsum 0 8f
+Xwires      up upb dn dnb iref vbnc vbp vbpc ibuf vidle vcp en rdy upsum dnsum 0  cp_top_wires
 
 * ------------------------------------------------------------------------------
 * Supply, enable, steering and VCP

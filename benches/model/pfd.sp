@@ -17,14 +17,8 @@ Xtrim       t0 t1 t2 t3 t4 ts vbp iref upsum dnsum vdd 0          cp_trim
 Xcode       t0 t1 t2 t3 t4 ts                                    untrimmed
 Xbuffer     vcp  vidle vidle ibuf en rdy vdd 0                      cp_buffer
 
-* wire loads of cp_top
-Cw_up       up     0  15f
-Cw_upb      upb    0  15f
-Cw_dn       dn     0  15f
-Cw_dnb      dnb    0  15f
-Cw_vidle    vidle  0  15f
-Cw_upsum    upsum  0  8f
-Cw_dnsum    dnsum  0  8f
+* wires of cp_top
+Xwires      up upb dn dnb iref vbnc vbp vbpc ibuf vidle vcp en rdy upsum dnsum 0  cp_top_wires
 
 * ------------------------------------------------------------------------------
 * Supply, enable, clocks and VCP
