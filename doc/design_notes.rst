@@ -1100,3 +1100,46 @@ the two methods agree within 0.29 fC/ns at every corner, and the voltages count 
 charge that the whole filter takes. The gains that the 0.1 ns steps give move most,
 because a charge of 0.03 fC in one cycle is 0.3 fC/ns there.
 
+32 Sum-node straps beside the switch gates in the macro cell
+============================================================
+
+The first routing of cp_top (layout/cp_top.py) read top_qnet 10.4 fC at fast on the
+macro extracted as one cell, where the blocks extracted one by one with estimated
+wires read 3.5 fC (`signoff sim signoff/cp_top.toml qnet`, 2026-12-23). Runs on
+copies of the extracted netlist with single coupling capacitors removed traced
+about 5 fC to the UPSUM and DNSUM straps, which ran over cp_core beside the UPB and
+DNB tracks with about 1.8 and 0.8 fF of coupling, so every switch edge kicked the
+sum nodes under the bottom devices. UPSUM and DNSUM now reach cp_core on rows of
+their own, and top_qnet reads 2.14 fC at fast and 5.40 fC at slow. The trim's ports
+sit at the far end of cp_trim, so these two routes are 200 to 300 um long and carry
+58 and 40 fF, the largest of the wires between blocks.
+
+33 Operating points of the power-down decks
+===========================================
+
+The disable deck starts from the enabled operating point and takes EN low after
+20 ns (design note 5). Run on the circuit before the pfd and filter were drawn
+(commit 6639d4d, `signoff sim` at the four corners, 2026-12-23), its operating point
+at slow failed dynamic and true gmin stepping and source stepping, and ngspice went
+on from its transient fallback, which signoff notes. A standalone operating point
+of the same netlist converged by source stepping, and the nodes that differ most
+between the two solutions are the rppd body nets of the extracted cp_bias and
+cp_buffer (0.18 to 0.37 V after the fallback, 0 V converged). Magic leaves each
+rppd's body terminal on a net of its own, which only signoff's 1e15 Ohm tie and the
+1 TOhm shunt hold, and the kit's r3_cmc model warns that its body voltage passes
+vmax during the gmin steps. The switched common node of the trim's PMOS legs (pc,
+2.79 V against 2.99 V) and the core's nso follow. With the pfd and filter drawn,
+the same deck converged by dynamic gmin stepping at all four corners, with no
+fallback. disable_leakage read 1.30, 1.72, 1.81 and 0.79 nA (tt, slow, slow_cold,
+fast) against 1.30, 1.37, 1.82 and 0.79 nA before, where the slow figure came from
+the fallback's start. Nothing was added to the blocks for this, because the body of
+an rppd over field oxide is the substrate itself and the separate nets are the
+extraction's. signoff's note shows if the fallback returns.
+
+The power-up deck started under uic, with .ic lines on the inner node of each
+cap_cmim of the filter, because under uic those nodes start at 0 V and empty nz
+through the model's 55 mOhm (design note 21). The extracted filter names its
+capacitors X0 to X5, so those lines no longer find them. The deck now starts from
+an operating point with the supply at zero and nz held by .ic, which charges the
+inner nodes with nz. That operating point converged at tt and slow_cold (source
+stepping), and powerup_leakage read 0.79 and 1.88 nA there.

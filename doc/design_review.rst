@@ -185,9 +185,7 @@ crossings, and sf and fs). Two findings held.
 
 The plan for the drawn blocks, the net-charge centring, the trimmed mode and the CI
 budget was reviewed against the landed macro, and the landed macro was run again
-outside CI. The findings that concern the drawn bias, buffer and trim, the
-centring, the trimmed mode, the CI budget and the re-enable are below. R14 and the
-rest of R13 concern the drawn filter and the drawn detector, and are not built yet.
+outside CI. The findings and their covers are below.
 
 .. list-table::
    :header-rows: 1
@@ -204,11 +202,14 @@ rest of R13 concern the drawn filter and the drawn detector, and are not built y
        width leaves at least 5.4 fC at slow, and the needed correction changes sign
        between slow and fast.
      - risks the centring targets
-     - Each term traced per corner from the model bench's runs. The UPB fall was
-       made earlier (UPB pull-down 10.4/0.6), which took the worst qnet from 5.3 to
-       2.56 fC. Three attempts are recorded; 2 fC and 10 ps are missed at slow and
-       fast (design note 22).
-     - qnet at every corner; the model bench's offset per corner
+     - Each term traced per corner from the model bench's runs (design note 22).
+       The weak reset driver became an rppd into a MIM ahead of a normal driver,
+       which took the schematic's reset pulse at slow from 2.15 to 1.86 ns at the
+       same pulse at fast; drawn, the reset wiring brings it back to 2.12 ns. The
+       UPB pull-down was centred again on the drawn pfd (13.8/0.6). Worst qnet
+       3.77 fC; 2 fC and 10 ps are missed at slow and fast after three recorded
+       attempts (design note 30).
+     - qnet and pfd_qnet at every corner; the model bench's offset per corner
    * - R12
      - Trim held from 27 C over the window: a leg adds a current that does not
        follow VCP, and a held code leaves part of each sample's mismatch at -40 and
@@ -225,16 +226,36 @@ rest of R13 concern the drawn filter and the drawn detector, and are not built y
        same search at the slow and fast processes once outside it (run T of the
        datasheet); trim_step at every corner
    * - R13
-     - Rows that cannot see their own block's slips. For the drawn bias and buffer,
-       a row on the whole macro would pass a wrong resistor length or a cut tail
-       link that LVS alone finds.
+     - Rows that cannot see their own block's slips. pfd_qnet at 15 fC passes an
+       asymmetry between the mirrored pfd halves of about 100 ps, a charge row on
+       the free filter divides by the capacitance that it measures, so an rppd
+       drawn 58 um long passes it, and LVS does not compare resistor bodies. For
+       the drawn bias and buffer, a row on the whole macro would pass a wrong
+       resistor length or a cut tail link that LVS alone finds.
      - the rows would miss a layout fault
      - Each drawn block has its own configuration with its locked row on that block
        alone and one planted layout fault: a missing Via2 at the generator
        resistors of cp_bias, a missing tail jumper in the NMOS input quad of
-       cp_buffer, a missing Via2 on leg 2 of the DN side of cp_trim.
-     - bias_mismatch_sys, buffer_pm_drawn, trim_mismatch_sys; the three faults
-       caught by LVS
+       cp_buffer, a missing Via2 on leg 2 of the DN side of cp_trim, the reset
+       trunk of the pfd cut short of the DN half, the filter's rppd drawn 57.75 um
+       long, and the Via3 between the macro's VCP strap and the filter left out.
+       The pfd has its own row on the UP-DN width difference (-40 to 60 ps), and
+       the filter's locked row fits R, C1 and C2 of the extracted filter against
+       the schematic's.
+     - bias_mismatch_sys, buffer_pm_drawn, trim_mismatch_sys, pfd_width,
+       filter_network_error; the faults caught by LVS, by pfd_width (the pass gate
+       slip, 86 to 421 ps) and by filter_network_error (the short rppd, 24.9 %)
+   * - R14
+     - Drawing cp_filter stops the chain rows: the chain bench read the free
+       filter's charge from @c probes of the schematic capacitors, which an
+       extracted filter does not have.
+     - blocks the chain rows
+     - The free filter's charge comes from its two node voltages over whole cycles
+       times C1 and C2 that an AC run of the filter fits at the same corner in the
+       same command bench. On the schematic filter it agrees with the probes within
+       0.29 fC/ns at every corner once the rppd's body current is counted with
+       them (design note 31). nz is labelled in the filter's layout.
+     - chain_gain rows with the filter drawn; the start checks on nz
    * - R15
      - CI budget: chain (13 CPU-minutes a corner) and powerup (8.4) broke the
        8-minute limit for one ngspice run, and the pass was about 155 CPU-minutes
@@ -242,8 +263,9 @@ rest of R13 concern the drawn filter and the drawn detector, and are not built y
      - blocks CI on a 2-core machine
      - chain runs as three single-macro decks and powerup as two, each at once
        from one command bench, with as few cycles as each figure needs; qnet reads
-       four settled cycles. CI prints the CPU time of the pass and of its longest
-       ngspice runs (design note 25).
+       four settled cycles. The pfd's circuit fault runs on the pfd's own width
+       row, a 280 ns deck, where it ran qnet at four corners. CI prints the CPU time
+       of the pass and of its longest ngspice runs (design notes 25 and 32).
      - the CPU time that .ci/run prints
    * - R16
      - Re-enable under running clocks: with REF = FB and VCP on the free filter,
