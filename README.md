@@ -140,8 +140,10 @@ last line reads SIGNOFF PASS is signed off. ngspice 45 and the IHP SG13G2 kit un
     make plots   # the datasheet's curves from the sign-off run's folders
 
 `make bench BENCH=qnet CORNER=slow` runs one bench at one corner. `make layout` draws
-cp_core, cp_bias, cp_buffer and cp_trim into `build/gds/` and prints the resistance of the
-core's source routes, and `make layout-png` also redraws `doc/BLOCK_layout.png`.
+the six blocks (pfd, cp_core, cp_bias, cp_buffer, cp_trim, cp_filter) and then the
+macro cell cp_top from their GDS into `build/gds/`, writes the macro's LEF to
+`build/lef/cp_top.lef` and prints the resistance of the core's source routes, and
+`make layout-png` also redraws `doc/BLOCK_layout.png`.
 `make test` draws the layouts before sign-off. The Python packages live in a virtual
 environment, `build/venv`, which make creates from `requirements.txt`, so the
 distribution's own interpreter can come first on PATH. `.ci/run` installs the apt
@@ -164,13 +166,13 @@ makes the target exit non-zero.
 
 | Folder | Contents |
 |---|---|
-| spice/ | the blocks and cp_top |
+| spice/ | the blocks, cp_top, and the wires between the blocks that the macro's extraction gives (`cp_top_wires.spice`) |
 | benches/ | one ngspice deck a bench (chain and powerup have one deck a macro), the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, and in `benches/model/` the block runs of the model |
 | walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), the trim search and its code choice (`trim_bench.py`, `trim.py`), and the deck runner they use (`decks.py`) |
 | rtl/ | the PFD logic view in SystemVerilog |
 | tb/ | the self-checking Icarus bench and the reset test of the logic view |
 | flow/ | the stock-flow settings and script for the logic view, and the slack and violation reader |
-| layout/ | one klayout.db script a drawn block (cp_core, cp_bias, cp_buffer, cp_trim), the kit facts they share (`kit.py`), and the route-resistance arithmetic |
+| layout/ | one klayout.db script a drawn block (pfd, cp_core, cp_bias, cp_buffer, cp_trim, cp_filter) and one for the macro cell (cp_top, with its LEF), the kit facts they share (`kit.py`), and the route-resistance arithmetic |
 | tests/ | pytest tests of the measurement scripts, the model, the layout script's arithmetic and the record reader, their small input tables in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off one |
