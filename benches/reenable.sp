@@ -30,7 +30,7 @@ Ren         en_s   en  200
 .csparam vstart={vstart}
 .ic v(vcp)={vstart} v(xdut.xfilter.nz)={vstart}
 
-.save v(ref) v(en) v(vcp) v(xdut.xfilter.nz)
+.save v(ref) v(en) v(xdut.rdy) v(vcp) v(xdut.xfilter.nz)
 
 .control
 set wr_singlescale
@@ -42,8 +42,9 @@ tran 0.5n 1830n
 * A failed operating point drops the .ic values, so the start is written for the check.
 let ref = v(ref)
 let en = v(en)
+let rdy = v(xdut.rdy)
 let nz = v(xdut.xfilter.nz)
 let vset = vstart + 0 * ref
-wrdata reenable.dat ref en vcp nz vset
+wrdata reenable.dat ref en rdy vcp nz vset
 .endc
 .end

@@ -26,12 +26,15 @@ of the output device that it copies. The cascode gates are set by generators tha
 track the hv thresholds, which keeps every bottom device just in saturation at the
 window ends.
 
-The macro holds six blocks, each a hand-written SPICE subcircuit. cp_core, which
-holds every transistor whose match sets I_UP and I_DN, is drawn in common centroid.
-cp_bias, cp_buffer and the trim cp_trim are drawn too, and the four are simulated
-from their extracted layouts. The PFD and the filter are simulated from their
-schematics with estimated wire loads. A static trim on the core's sum nodes takes
-the random UP/DN mismatch of each part below 0.3 % at test (section 9.5).
+The macro holds six blocks, each a hand-written SPICE subcircuit, and every block
+is drawn: cp_core, which holds every transistor whose match sets I_UP and I_DN, in
+common centroid, the PFD as one half drawn once and placed twice, mirrored, and the
+bias, buffer, trim and filter. The macro is one drawn cell of 429.2 um by 302.3 um
+with its LEF (section 7.7). Every bench simulates the blocks from their extracted
+layouts, with the wires between them taken from the macro's extraction, and the
+macro's own configuration simulates the whole cell extracted at once. A static trim
+on the core's sum nodes takes the random UP/DN mismatch of each part below 0.3 % at
+test (section 9.5).
 
 ::
 
@@ -57,8 +60,8 @@ blocks are listed below.
      - Contents
    * - pfd
      - spice/pfd.spice
-     - two resettable flip-flops with D high, AND reset through a sized driver, EN low
-       holds reset, matched true and complement output drivers
+     - two resettable flip-flops with D high, AND reset through an rppd and MIM delay,
+       EN low holds reset, matched true and complement output drivers
    * - cp_bias
      - spice/cp_bias.spice
      - cascode-gate generators, 10 uA buffer bias, power-down pulls, a ready timer
@@ -81,7 +84,8 @@ blocks are listed below.
      - 10 kOhm rppd in series with 20 pF cap_cmim, 2 pF cap_cmim across
    * - cp_top
      - spice/cp_top.spice
-     - the macro, the six blocks and the wire loads between them
+     - the macro, the six blocks and the wires between them
+       (spice/cp_top_wires.spice)
 
 The PFD also has a synthesisable logic view (rtl/pfd.sv) for digital simulation of
 the detector PLL, and the macro has a Python model (walltowall/model.py) of its net
@@ -90,39 +94,77 @@ charge, static phase offset, ripple and noise. Sections 5 and 8 describe them.
 2 Pins
 ======
 
-The macro has the pins below.
+The macro has the pins below. Each is a rectangle at the edge of the cell on the
+layer given, at the position given in um from the cell's lower left corner, and the
+LEF (section 7.7) holds the same shapes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 74
+   :widths: 13 9 43 9 9 17
 
    * - Pin
      - Direction
      - Function
-   * - REF, FB
+     - Side
+     - Layer
+     - Position
+   * - REF
      - in
-     - 20 MHz CMOS clocks, rising edges compared; REF leading gives UP pulses and
+     - 20 MHz CMOS clock, rising edges compared; REF leading gives UP pulses and
        raises VCP
+     - west
+     - Metal3
+     - y 260.5 to 261.1
+   * - FB
+     - in
+     - 20 MHz CMOS clock from the divider
+     - west
+     - Metal3
+     - y 221.9 to 222.5
    * - EN
      - in
      - high enables; low holds the PFD in reset, turns both currents off and leaves
        VCP high-impedance
+     - west
+     - Metal3
+     - y 59.13 to 59.73
    * - IREF
      - in
      - sinks the 100 uA reference at about 0.75 V, near 0 V while EN is low
+     - west
+     - Metal3
+     - y 10.63 to 11.23
    * - TRIM0 to TRIM4
      - in
      - static CMOS levels, the magnitude of the trim code in binary, TRIM0 the least
        bit; all low leaves the currents untrimmed
+     - west
+     - Metal3
+     - y 48.13 to 52.73, 1 um pitch
    * - TSIGN
      - in
      - static CMOS level, high adds the trim to UP, low to DN
+     - west
+     - Metal3
+     - y 53.13 to 53.73
    * - VCP
      - out
      - loop-filter node, window 0.5 V to VDD-0.5 V
-   * - VDD, VSS
+     - east
+     - Metal4
+     - y 161.71 to 162.31
+   * - VDD
      - supply
      - 3.0 to 3.6 V
+     - north
+     - Metal4
+     - bus, y 296.29 to 302.29
+   * - VSS
+     - supply
+     - ground
+     - south
+     - Metal4
+     - bus, y 0 to 6
 
 3 Operating conditions
 ======================
@@ -552,20 +594,26 @@ beside the transistors', are shown next.
 7 Layout
 ========
 
-Four blocks are drawn, each by its own klayout.db script in layout/ from the kit's
-PCells, with routing placed by hand in Metal1 to Metal3 (the MIM plates in Metal5 and
+Every block is drawn, each by its own klayout.db script in layout/ from the kit's
+PCells, with routing placed by hand in Metal1 to Metal4 (the MIM plates in Metal5 and
 TopMetal1). Each script reads or checks its sizes against the block's SPICE file.
-Each block has no DRC error in the kit's KLayout deck and matches its schematic in
-LVS, in its own configuration (run H). The sizes are listed below.
+layout/cp_top.py then places the six block GDS as cells of the macro and joins them
+with hand-placed straps, and writes the macro's LEF from the same shapes. Each block
+and the macro have no DRC error in the kit's KLayout deck and match their schematics
+in LVS, each in its own configuration (run J). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 30 20 30
 
-   * - Block
+   * - Cell
      - Size
      - Area
      - LVS
+   * - pfd
+     - 81.1 um x 100.9 um
+     - 8,179 um2
+     - 100 devices, 9 ports
    * - cp_core
      - 108.7 um x 143.0 um
      - 15,547 um2
@@ -582,6 +630,14 @@ LVS, in its own configuration (run H). The sizes are listed below.
      - 224.4 um x 52.4 um
      - 11,751 um2
      - 86 devices, 12 ports
+   * - cp_filter
+     - 158.0 um x 121.0 um
+     - 19,118 um2
+     - 6 devices, 2 ports
+   * - cp_top, the macro cell
+     - 429.2 um x 302.3 um
+     - 129,750 um2
+     - 299 devices, 13 ports
 
 7.1 cp_core
 -----------
@@ -677,6 +733,93 @@ the other blocks as schematics, is 0.72 % at its worst (fast, 125 C, 3.6 V; limi
 run H).
 
 .. image:: cp_trim_layout.png
+
+7.5 pfd
+-------
+
+``layout/pfd.py`` draws one half of the detector (input inverter, edge gate, arm and
+clear latches, output gate, detect tap, buffer, split, predrivers, output stage and
+cross-couple) once, in a cell of its own, and places it twice: the UP half above the
+axis and the DN half as its mirror image below. UP and DN therefore see the same
+wiring. The halves differ in one device, the pull-down of the complement output
+(Xup_c3_n 13.8/0.6 against Xdn_c3_n 8/0.6), which is the half's one parameter; the
+script reads both halves from spice/pfd.spice and stops if any other pair differs in
+size or nets. The reset section lies on the axis: the two NAND gates, the rppd and
+MIM of the reset delay and the reset driver, with rstb in one straight Metal4 trunk
+from half to half. REF, FB and EN enter on the left edge, UP, UPB, DN and DNB leave
+on the right edge towards the core, and the Metal3 supply rails run the full width.
+pfd_qnet, the net charge with the drawn pfd and the other blocks as schematics, is
+3.77 fC at its worst (slow; limit 15 fC, run J), and pfd_width, the UP-DN width
+difference, lies from 14.2 to 35.4 ps (limits -40 and 60 ps).
+
+.. image:: pfd_layout.png
+
+7.6 cp_filter
+-------------
+
+The ripple capacitor sits at the foot of the left column with the zero resistor, one
+straight 77 um rppd, above it, and the four integrating capacitors fill a 2 x 2 array
+to the right. Every bottom plate is one Metal5 sheet that reaches the VSS rail along
+the bottom edge, and the top plates join in TopMetal1. VCP and VSS leave on the left
+edge in Metal3, and nz is labelled, so that the benches' .ic lines and start checks
+find it in the extracted filter. filter_network_error, the worst difference of R, C1
+and C2 fitted to the extracted filter against the schematic's at the same corner, is
+0.73 % (fast; limit 3 %, run J). The extracted wiring adds about 13 fF at VCP, which
+is the largest of the three differences.
+
+.. image:: cp_filter_layout.png
+
+7.7 Macro cell
+--------------
+
+The floorplan of cp_top is shown below. The west column holds cp_trim at the bottom,
+cp_bias and then the pfd, with their ports facing the channel to cp_core in the
+middle. East of the core, the filter (turned by 270 degrees) sits under cp_buffer,
+and the VCP strap runs between them from the core's output to the pin on the east
+edge. No logic strap comes within about 17 um of VCP. VDD and VSS are 6 um Metal4
+buses along the top and bottom edges, with 3 um trunks and 5 um straps to the
+blocks' rails. A strip 60 um wide along the east edge (x from 369.2 to 429.2 um) is
+left free for the VCO that closes the loop, crossed only by the VCP strap and the
+supply buses. The LEF (build/lef/cp_top.lef, written by ``make layout``) gives the
+size, each pin on its layer, and an OBS over the whole outline on Metal1 to
+TopMetal1. top_qnet, the net charge of the macro extracted as one cell with its
+wiring, is 5.40 fC at its worst (slow; limit 15 fC, run J).
+
+.. image:: cp_top_layout.png
+
+The wires between the blocks were taken from the macro's extraction, each net's
+capacitance less the blocks' own, and stand in spice/cp_top_wires.spice, which the
+benches that simulate the blocks one by one load in place of the estimates that
+stood there before. The list below compares them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+     - Route
+   * - UP, UPB, DN, DNB
+     - 23.8, 23.6, 26.9, 23.2
+     - 15 each
+     - pfd to the switch gates
+   * - IREF (VBN), VBNC, VBP, VBPC
+     - 34.5, 15.1, 40.3, 17.9
+     - 20 each
+     - bias rails along the core
+   * - IBUF, VIDLE, VCP
+     - 37.3, 13.1, 20.1
+     - 10, 15, 30
+     - buffer, idle branch, filter
+   * - EN, RDY
+     - 56.2, 51.6
+     - 20, 10
+     - west column to the buffer and the pfd
+   * - UPSUM, DNSUM
+     - 57.5, 39.9
+     - 8 each
+     - core to the far end of cp_trim (design note 32)
 
 8 Logic view of the PFD
 =======================

@@ -1143,3 +1143,20 @@ capacitors X0 to X5, so those lines no longer find them. The deck now starts fro
 an operating point with the supply at zero and nz held by .ic, which charges the
 inner nodes with nz. That operating point converged at tt and slow_cold (source
 stepping), and powerup_leakage read 0.79 and 1.88 nA there.
+
+34 Re-enable step read against cycles held in reset
+====================================================
+
+With every block drawn, the release run of the macro's configuration (run J of the
+datasheet) read reenable_step 2.18 mV at slow, above its 2 mV limit, and 0.85 mV at
+fast. The free filter drifts by the net charge of each cycle, and with the drawn pfd
+and the extracted wires the drift at VDD/2 is 150 uV a cycle at slow (3.3 fC) and
+-115 uV at fast, where it was a few uV before. The figure carried the course before
+EN fell on by one drift step at every REF edge after EN rose, but the ready timer
+holds the detector in reset for 0.3 to 0.9 us after EN rises, and in those cycles
+nothing is pumped. At slow about 15 of the 20 cycles were held, which the course
+counted as 2.2 mV of drift that never came. The deck now writes RDY as well, and the
+course takes a drift step only at the REF edges after RDY rises. The same deck then
+read a step of 0.44, 0.82, 0.44 and 0.05 mV and a peak of 5.99, 7.31, 5.24 and 5.76
+mV (tt, slow, slow_cold, fast; `signoff sim` of the reenable bench, 2026-12-23). A
+test holds a run whose RDY rises 15 cycles after EN to a step of zero.

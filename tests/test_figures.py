@@ -507,20 +507,24 @@ def test_powerup_needs_a_ramp_from_zero():
 # Re-enable under running clocks
 # ------------------------------------------------------------------------------
 
-def reenable_run(drift=-0.2e-3, bump=0.0, step=0.0, cycles=37, rise=828 * NS):
-    """VCP drifting by drift at each enabled REF edge, EN low from 328 ns to rise,
-    a bump of VCP alone 40 ns after EN rises and a lasting step of both nodes."""
+def reenable_run(drift=-0.2e-3, bump=0.0, step=0.0, cycles=37, rise=828 * NS, ready=300 * NS):
+    """VCP drifting by drift at each REF edge while the detector runs, EN low from
+    328 ns to rise, RDY following EN down and rising ready after it, a bump of VCP
+    alone 40 ns after EN rises and a lasting step of both nodes."""
     edges = np.array([30 * NS + k * 50 * NS for k in range(cycles)])
     ref_corners = clock(edges, 25 * NS)
     en_corners = [(0, 3.3), (328 * NS, 3.3), (328.5 * NS, 0), (rise, 0), (rise + 0.5 * NS, 3.3)]
-    time = sampled(30 * NS + cycles * 50 * NS, 0.1 * NS, ref_corners, en_corners)
-    enabled = ((edges < 328 * NS) | (edges > rise)).astype(float)
-    counted = np.array([np.sum(enabled[edges <= t]) for t in time])
+    rdy_corners = [(0, 3.3), (329 * NS, 3.3), (329.5 * NS, 0), (rise + ready, 0),
+                   (rise + ready + 0.5 * NS, 3.3)]
+    time = sampled(30 * NS + cycles * 50 * NS, 0.1 * NS, ref_corners, en_corners, rdy_corners)
+    running = ((edges < 328 * NS) | (edges > rise + ready)).astype(float)
+    counted = np.array([np.sum(running[edges <= t]) for t in time])
     course = 1.65 + drift * counted
     after = time > rise + 60 * NS
     nz = course + step * after
     vcp = nz + bump * np.exp(-((time - rise - 40 * NS) / (3 * NS)) ** 2)
-    return time, signal(time, ref_corners), signal(time, en_corners), vcp, nz
+    return (time, signal(time, ref_corners), signal(time, en_corners),
+            signal(time, rdy_corners), vcp, nz)
 
 
 def test_reenable_known_peak_and_step():
@@ -536,6 +540,13 @@ def test_reenable_drift_alone_is_no_step():
     assert figures["step_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
+def test_reenable_held_cycles_carry_no_drift():
+    # RDY rises 15 cycles after EN: counting them as drifting would read 4.5 mV
+    figures = reenable_figures(*reenable_run(drift=0.3e-3, ready=740 * NS))
+    assert figures["step_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["peak_mv"] < 0.35
+
+
 def test_reenable_either_sign():
     for sign in (1, -1):
         figures = reenable_figures(*reenable_run(bump=sign * 12e-3, step=-sign * 3e-3))
@@ -549,7 +560,14 @@ def test_reenable_needs_20_cycles_after_en_rises():
 
 
 def test_reenable_needs_en_to_rise_again():
-    time, ref, en, vcp, nz = reenable_run()
+    time, ref, en, rdy, vcp, nz = reenable_run()
     en = np.where(time > 328.5 * NS, 0.0, en)
     with pytest.raises(DataError, match="stuck: expected one rising edge of en"):
-        reenable_figures(time, ref, en, vcp, nz, label="stuck")
+        reenable_figures(time, ref, en, rdy, vcp, nz, label="stuck")
+
+
+def test_reenable_needs_rdy_to_rise_again():
+    time, ref, en, rdy, vcp, nz = reenable_run()
+    rdy = np.where(time > 329.5 * NS, 0.0, rdy)
+    with pytest.raises(DataError, match="late: expected one rising edge of rdy"):
+        reenable_figures(time, ref, en, rdy, vcp, nz, label="late")

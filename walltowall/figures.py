@@ -409,14 +409,16 @@ REENABLE_CYCLES = 20
 DRIFT_SAMPLES = 3
 
 
-def reenable_figures(time, ref, en, vcp, nz, label="reenable"):
+def reenable_figures(time, ref, en, rdy, vcp, nz, label="reenable"):
     """Peak excursion of VCP from its course before EN fell, and the step that is
     left 20 cycles after EN rises, both in mV.
 
-    VCP drifts by the net charge of each enabled cycle, so the course before EN
-    fell is carried on by that drift for every REF edge after EN rises.
+    VCP drifts by the net charge of each cycle in which the detector runs, so the
+    course before EN fell is carried on by that drift for every REF edge after RDY
+    rises again. Until then the detector is held in reset and pumps nothing.
     """
-    time, ref, en, vcp, nz = (np.asarray(array, float) for array in (time, ref, en, vcp, nz))
+    time, ref, en, rdy, vcp, nz = (np.asarray(array, float)
+                                   for array in (time, ref, en, rdy, vcp, nz))
     level = 0.5 * np.max(en)
     falls = crossings(time, en, level, rising=False)
     if falls.size != 1:
@@ -427,6 +429,12 @@ def reenable_figures(time, ref, en, vcp, nz, label="reenable"):
         raise DataError(f"{label}: expected one rising edge of en after it falls, "
                         f"found {rises.size}")
     t_fall, t_rise = float(falls[0]), float(rises[0])
+    ready = crossings(time, rdy, level, rising=True)
+    ready = ready[ready > t_rise]
+    if ready.size != 1:
+        raise DataError(f"{label}: expected one rising edge of rdy after en rises, "
+                        f"found {ready.size}")
+    t_ready = float(ready[0])
 
     edges = rising_edges(time, ref)
     held = INTEGRATING_SHARE * nz + (1 - INTEGRATING_SHARE) * vcp
@@ -447,11 +455,13 @@ def reenable_figures(time, ref, en, vcp, nz, label="reenable"):
         raise DataError(f"{label}: data end at {time[-1]:.4e} s, before the last "
                         f"sample at {end:.4e} s")
 
-    # course: the start carried on by one drift step at each REF edge after EN rises
+    # course: the start carried on by one drift step at each REF edge after RDY rises
+    pumping = after[after > t_ready]
     inside = (time >= t_fall) & (time <= end)
-    steps = np.searchsorted(after, time[inside], side="right")
+    steps = np.searchsorted(pumping, time[inside], side="right")
     excursion = vcp[inside] - start - drift * steps
-    step = float(np.interp(end, time, held)) - start - drift * REENABLE_CYCLES
+    counted = int(np.searchsorted(pumping, end, side="right"))
+    step = float(np.interp(end, time, held)) - start - drift * counted
     return {"peak_mv": float(np.max(np.abs(excursion))) * 1e3,
             "step_mv": abs(step) * 1e3,
             "drift_uv": drift * 1e6}

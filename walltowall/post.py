@@ -136,7 +136,7 @@ def powerup(directory, options):
 def reenable(directory, options):
     path = required(directory, "reenable.dat")
     started_as_set(path)
-    return figures.reenable_figures(*load(path, ["ref", "en", "vcp", "nz"]), label=str(path))
+    return figures.reenable_figures(*load(path, ["ref", "en", "rdy", "vcp", "nz"]), label=str(path))
 
 
 def routes(directory, options):
