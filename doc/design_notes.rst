@@ -1033,24 +1033,38 @@ at the four corners with the extracted pfd and the other blocks as schematics
      - +4.00 to +1.91
      - +1.17 to +0.58
      - -2.79 to -3.60
-   * - kept, drawn pfd, rppd 15 um, UPB pull-down 13.8
+   * - 4, drawn pfd, rppd 15 um, UPB pull-down 13.8
      - -0.29 to -1.39
      - +3.77 to +1.68
      - +1.03 to +0.44
      - -2.95 to -3.77
+   * - 4 in the macro, every block drawn and the wires of cp_top_wires.spice
+     - +0.86 to -0.37
+     - +5.10 to +2.54
+     - +1.97 to +1.32
+     - -2.09 to -2.74
+   * - kept, the same with UPB pull-down 12.7
+     - +0.03 to -1.19
+     - +3.93 to +1.40
+     - +1.21 to +0.55
+     - -2.76 to -3.42
 
 The drawn pfd moved the charge by -2.9 to -4.2 fC at every corner at the same sizes
 (attempt 2 against 1, less the shorter rppd). A wider UPB pull-down moves every
 corner up, by 4.5 fC at slow and 3.0 fC at fast for 10.4 to 14 um, so it cannot lift
-fast without lifting slow further. The kept value balances slow against fast at
-3.77 fC, under the 15 fC limit and above the 2 fC aim. At 100 fC/ns these charges
-are a static phase offset of 17 to 38 ps at slow and 30 to 38 ps at fast, above the
-10 ps aim.
-After three recorded attempts on the reset pulse and the UPB edge, both aims are
-missed at slow and fast with this detector. The spread over the window at slow
-(2.1 fC) is I_DN's rise times the 2.1 ns pulse. The model bench of attempt 1 put the
-injected charge at +3.5 to +4.9 fC at slow and -0.7 to -0.8 fC at fast, so the
-remainder changes sign between the corners, as in design note 22.
+fast without lifting slow further. Attempt 4 balanced slow against fast at 3.77 fC
+with the estimated wires between the blocks. Those wires were then replaced by the
+macro's extraction (section 7.7 of the datasheet), whose longer sum-node and enable
+routes moved the macro's charge up by 1.3 fC at slow (qnet bench of the macro's
+configuration in the release run J), and the pull-down was set again to 12.7 um for
+the same balance (`signoff sim signoff/walltowall_cp.toml qnet`, 2026-12-23). The
+worst is 3.93 fC at slow, under the 15 fC limit and above the 2 fC aim. At 100 fC/ns
+these charges are a static phase offset of 14 to 39 ps at slow and 28 to 34 ps at
+fast, above the 10 ps aim. After the recorded attempts on the reset pulse and the
+UPB edge, both aims are missed at slow and fast with this detector. The spread over
+the window at slow (2.5 fC) is I_DN's rise times the 2.1 ns pulse. The model bench
+of attempt 1 put the injected charge at +3.5 to +4.9 fC at slow and -0.7 to -0.8 fC
+at fast, so the remainder changes sign between the corners, as in design note 22.
 A reset pulse that does not grow at slow needs a delay from a reference current,
 which the detector does not have as a port today.
 

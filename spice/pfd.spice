@@ -125,7 +125,7 @@ Xup_kc_n         up_t2          up_c2          VSS            VSS  sg13_hv_nmos 
 Xup_t3_p         UP             up_t2          VDD            VDD  sg13_hv_pmos  w=36u   l=0.5u  ng=4  ; 0.12 pF switch gate, edge under 0.3 ns
 Xup_t3_n         UP             up_t2          VSS            VSS  sg13_hv_nmos  w=8u    l=0.6u  ng=1  ; P/N ratio trims UP-DN width
 Xup_c3_p         UPB            up_c2          VDD            VDD  sg13_hv_pmos  w=36u   l=0.5u  ng=4  ; 0.12 pF switch gate, edge under 0.3 ns
-Xup_c3_n         UPB            up_c2          VSS            VSS  sg13_hv_nmos  w=13.8u l=0.6u  ng=2  ; earlier UPB fall centres the net charge
+Xup_c3_n         UPB            up_c2          VSS            VSS  sg13_hv_nmos  w=12.7u l=0.6u  ng=2  ; earlier UPB fall centres the net charge
 
 * output cross-couple
 Xup_k3t_p        UPB            UP             VDD            VDD  sg13_hv_pmos  w=27u   l=0.5u  ng=4  ; holds true and complement crossing at mid-supply
