@@ -206,9 +206,9 @@ outside CI. The findings and their covers are below.
        The weak reset driver became an rppd into a MIM ahead of a normal driver,
        which took the schematic's reset pulse at slow from 2.15 to 1.86 ns at the
        same pulse at fast; drawn, the reset wiring brings it back to 2.12 ns. The
-       UPB pull-down was centred again on the drawn pfd (13.8/0.6). Worst qnet
-       3.77 fC; 2 fC and 10 ps are missed at slow and fast after three recorded
-       attempts (design note 30).
+       UPB pull-down was centred again on the macro with every block drawn and the
+       extracted wires between them (12.7/0.6). Worst qnet 3.93 fC; 2 fC and 10 ps
+       are missed at slow and fast after the recorded attempts (design note 30).
      - qnet and pfd_qnet at every corner; the model bench's offset per corner
    * - R12
      - Trim held from 27 C over the window: a leg adds a current that does not

@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from walltowall.figures import ZERO_ERROR_NS, chain_cycles, chain_gains  # noqa: E402
+from walltowall.post import chain_runs  # noqa: E402
 from walltowall.waveform import read_table  # noqa: E402
 
 RUN = Path("build/signoff/walltowall_cp/spec")
@@ -46,9 +47,8 @@ def chain():
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     for offset, corner in zip((-0.06, -0.02, 0.02, 0.06), CORNERS):
         errors, gains = [], []
-        for name in ("low", "mid", "high"):
-            time, table = read_table(RUN / "chain" / corner / f"chain_{name}.dat", ["ref", "fb", "icp"])
-            run_errors, run_charges = chain_cycles(time, table["ref"], table["fb"], table["icp"])
+        for run in chain_runs(RUN / "chain" / corner).values():
+            run_errors, run_charges = chain_cycles(*run)
             _, run_gains = chain_gains(run_errors, run_charges)
             errors += [error for error in run_errors if abs(error) >= ZERO_ERROR_NS]
             gains += list(run_gains)
@@ -70,8 +70,8 @@ def chain():
 def charge():
     figure, axis = plt.subplots(figsize=(5.5, 3.4))
     for corner in CORNERS:
-        time, table = read_table(RUN / "chain" / corner / "chain_mid.dat", ["ref", "fb", "icp"])
-        errors, charges = chain_cycles(time, table["ref"], table["fb"], table["icp"])
+        folder = RUN / "chain" / corner
+        errors, charges = chain_cycles(*chain_runs(folder)[str(folder / "chain_mid.dat")])
         axis.plot(errors, charges, "o", ms=3, label=corner)
     axis.set(xlabel="phase error, REF leading (ns)", ylabel="charge per cycle (fC)",
              title="charge per cycle over phase error, VCP = VDD/2")

@@ -79,6 +79,10 @@ def read_filter(path):
 
 
 def chain(directory, options):
+    return figures.chain_figures(chain_runs(directory))
+
+
+def chain_runs(directory):
     """Held runs count the charge of their source. The free run counts the filter's
     own, from its node voltages and the capacitances that the filter run fits at
     the same corner, which an extracted filter also gives."""
@@ -98,7 +102,7 @@ def chain(directory, options):
             time, ref, fb, icp = load(path, ["ref", "fb", "icp"])
             charge = figures.source_charge(time, icp)
         runs[str(path)] = (time, ref, fb, charge)
-    return figures.chain_figures(runs)
+    return runs
 
 
 def pm(directory, options):
