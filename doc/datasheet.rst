@@ -216,9 +216,10 @@ The table gives every figure of the specification and the project's own rows, ea
 the worst over the sign-off corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, slow
 passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 C,
 fast passives) unless a corner is named. "Extracted blocks" means the macro with
-cp_core, cp_bias, cp_buffer and cp_trim simulated from their extracted layouts
-(capacitance only), the trim at code zero, and the PFD and filter from their
-schematics. Every figure comes from run H unless another run is named.
+every block simulated from its extracted layout (capacitance only), the trim at code
+zero, and the wires between the blocks from the macro's extraction
+(spice/cp_top_wires.spice). Every figure comes from run K unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -251,34 +252,44 @@ schematics. Every figure comes from run H unless another run is named.
      - extracted blocks, mismatch models
    * - qnet, net charge per cycle at zero phase error over the window
      - at most 15 fC
-     - 2.61 fC
+     - 3.93 fC
      - slow
      - extracted blocks
+   * - top_qnet (signoff/cp_top.toml), qnet on the macro extracted as one cell with its wiring
+     - at most 15 fC
+     - 4.14 fC
+     - slow
+     - extracted macro cell
+   * - pfd_qnet (signoff/pfd.toml), qnet with the drawn pfd and the other blocks as schematics
+     - at most 15 fC
+     - 3.42 fC
+     - fast
+     - extracted pfd
    * - chain_gain_lo_tt, least charge per cycle over phase error
      - at least 95 fC/ns
-     - 97.03 fC/ns
+     - 98.18 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_hi_tt, greatest charge per cycle over phase error
      - at most 105 fC/ns
-     - 101.73 fC/ns
+     - 101.00 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_lo
      - at least 95 fC/ns
-     - 95.51 fC/ns
-     - slow_cold
+     - 96.70 fC/ns
+     - fast
      - extracted blocks
    * - chain_gain_hi
      - at most 105 fC/ns
-     - 102.39 fC/ns
+     - 101.79 fC/ns
      - slow_cold
      - extracted blocks
    * - supply_current at 20 MHz, reference branch included
      - at most 1.6 mA
-     - 0.887 mA
+     - 0.895 mA
      - tt
-     - extracted core
+     - extracted blocks
    * - buffer_pm, buffer phase margin with the idle branch
      - at least 55 deg
      - 63.6 deg
@@ -296,9 +307,9 @@ schematics. Every figure comes from run H unless another run is named.
      - extracted blocks, estimate from .noise
    * - model_agreement, worst \|model - transistors\| of the net charge
      - at most 3 fC
-     - 0.51 fC
-     - slow
-     - model against extracted core
+     - 1.38 fC
+     - fast
+     - model against extracted blocks
    * - pfd_bench, failures of the logic view against its reference model
      - 0
      - 0
@@ -326,22 +337,22 @@ schematics. Every figure comes from run H unless another run is named.
      - logic (OpenROAD)
    * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
      - at most 5 nA
-     - 3.17 nA
+     - 2.55 nA
      - slow_cold
      - extracted blocks
    * - powerup_supply (own row), supply current in the same window
      - at most 20 uA
-     - 9.37 uA
+     - 13.3 uA
      - fast
      - extracted blocks
    * - disable_leakage (own row), VCP current with EN low
      - at most 5 nA
-     - 1.82 nA
+     - 1.75 nA
      - slow_cold
      - extracted blocks
    * - disable_supply (own row), supply current with EN low
      - at most 20 uA
-     - 9.39 uA
+     - 13.3 uA
      - fast
      - extracted blocks
    * - startup_off (own row), source current with EN low
@@ -369,14 +380,24 @@ schematics. Every figure comes from run H unless another run is named.
      - 63.7 deg
      - fast
      - extracted buffer, other blocks schematic
+   * - pfd_width (own row, signoff/pfd.toml), UPB low width less DN high width at zero phase error, loaded by the core's switch gates
+     - -40 to 60 ps
+     - 1.9 to 26.3 ps
+     - slow_cold
+     - extracted pfd, other blocks schematic
+   * - filter_network_error (signoff/cp_filter.toml), R, C1 and C2 fitted to the extracted filter against the schematic's
+     - at most 3 %
+     - 0.73 %
+     - fast
+     - extracted filter and schematic
    * - reenable_step (own row), lasting step of the filter voltage 20 cycles after EN rises, clocks running
      - at most 2 mV
-     - 0.78 mV
-     - fast
+     - 0.83 mV
+     - slow
      - extracted blocks
    * - reenable_peak (own row), peak VCP excursion from EN falling to 20 cycles after it rises
      - at most 10 mV
-     - 7.03 mV
+     - 7.30 mV
      - slow
      - extracted blocks
    * - trim_residual (own row), mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples
@@ -443,6 +464,16 @@ The runs are listed below.
        layout scripts' MOS measurement became one class (every GDS identical), 21.8
        min alone on 8 cores, 151.3 CPU-minutes; SIGNOFF PASS for every
        configuration, every figure as in run H
+   * - J
+     - ``signoff run --release`` on every configuration in a clean clone on 2026-12-23,
+       every block drawn, UPB pull-down 13.8/0.6, before the re-enable course of
+       design note 34; SIGNOFF PASS for pfd, cp_core, cp_bias, cp_buffer, cp_trim,
+       cp_filter and cp_top, SIGNOFF FAIL for walltowall_cp on reenable_step (2.18 mV
+       at slow)
+   * - K
+     - ``bash .ci/run`` in a clean clone of the present macro on 2026-12-23, 37.5 min
+       on 8 cores shared with the crossings record, 233.9 CPU-minutes; SIGNOFF PASS
+       for every configuration
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
        fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)
@@ -493,8 +524,8 @@ period, the model computes the following, at each VCP.
 * Static phase offset, the error at which Q is zero, t_spo = -Q0 / K.
 * Offset of a random mismatch m of one part, a share of ICP that the sources run
   does not hold, t_m = -m ICP t_rst / K, untrimmed or as left by the trim. The bench
-  prints it for m = 1 % at VDD/2 (offset_per_pct): -13.7 ps at tt, -21.6 ps at
-  slow, -13.2 ps at slow_cold and -9.4 ps at fast (run H). Section 9.5 applies it
+  prints it for m = 1 % at VDD/2 (offset_per_pct): -14.1 ps at tt, -21.5 ps at
+  slow, -14.8 ps at slow_cold and -10.0 ps at fast (run K). Section 9.5 applies it
   to the trim's figures.
 * Ripple, the peak-to-peak VCP over one cycle at lock. The UP and DN pulses at the
   static phase offset, with Q_inj at the end of the reset pulse and the mean current
@@ -506,8 +537,8 @@ period, the model computes the following, at each VCP.
 
 The bench then simulates the whole macro at the same five points (the qnet deck)
 and prints the worst difference of the net charge. No result of the whole macro is
-a model input. The predictions of run A are listed below. The charges are the worst over
-the window, with their sign, and the offset is given over the window.
+a model input. The predictions of run K are listed below. The charges are the worst
+over the window, with their sign, and the offset is given over the window.
 
 .. list-table::
    :header-rows: 1
@@ -523,54 +554,57 @@ the window, with their sign, and the offset is given over the window.
      - ripple (mV)
      - noise (pA/rtHz)
    * - tt
-     - 1.369
-     - -10.4
-     - -0.76
-     - -1.04
-     - 0.40
-     - -6.4 to 7.5
-     - 0.45
-     - 1.30
+     - 1.412
+     - +8.7
+     - +1.10
+     - -1.19
+     - 1.07
+     - -11.0 to 2.2
+     - 0.57
+     - 1.32
    * - slow
-     - 2.159
-     - -26.4
-     - +3.05
-     - +2.57
-     - 0.49
-     - -30.5 to -1.0
-     - 2.05
+     - 2.147
+     - +2.5
+     - +4.76
+     - +3.93
+     - 0.83
+     - -47.6 to -19.5
+     - 2.29
      - 1.71
    * - slow_cold
-     - 1.323
-     - +8.0
-     - +1.31
-     - +0.92
-     - 0.39
-     - -13.1 to -5.7
-     - 0.62
-     - 1.20
+     - 1.480
+     - +26.8
+     - +2.34
+     - +1.21
+     - 1.13
+     - -23.4 to -15.8
+     - 1.11
+     - 1.27
    * - fast
-     - 0.937
-     - -7.5
-     - -1.99
-     - -2.47
-     - 0.51
-     - 13.0 to 19.8
-     - 1.15
-     - 1.03
+     - 1.005
+     - +6.6
+     - -2.09
+     - -3.42
+     - 1.38
+     - 13.7 to 20.8
+     - 1.20
+     - 1.06
 
 The offset is negative, REF lagging FB, where the net charge is positive. With the
-earlier UPB fall of design note 22 the offset lies within 10 ps over the window at
-typical, and spans -30.5 to -1.0 ps at slow, -13.1 to -5.7 ps at slow_cold and 13.0
-to 19.8 ps at fast, so the aim of 10 ps is missed at those corners. The ripple and
-noise columns are the worst over the window. The filter fitted at each corner ranges
-from 8.91 kOhm, 18.0 pF and 1.81 pF at fast to 11.2 kOhm, 22.0 pF and 2.21 pF at slow.
+reset delay of design note 30 and the UPB pull-down centred on the macro with every
+block drawn, the offset lies within 11 ps over the window at typical, and spans
+-47.6 to -19.5 ps at slow, -23.4 to -15.8 ps at slow_cold and 13.7 to 20.8 ps at fast,
+so the aim of 10 ps is missed at those corners. The model's net charge stands 0.8 to
+1.4 fC from the transistors', against 0.4 to 0.5 fC with the pfd as a schematic (run
+A). The ripple and noise columns are the worst over the window. The filter fitted at
+each corner, now the extracted filter, ranges from 8.91 kOhm, 18.07 pF and 1.83 pF at
+fast to 11.20 kOhm, 22.07 pF and 2.23 pF at slow.
 
 6 Typical characteristics
 =========================
 
 Every curve below is drawn by ``make plots`` (doc/plots.py) from the run folders of
-the first clean-clone run of this macro, whose figures run A repeated.
+run K.
 The first figure shows I_UP and I_DN over VCP and their systematic mismatch at each
 corner (sources bench, extracted blocks).
 
@@ -600,7 +634,7 @@ TopMetal1). Each script reads or checks its sizes against the block's SPICE file
 layout/cp_top.py then places the six block GDS as cells of the macro and joins them
 with hand-placed straps, and writes the macro's LEF from the same shapes. Each block
 and the macro have no DRC error in the kit's KLayout deck and match their schematics
-in LVS, each in its own configuration (run J). The sizes are listed below.
+in LVS, each in its own configuration (run K). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -742,15 +776,15 @@ clear latches, output gate, detect tap, buffer, split, predrivers, output stage 
 cross-couple) once, in a cell of its own, and places it twice: the UP half above the
 axis and the DN half as its mirror image below. UP and DN therefore see the same
 wiring. The halves differ in one device, the pull-down of the complement output
-(Xup_c3_n 13.8/0.6 against Xdn_c3_n 8/0.6), which is the half's one parameter; the
+(Xup_c3_n 12.7/0.6 against Xdn_c3_n 8/0.6), which is the half's one parameter; the
 script reads both halves from spice/pfd.spice and stops if any other pair differs in
 size or nets. The reset section lies on the axis: the two NAND gates, the rppd and
 MIM of the reset delay and the reset driver, with rstb in one straight Metal4 trunk
 from half to half. REF, FB and EN enter on the left edge, UP, UPB, DN and DNB leave
 on the right edge towards the core, and the Metal3 supply rails run the full width.
 pfd_qnet, the net charge with the drawn pfd and the other blocks as schematics, is
-3.77 fC at its worst (slow; limit 15 fC, run J), and pfd_width, the UP-DN width
-difference, lies from 14.2 to 35.4 ps (limits -40 and 60 ps).
+3.42 fC at its worst (fast; limit 15 fC, run K), and pfd_width, the UP-DN width
+difference, lies from 1.9 to 26.3 ps (limits -40 and 60 ps).
 
 .. image:: pfd_layout.png
 
@@ -764,7 +798,7 @@ the bottom edge, and the top plates join in TopMetal1. VCP and VSS leave on the 
 edge in Metal3, and nz is labelled, so that the benches' .ic lines and start checks
 find it in the extracted filter. filter_network_error, the worst difference of R, C1
 and C2 fitted to the extracted filter against the schematic's at the same corner, is
-0.73 % (fast; limit 3 %, run J). The extracted wiring adds about 13 fF at VCP, which
+0.73 % (fast; limit 3 %, run K). The extracted wiring adds about 13 fF at VCP, which
 is the largest of the three differences.
 
 .. image:: cp_filter_layout.png
@@ -783,7 +817,7 @@ left free for the VCO that closes the loop, crossed only by the VCP strap and th
 supply buses. The LEF (build/lef/cp_top.lef, written by ``make layout``) gives the
 size, each pin on its layer, and an OBS over the whole outline on Metal1 to
 TopMetal1. top_qnet, the net charge of the macro extracted as one cell with its
-wiring, is 5.40 fC at its worst (slow; limit 15 fC, run J).
+wiring, is 4.14 fC at its worst (slow; limit 15 fC, run K).
 
 .. image:: cp_top_layout.png
 
@@ -881,7 +915,7 @@ EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD
 and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
 filter holds the control voltage. The disable and powerup benches hold the mean VCP
 current below 5 nA (section 4). On the 22 pF filter that limit moves VCP by at most
-0.23 V per ms, and the worst figure, 3.18 nA, by 0.14 V per ms, so the time held in
+0.23 V per ms, and the worst figure, 2.55 nA, by 0.12 V per ms, so the time held in
 power-down sets how far the loop must relock. After EN rises the currents settle
 within 1 % in the startup figure of section 4. EN may be held low through a supply
 ramp.
@@ -891,8 +925,9 @@ and drops within 2 ns of EN falling. Until then the PFD stays in reset, a diode 
 VBN keeps the bias from overshooting as it starts, and the buffer's reference input
 is held on 1 pF behind 50 kOhm, so the kick of its input stage reaches VCP slowly
 (design note 23). Taking EN low and high again while the clocks run moves VCP by at
-most 6.72 mV (reenable_peak, slow) and leaves the filter within 0.82 mV of its course
-20 cycles later (reenable_step, fast). The first correction after EN rises comes
+most 7.30 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its course
+20 cycles later (reenable_step, slow). That course drifts by the net charge of each
+cycle only once RDY has risen (design note 34). The first correction after EN rises comes
 with RDY, so a loop relocks from that time.
 
 9.3 Reference current
@@ -959,7 +994,8 @@ These settings reached an operating point at every sign-off corner and at sf and
   ``.options method=gear reltol=1e-4 rshunt=1e12``. The shunt of 1 TOhm from every
   node lets the operating point converge at slow_cold; it draws at most 3.6 pA.
 * Set the filter's two nodes with ``.ic v(vcp)=V v(xdut.xfilter.nz)=V``, V inside the
-  window, and start the transient without uic, so the operating point is solved with
+  window (nz is a labelled net of the drawn filter, so the line holds for the
+  extracted filter too), and start the transient without uic, so the operating point is solved with
   VCP held there.
 * Ramp nothing. The supply, EN, REF and FB can start at their levels, with REF and
   FB low.

@@ -1174,3 +1174,51 @@ course takes a drift step only at the REF edges after RDY rises. The same deck t
 read a step of 0.44, 0.82, 0.44 and 0.05 mV and a peak of 5.99, 7.31, 5.24 and 5.76
 mV (tt, slow, slow_cold, fast; `signoff sim` of the reenable bench, 2026-12-23). A
 test holds a run whose RDY rises 15 cycles after EN to a step of zero.
+
+35 CI cost with every block drawn
+=================================
+
+Run K of the datasheet, the first clean-clone pass with every block drawn, counted
+233.9 CPU-minutes, 223.1 of them in 313 ngspice runs, the longest 6.82 CPU-minutes
+(powerup at the high end), in 37.5 minutes of wall time on 8 cores that the crossings
+record shared with two jobs. Against run I (151.3 CPU-minutes) the costs per group
+of runs are listed below, from the CPU time of each ngspice run that .ci/run logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Run I (CPU-minutes)
+     - Run K (CPU-minutes)
+   * - powerup, both decks, four corners
+     - 28.1
+     - 43.5
+   * - chain, three decks, four corners
+     - 28.5
+     - 39.2
+   * - model bench's whole-macro deck, four corners
+     - 11.7
+     - 17.6
+   * - pfd_qnet, qnet with the drawn pfd alone, four corners (new)
+     - none
+     - 8.0
+   * - pfd_width and its fault, four corners each (new)
+     - none
+     - 5.1
+   * - top_qnet, qnet on the macro cell, four corners (new)
+     - none
+     - 17.4
+   * - filter_network_error and its fault (new)
+     - none
+     - under 0.1
+   * - pfd_pass_gate_rail, which reran qnet at four corners
+     - 11.8
+     - moved to pfd_width
+
+Every whole-macro run got slower with the pfd's 100 extracted devices and the
+filter's wiring in it, by 40 to 55 %, more than the pass-to-pass spread of a fifth.
+The pfd's circuit fault now runs on the pfd's own width row, a 280 ns deck, where it
+reran qnet at four corners, which saves about 9 CPU-minutes. No row's points,
+corners or samples were cut. The pass is about 84 CPU-minutes above the 150 that CI
+aims at; on a 2-core machine it would take about 117 minutes of CI's 120, if both
+cores stay busy. The overrun stands in signoff/pending.

@@ -244,7 +244,7 @@ outside CI. The findings and their covers are below.
        the schematic's.
      - bias_mismatch_sys, buffer_pm_drawn, trim_mismatch_sys, pfd_width,
        filter_network_error; the faults caught by LVS, by pfd_width (the pass gate
-       slip, 86 to 421 ps) and by filter_network_error (the short rppd, 24.9 %)
+       slip, 69 to 369 ps) and by filter_network_error (the short rppd, 24.9 %)
    * - R14
      - Drawing cp_filter stops the chain rows: the chain bench read the free
        filter's charge from @c probes of the schematic capacitors, which an

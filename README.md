@@ -28,11 +28,11 @@ between the two when the current changes branch.
 
 Every figure below comes from one run of `make test`, the command that CI runs
 (pytest, then `signoff run` on each configuration in signoff/), named with its date
-under the table. cp_core, cp_bias, cp_buffer and cp_trim are simulated from their
-extracted layouts in every bench, the trim at code zero, and the PFD and filter
-from their schematics with estimated wire loads, so each circuit figure is marked
-"extracted blocks". Each figure
-is the worst over the corners tt, slow, slow_cold and fast, and over the supply and
+under the table. Every block is drawn, and every bench simulates the blocks from
+their extracted layouts, the trim at code zero, with the wires between the blocks
+taken from the macro's extraction, so each circuit figure is marked "extracted
+blocks". top_qnet simulates the macro extracted as one cell. Each figure is the
+worst over the corners tt, slow, slow_cold and fast, and over the supply and
 temperature points that a row names. The logic rows run once, at no process corner.
 
 | Row | Limit | Figure | Where | From |
@@ -41,13 +41,15 @@ temperature points that a row names. The logic rows run once, at no process corn
 | core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted core |
 | icp_deviation, I_UP or I_DN from its value at VDD/2 | at most 3 % | 0.52 % | fast | extracted blocks |
 | mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -2.07 % to 2.16 % | tt | extracted blocks, mismatch models |
-| qnet, net charge per cycle at zero phase error | at most 15 fC | 2.61 fC | slow | extracted blocks |
-| model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 0.51 fC | slow | model and extracted blocks |
-| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 97.03 fC/ns | tt | extracted blocks |
-| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.73 fC/ns | tt | extracted blocks |
-| chain_gain_lo | at least 95 fC/ns | 95.51 fC/ns | slow_cold | extracted blocks |
-| chain_gain_hi | at most 105 fC/ns | 102.39 fC/ns | slow_cold | extracted blocks |
-| supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 0.887 mA | tt | extracted blocks |
+| qnet, net charge per cycle at zero phase error | at most 15 fC | 3.93 fC | slow | extracted blocks |
+| top_qnet (signoff/cp_top.toml), the same on the macro extracted as one cell | at most 15 fC | 4.14 fC | slow | extracted macro cell |
+| pfd_qnet (signoff/pfd.toml), the same with the drawn pfd alone | at most 15 fC | 3.42 fC | fast | extracted pfd |
+| model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 1.38 fC | fast | model and extracted blocks |
+| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 98.18 fC/ns | tt | extracted blocks |
+| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.00 fC/ns | tt | extracted blocks |
+| chain_gain_lo | at least 95 fC/ns | 96.70 fC/ns | fast | extracted blocks |
+| chain_gain_hi | at most 105 fC/ns | 101.79 fC/ns | slow_cold | extracted blocks |
+| supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 0.895 mA | tt | extracted blocks |
 | buffer_pm, buffer phase margin with the idle branch | at least 55 deg | 63.6 deg | fast | extracted blocks |
 | pfd_bench, failures of the PFD logic view against its reference model | 0 | 0 | none | logic, Icarus |
 | pfd_reset, unknown outputs after reset | 0 | 0 | none | logic, Icarus |
@@ -56,66 +58,72 @@ temperature points that a row names. The logic rows run once, at no process corn
 | pfd_route, routing and DRC violations | 0 | 0 | none | logic, OpenROAD |
 | startup, settling of I_UP and I_DN to 1 % | at most 10 us | 0.99 us | slow | extracted blocks |
 | noise (stretch), output noise current at 1 MHz, from .noise | at most 10 pA/rtHz | 8.17 pA/rtHz | slow | extracted blocks, estimate |
-| disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.82 nA | slow_cold | extracted blocks |
-| disable_supply (own row), supply current with EN low | at most 20 uA | 9.39 uA | fast | extracted blocks |
-| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 3.17 nA | slow_cold | extracted blocks |
-| powerup_supply (own row), supply current after power-up with EN low | at most 20 uA | 9.37 uA | fast | extracted blocks |
+| disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.75 nA | slow_cold | extracted blocks |
+| disable_supply (own row), supply current with EN low | at most 20 uA | 13.3 uA | fast | extracted blocks |
+| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 2.55 nA | slow_cold | extracted blocks |
+| powerup_supply (own row), supply current after power-up with EN low | at most 20 uA | 13.3 uA | fast | extracted blocks |
 | startup_off (own row), source current with EN low | at most 0.1 uA | 0.00051 uA | slow | extracted blocks |
 | startup_vbn_peak (own row), peak of VBN | at most 3.3 V | 1.43 V | slow_cold | extracted blocks |
 | route_error (own row, signoff/cp_core.toml), current error of the drawn source routes | at most 0.2 % | 0.017 % | fast | layout script and extracted core |
 | bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted bias |
 | buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 63.7 deg | fast | extracted buffer |
-| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.78 mV | fast | extracted blocks |
-| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 7.03 mV | slow | extracted blocks |
+| pfd_width (own row, signoff/pfd.toml), UPB low width less DN high width | -40 to 60 ps | 1.9 to 26.3 ps | slow_cold | extracted pfd |
+| filter_network_error (signoff/cp_filter.toml), R, C1 and C2 of the extracted filter against the schematic's | at most 3 % | 0.73 % | fast | extracted filter |
+| reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.83 mV | slow | extracted blocks |
+| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 7.30 mV | slow | extracted blocks |
 | trim_residual (own row), mean +- 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples | within +-0.3 % | -0.133 % to 0.127 % | tt | extracted blocks, mismatch models |
 | trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C | within +-0.6 % | -0.456 % to 0.495 % | tt | extracted blocks, mismatch models |
 | trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held | at most 2 % | 0.86 % | tt | extracted blocks, mismatch models |
 | trim_step (own row), worst departure of a trim step from 0.125 % of ICP | at most 20 % | 4.2 % | slow | extracted blocks |
 | trim_mismatch_sys (signoff/cp_trim.toml), mismatch_sys with the drawn trim alone at code zero | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted trim |
 
-Each drawn block has no DRC error in the kit's KLayout deck, and its layout matches
-its schematic (cp_core in 39 devices and 14 ports, cp_bias in 30 and 9, cp_buffer in
-38 and 8, cp_trim in 86 and 12). All seven planted faults were caught, each a patch
-applied to a copy:
+Each drawn block and the macro cell have no DRC error in the kit's KLayout deck, and
+each layout matches its schematic (pfd in 100 devices and 9 ports, cp_core in 39 and
+14, cp_bias in 30 and 9, cp_buffer in 38 and 8, cp_trim in 86 and 12, cp_filter in 6
+and 2, cp_top in 299 and 13). The macro's LEF passed signoff's lef check (size 429.22
+by 302.29 um, 13 pins, no metal outside a PIN or OBS). All ten planted faults were
+caught, each a patch applied to a copy:
 
 | Fault | Caught by | Figure of the faulty copy |
 |---|---|---|
 | tests/faults/pfd_dn_falling_edge.patch, the logic view's DN flip-flop on the falling FB edge | pfd_bench | 28236 failures |
-| tests/faults/pfd_pass_gate_rail.patch, one pass gate of the pfd's DN driver tied to VDD, which moves the model's UP-DN width difference | qnet | 19.1 to 68.0 fC |
+| tests/faults/pfd_pass_gate_rail.patch, the PMOS of the true-path pass gate in the pfd half on VDD, drawn as the schematic says, which moves the model's UP-DN width difference (signoff/pfd.toml) | pfd_width | 69.3 to 368.5 ps |
 | tests/faults/bias_resistor_short.patch, the cp_bias resistor entered as 9.6 um (signoff/cp_core.toml) | core_mismatch_sys | 6.07 % |
 | tests/faults/gate_stub_via.patch, the cp_core gate stubs drawn without their Via2 (signoff/cp_core.toml) | LVS | layout does not match |
 | tests/faults/bias_resistor_head_via.patch, the inner head of each generator resistor of cp_bias without its Via2 (signoff/cp_bias.toml) | LVS | nx and px unmatched |
 | tests/faults/buffer_tail_link.patch, the tail jumper of the NMOS input quad of cp_buffer left out (signoff/cp_buffer.toml) | LVS | layout does not match |
 | tests/faults/trim_leg_via.patch, the strips of DN leg 2 of cp_trim without their Via2 (signoff/cp_trim.toml) | LVS | nl0, nl1, nl2 and 2 more unmatched |
+| tests/faults/pfd_reset_trunk.patch, the pfd's rstb trunk started at the axis, short of the DN half (signoff/pfd.toml) | LVS | rstb split from the DN half's gates |
+| tests/faults/filter_resistor_short.patch, the filter's rppd drawn 57.75 um long instead of 77 um (signoff/cp_filter.toml) | filter_network_error | 24.9 % |
+| tests/faults/top_filter_tap_via.patch, the Via3 between the macro's VCP strap and the filter left out (signoff/cp_top.toml) | LVS | VCP lacks the filter |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run H
-of the datasheet), 26.6 min of wall time on 8 cores, 180.0 CPU-minutes (175.4 of them
-in 289 ngspice runs), the longest ngspice run 5.86 CPU-minutes. Run I, a later pass
-of the same circuit with every figure the same, took 21.8 min and 151.3 CPU-minutes
-(longest ngspice run 4.29), so the CPU count of a pass moves by up to a fifth between
-passes on this machine. Both are above the 150 CPU-minutes that CI aims at on a
-2-core machine; the trimmed mode adds the trim bench, 9 to 10 CPU-minutes (design
-note 29). The overrun stands in signoff/pending.
-Verdicts: SIGNOFF PASS for walltowall_cp, cp_core, cp_bias, cp_buffer and cp_trim.
+Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run K
+of the datasheet), 37.5 min of wall time on 8 cores shared with the crossings record
+(two jobs), 233.9 CPU-minutes (223.1 of them in 313 ngspice runs), the longest
+ngspice run 6.82 CPU-minutes. That is above the 150 CPU-minutes that CI aims at on a
+2-core machine; drawing the pfd and filter and adding the pfd, cp_filter and cp_top
+configurations cost it (design note 35). The overrun stands in signoff/pending.
+Verdicts: SIGNOFF PASS for walltowall_cp, pfd, cp_core, cp_bias, cp_buffer, cp_trim,
+cp_filter and cp_top.
 
-`signoff/pending` holds one 'tool:' item and the blocks not built yet. The extraction
-gives each antiphase dummy switch, whose drain and source are one net, the whole
-net's diffusion a second time, about 60 fF on each cascode source node that is not
-drawn. Every row is judged on that extraction, which errs on the slow side (design
-note 11). pfd, cp_filter and the macro cell cp_top have their locked limits copied
-but no configuration yet.
+`signoff/pending` holds one 'tool:' item and the CI time. The extraction gives each
+antiphase dummy switch, whose drain and source are one net, the whole net's
+diffusion a second time, about 60 fF on each cascode source node that is not drawn.
+Every row is judged on that extraction, which errs on the slow side (design note 11).
 
-The net charge at zero phase error was centred from 5.3 to 2.61 fC (worst, slow).
-The aim of 2 fC and of a static phase offset of 10 ps at every corner is missed at
-slow and fast after three recorded attempts (design note 22).
+The net charge at zero phase error was centred again after the reset delay became an
+rppd and MIM and the pfd was drawn (design note 30), and reads 3.93 fC at its worst
+(slow). The aim of 2 fC and of a static phase offset of 10 ps at every corner is
+missed at slow and fast after the recorded attempts of design notes 22 and 30.
 
 The crossings of the specification's ranges, the random mismatch at slow and fast
 and the buffer margin over the whole window are recorded outside CI, in
 doc/crossings.rst, doc/mismatch.rst and doc/pm_sweep.rst, each with the command and
-date of its runs. Those three were made on 2026-12-22, before the ready timer of
-design note 23 and the trim, and have not been run again. The reference-range record,
-doc/reference_range.rst, holds mismatch_sys and icp_deviation at 50 to 150 uA of
-IREF; both limits hold from 80 to 150 uA at every corner.
+date of its runs, all made on 2026-12-23 on the present circuit. The reference-range
+record, doc/reference_range.rst, holds mismatch_sys and icp_deviation at 50 to 150 uA
+of IREF; both limits hold from 80 to 150 uA at every corner. It was made before the
+pfd and filter were drawn and was not run again, since its sources bench holds
+neither block.
 
 The trim (datasheet section 9.5) takes the random mismatch of 30 samples at tt from
 -2.07 % to 2.16 % (mean +- 3 sigma) to -0.13 % to 0.13 % at the trim point, 27 C and
