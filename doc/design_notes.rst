@@ -1222,3 +1222,16 @@ reran qnet at four corners, which saves about 9 CPU-minutes. No row's points,
 corners or samples were cut. The pass is about 84 CPU-minutes above the 150 that CI
 aims at; on a 2-core machine it would take about 117 minutes of CI's 120, if both
 cores stay busy. The overrun stands in signoff/pending.
+
+36 Layout builds that race in the kit's PCell library
+=====================================================
+
+A clean-clone pass on 2026-12-23 failed in signoff/pfd.toml because the build of
+the pfd_reset_trunk fault stopped on importing the kit's PCell library:
+FileNotFoundError for /tmp/bondpad_code_pre.py. The library writes each
+preprocessed module under a fixed name in the temporary folder, imports it and
+deletes it, so two layout scripts that start at the same moment, as signoff's fault
+builds do, delete each other's files. An earlier pass of the same commit had passed
+by chance. layout/kit.py now points the temporary folder at a private one while the
+library loads, and removes it afterwards. Every GDS was drawn again and compared
+with the one before, layer by layer, with no shape of difference.

@@ -4,7 +4,9 @@
 
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -88,7 +90,17 @@ class Canvas:
         tech = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
         sys.path.insert(0, tech + "/python")
         sys.path.insert(0, tech + "/python/pycell4klayout-api/source/python")
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit's PCell library writes its preprocessed modules under fixed names
+        # in the temporary folder and deletes them again, so two scripts that start
+        # at once race for the same files. Each gets a folder of its own.
+        private = tempfile.mkdtemp(prefix="sg13g2-pycells-")
+        saved, tempfile.tempdir = tempfile.tempdir, private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
+            shutil.rmtree(private, ignore_errors=True)
 
         self.layout = db.Layout()
         self.layout.dbu = 0.001
