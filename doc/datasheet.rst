@@ -474,6 +474,11 @@ The runs are listed below.
      - ``bash .ci/run`` in a clean clone of the present macro on 2026-12-23, 37.5 min
        on 8 cores shared with the crossings record, 233.9 CPU-minutes; SIGNOFF PASS
        for every configuration
+   * - L
+     - ``PATH=/usr/bin:/bin bash .ci/run`` in a clean clone of the last commit with the
+       locked limits beside it, on 2026-12-23, after the PCell-library fix of design
+       note 36, 27.6 min alone on 8 cores, 199.6 CPU-minutes; SIGNOFF PASS for every
+       configuration, every figure as in run K
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
        fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)

@@ -1221,7 +1221,9 @@ The pfd's circuit fault now runs on the pfd's own width row, a 280 ns deck, wher
 reran qnet at four corners, which saves about 9 CPU-minutes. No row's points,
 corners or samples were cut. The pass is about 84 CPU-minutes above the 150 that CI
 aims at; on a 2-core machine it would take about 117 minutes of CI's 120, if both
-cores stay busy. The overrun stands in signoff/pending.
+cores stay busy. Run L, the same circuit alone on 8 cores, counted 199.6
+CPU-minutes (189.3 in ngspice, longest run 5.66), which puts the spread between
+passes of one circuit at about a sixth again. The overrun stands in signoff/pending.
 
 36 Layout builds that race in the kit's PCell library
 =====================================================

@@ -100,9 +100,12 @@ caught, each a patch applied to a copy:
 Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run K
 of the datasheet), 37.5 min of wall time on 8 cores shared with the crossings record
 (two jobs), 233.9 CPU-minutes (223.1 of them in 313 ngspice runs), the longest
-ngspice run 6.82 CPU-minutes. That is above the 150 CPU-minutes that CI aims at on a
-2-core machine; drawing the pfd and filter and adding the pfd, cp_filter and cp_top
-configurations cost it (design note 35). The overrun stands in signoff/pending.
+ngspice run 6.82 CPU-minutes. Run L, the same pass of the last circuit with
+PATH=/usr/bin:/bin and alone on 8 cores, read every figure the same in 27.6 min and
+199.6 CPU-minutes (longest ngspice run 5.66). Both are above the 150 CPU-minutes that
+CI aims at on a 2-core machine; drawing the pfd and filter and adding the pfd,
+cp_filter and cp_top configurations cost it (design note 35). The overrun stands in
+signoff/pending.
 Verdicts: SIGNOFF PASS for walltowall_cp, pfd, cp_core, cp_bias, cp_buffer, cp_trim,
 cp_filter and cp_top.
 
