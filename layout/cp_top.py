@@ -82,7 +82,6 @@ PINS = {
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
-TEXTS  = {"Metal3": (30, 25), "Metal4": (50, 25)}
 CUTS   = {("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3"}
 
 
@@ -164,8 +163,7 @@ class Straps:
     def pin(self, net, layer, x1, y1, x2, y2):
         box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
         self.pins.setdefault(net, []).append((layer, box))
-        self.canvas.top.shapes(self.canvas.layout.layer(*TEXTS[layer])).insert(
-            db.DText(net, snap(box.center().x), snap(box.center().y)))
+        self.canvas.text(layer, net, box.center().x, box.center().y)
 
 
 # ------------------------------------------------------------------------------

@@ -18,6 +18,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "PolyRes": (128, 0),
     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
+    "Metal4.text": (50, 25),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
