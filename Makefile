@@ -17,10 +17,12 @@ SWEEP_STEP       = 0.1
 RANGE_CURRENTS   = 50 80 100 120 150
 RANGE_CORNERS    = tt slow slow_cold fast
 RECORD_JOBS      = 2
+LOCK_CORNERS     = tt slow slow_cold fast
+LOCK_JOBS        = 6
 RECORD          := PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(RECORD_JOBS)
 
 .PHONY: venv sim bench test pytest signoff clocks plots layout layout-png rtl flow crossings mismatch pm-sweep \
-        reference-range
+        reference-range pll-lock
 
 # Python packages in a virtual environment, so that a distribution's own
 # interpreter, which refuses pip installs, can be the first python3 on PATH
@@ -98,6 +100,13 @@ mismatch: layout
 pm-sweep: layout
 	$(RECORD) --config $(CONFIG) --out build/pm_sweep --doc doc/pm_sweep.rst \
 	  pm-sweep --corners $(SWEEP_CORNERS) --step $(SWEEP_STEP)
+
+# the closed loop from EN rising at each corner, an EN cycle at typical, and one
+# run with the macro extracted; tens of CPU-minutes a run
+pll-lock: layout
+	PYTHONPATH=. $(PYTHON) doc/records.py --jobs $(LOCK_JOBS) --config records/pll_lock.toml \
+	  --out build/pll_lock --doc doc/pll_lock.rst \
+	  pll-lock --corners $(LOCK_CORNERS) --extracted records/pll_lock_extracted.toml
 
 # sources bench at other reference currents (uA), one ngspice run a job
 reference-range: layout

@@ -1237,3 +1237,114 @@ builds do, delete each other's files. An earlier pass of the same commit had pas
 by chance. layout/kit.py now points the temporary folder at a private one while the
 library loads, and removes it afterwards. Every GDS was drawn again and compared
 with the one before, layer by layer, with no shape of difference.
+
+37 VCO range against gain
+=========================
+
+A ring whose whole current comes from a V-to-I cannot give both the range and the
+gain window at the slow corner (review R17), so the vco sums two currents into its
+PMOS diode: 15 uA copied from IREF by a 16/2 and an 8/2 NMOS (a tenth and a
+twentieth of the core's 160/2 replica), and the current of a 16/0.6 NMOS on VCP over
+38 kOhm of rppd. Both mirrors starve five inverters 1:1, and three plain inverters
+square ring1 into CLK. The first cuts were scratch runs of a bench of the same form as
+benches/vco.sp at the four corners:
+
+- The ring mirrored 4:1 from 20 uA ran at 450 to 970 MHz. Each stage is loaded
+  only by the gates of the next, about 10 fF, so the mirrors went to 1:1.
+- With a 4/0.6 control NMOS the gain at slow fell to 88 MHz/V. At 125 C its 1/gm
+  is no longer small against the resistor. The 16/0.6 device brought slow to
+  105 MHz/V.
+- With 20 uA of offset current f(0.5 V) reached 125 to 129 MHz at the 3.0 V
+  corners, where the smaller swing runs the ring faster for the same current. 15 uA
+  holds it to 99 MHz at slow_cold.
+- Switching devices of twice the width halved the frequency, since their gates are
+  most of each stage's load, and the gain fell to 26 to 59 MHz/V.
+- Holding ring1 low with EN low and gating CLK with a NAND gave a partial first CLK
+  pulse 0.3 ns after EN rose. ring1 is now held high, so the first CLK edge is a
+  ring edge.
+
+The gain spread over the sign-off corners is small because high rppd comes with
+3.0 V and low rppd with 3.6 V, and the two nearly cancel (103.7 to 123.4 MHz/V in
+the pll_top runs of note 40). Two scratch runs of mixed corners lie near the
+window's edges: ss, 3.0 V, -40 C with low rppd gave 143.7 MHz/V, and ff, 3.6 V,
+125 C with high rppd gave 88.5 MHz/V. These are not sign-off corners and are not
+rows. Near VCP = VDD the drop across the PMOS diode leaves the control NMOS little
+drain headroom, so the curve flattens there, which also bounds the top frequency
+that the divider must follow (303 to 367 MHz).
+
+38 Divider speed and start
+==========================
+
+The divider is three static master-slave toggle flip-flops in a ripple chain, each
+latch a clocked inverter with a clocked keeper and a NAND with EN, so EN low holds
+every Q low at either CLK level and FB rises after the fourth CLK edge. Scratch runs
+with CLK through two 4/2 inverters found exact division by 8 up to 1.5 GHz at tt,
+0.95 GHz at slow, 1.4 GHz at slow_cold and 2.2 GHz at fast, against the VCO's top of
+303 to 367 MHz, and 40 to 55 uA of supply at 160 MHz. Near each limit the first
+count after EN miscounted before the steady ratio did, because the loop from CK to
+Q through the master's NAND takes about 0.78 ns at tt, more than one period there.
+Counting edges in the deck's control loop took about 15 s a run, so the benches
+count edges from the table in Python, on interpolated crossings: comparing raw
+sample times had counted 9 edges in one FB period and 8 in the next where an FB
+crossing fell on a CLK crossing.
+
+39 Loop step and the model
+==========================
+
+The loop bench starts pll_top, with the macro's schematics, at the VCP of 160 MHz
+that its own vco run gives, both filter capacitors set there by .ic and ring1 kicked
+low. A first run with REF held low finds the first FB edge, and the step run repeats
+it with REF's first edge there, so the loop starts at zero phase error. The first
+runs at typical showed 0.48 ns of error one cycle later. The first comparison from
+the operating point moves about 60 fC that a loop in lock does not move (VCP fell
+by 30 mV and recovered to 3 mV below its start within 30 ns), so the VCO ran 1.5 MHz
+slow for one cycle. That charge is the switch nodes' settling from their DC state,
+which a locked loop never sees. The model is therefore started at the stepped REF
+edge from the transistor loop's own VCP and phase error there, with the divider's
+phase found so that the model's first error, the VCO's speed-up during the UP pulse
+included, equals the transistors'. Started from the divider phase alone, the model
+read 4.74 ns against 5.11 ns in that first cycle.
+
+In the first runs at the four corners the transistor loop followed the model within
+0.10 to 0.34 ns over the 10 cycles (worst at slow), and 6.6 to 10.2 % of the step
+was left after 10 cycles, where the model alone, started in lock at typical, leaves
+8.7 %. The rows hold the departure to 0.5 ns, a tenth of the step, and the residual
+to 20 %. In scratch runs of the model at typical, a VCO gain or pump current 30 %
+away from the corner's moved the trajectory by 0.80 to 1.07 ns, and a loop gain
+30 % low left 19 to 21 % of the step after 10 cycles; a ripple capacitor three
+times as large (36.8 degrees of margin) left 15 %.
+
+The model's VCO table ends at the deck's lowest point, 0.5 V, and the lock from
+0.5 V dips below it in its first cycles when the ring starts above the reference's
+frequency. Below that point the control NMOS is off, so the table holds the lowest
+point's frequency there instead of refusing it.
+
+The vco deck measures each point over 65 ns after 45 ns of settling behind the
+filter's zero resistor and ripple capacitor. A 40 ns window held only two CLK
+periods at fast, where f(0.5 V) is 62.5 MHz, and failed. Its time step is 50 ps:
+runs at 5, 10, 20 and 50 ps agreed within 0.2 % on every frequency and within 0.1
+% on the gain.
+
+40 CI cost of the closed loop
+=============================
+
+The loop's rows are in signoff/pll_top.toml: the vco deck as a bench of its own for
+the vco rows, and one command bench a corner for the model and the step, which runs
+the vco deck again for the model's table, since benches share no results. Scratch
+runs of each part at typical, with the other corners beside them on 8 cores, took:
+the vco deck 1.9 CPU-minutes, of which the bias and core that set IREF as in the
+macro cost 0.6 against a plain diode (which moved f0 by 5 %); the pump's block runs
+1.0; the probe run 0.6; the step run 3.6. The command bench took 5.5 to 8.0
+CPU-minutes a corner, and its longest ngspice run, the step, stays under 4. The vco
+rows were first printed by the command bench alone, which saved the second vco
+deck, but then a planted fault had to run the whole command at four corners.
+
+The first planted fault closed the ring after its fourth stage. It was not counted
+as caught: the even ring latches, the vco deck finds no CLK edge, and the bench
+gives no value, while signoff counts a fault only where a row goes from a value that
+passes to one that fails. The planted fault is now a slip of one net name in the
+control resistor, which leaves a third of it in the source of the control NMOS; the
+ring still runs and vco_gain reads 187 to 315 MHz/V against its 90 to 145. Its runs,
+the vco deck at four corners, cost about 8 CPU-minutes. The closed loop thus adds
+about 45 CPU-minutes to a pass that was already near 200, and ci_cpu_time stays
+open in signoff/pending.

@@ -278,3 +278,67 @@ outside CI. The findings and their covers are below.
        its settled value while the bias starts, and a timer in cp_bias holds the PFD in reset until 0.3 to
        0.9 us after EN rises.
      - reenable_peak and reenable_step, every corner
+
+5 Findings on the closed loop
+=============================
+
+The plan for the main-clock PLL (the macro closed with a ring VCO and a divider by
+8, REF at 20 MHz, CLK at 160 MHz) was reviewed in the same way before the VCO and
+divider were designed. The table below keeps each finding with its fix and the row
+or run that shows it. The rows are those of signoff/pll_top.toml, and the runs are
+the lock record, doc/pll_lock.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - Range against gain: a pure V-to-I ring has Kv at 160 MHz of about
+       160 MHz/(V160 - VGS). At 3.0 V on the slow corner VGS is about 1.05 V, so a
+       gain of at most 120 MHz/V gives only 182 to 207 MHz at VDD-0.5 V.
+     - the range and gain targets cannot both hold
+     - A constant 15 uA mirrored from IREF runs the ring at 63 to 99 MHz with the
+       control NMOS off, and the control current (VCP - VGS)/38 kOhm adds about
+       110 MHz/V on top (design note 37).
+     - vco_f_low, vco_f_high, vco_gain and vco_lock_window, every corner
+   * - R18
+     - VCO outrunning the divider: the first comparison after EN can be an UP pulse
+       of nearly 50 ns, which lifts VCP by about 1.1 V. A divider that drops edges
+       then makes FB slow and VCP runs to the rail.
+     - false lock at the rail
+     - The divider's static toggle flip-flops divide by exactly 8 up to 0.95 GHz
+       at slow and 1.4 GHz or more at the other corners, against the VCO's top of
+       303 to 367 MHz with VCP at VDD (design note 38). The lock record starts one
+       run at each corner from VCP at VDD-0.2 V.
+     - divider_ratio with VCP at VDD, every corner; the lock record from VDD-0.2 V
+   * - R19
+     - No lock in CI: with the transistor loop only in a make target, CI would show
+       at no corner that the loop locks or that the model follows it.
+     - the loop's function unproven where the sign-off runs
+     - A command bench starts pll_top, with the macro's schematics, in lock at the
+       VCP of 160 MHz from its own vco run, steps REF 5 ns ahead and follows 10
+       cycles against the model started from the same state (design note 39).
+     - loop_step_settle and loop_step_model, every corner
+   * - R20
+     - Phase margin at nominal filter values only: with rppd and cap_cmim 10 % low,
+       60 MHz/V gives 42.6 degrees; with both 10 % high, 120 MHz/V crosses over at
+       2.52 MHz.
+     - PM below target at the filter's corners
+     - The gain window is 90 to 145 MHz/V, the model takes the corner's fitted R,
+       C1 and C2, the pump's currents at lock and the vco run's gain, and the VCP pin
+       carries only 5 fF of estimated wire in every loop bench.
+     - pll_model_pm and pll_model_crossover, every corner
+   * - R21
+     - CI budget: the loop adds at least 12 runs over four corners to a pass already
+       over 150 CPU-minutes.
+     - pushes CI towards the 2-core limit
+     - The vco deck runs once a corner for all the vco rows, and one command a
+       corner runs the model's own vco deck, the pump's block runs and one short
+       transistor step; the planted fault runs the vco deck alone. The costs are in
+       design note 40.
+     - the CPU time that .ci/run prints; ci_cpu_time in signoff/pending

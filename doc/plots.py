@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
 # plots.py : datasheet curves from the last signoff run
 # ------------------------------------------------------------------------------
-"""Draw the datasheet's curves in doc/ from build/signoff/walltowall_cp/spec.
+"""Draw the datasheet's curves in doc/ from build/signoff/walltowall_cp/spec and,
+for the closed loop, build/signoff/pll_top/spec.
 
 Run `make plots` after `make test`; the figures are those of that run.
 """
@@ -19,6 +20,7 @@ from walltowall.post import chain_runs  # noqa: E402
 from walltowall.waveform import read_table  # noqa: E402
 
 RUN = Path("build/signoff/walltowall_cp/spec")
+LOOP_RUN = Path("build/signoff/pll_top/spec")
 OUT = Path("doc")
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 
@@ -101,8 +103,33 @@ def model():
     figure.savefig(OUT / "model.png", dpi=80)
 
 
+def loop():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for corner in CORNERS:
+        record = json.loads((LOOP_RUN / "loop" / corner / "loop.json").read_text())
+        line, = axes[0].plot(record["vcp_v"], record["f_mhz"], "o-", ms=3, label=corner)
+        step = record["step"]
+        skipped = len(step["error_ns"]) - len(step["model_ns"])
+        cycles = np.arange(len(step["error_ns"])) - skipped
+        axes[1].plot(cycles, step["error_ns"], "x--", ms=5, color=line.get_color(),
+                     label=f"{corner} transistors")
+        axes[1].plot(cycles[skipped:], step["model_ns"], "o-", ms=3, color=line.get_color(),
+                     label=f"{corner} model")
+    axes[0].axhline(160, color="grey", lw=0.8)
+    axes[0].set(xlabel="VCP (V)", ylabel="CLK (MHz)", title="VCO with its divider")
+    axes[1].set(xlabel="REF cycle after the step", ylabel="phase error (ns)",
+                title="5 ns REF step from lock")
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=6, ncol=2)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "pll.png", dpi=80)
+
+
 if __name__ == "__main__":
     sources()
     chain()
     charge()
     model()
+    loop()

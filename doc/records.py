@@ -827,6 +827,130 @@ def reference_range_document(runs, config, currents, corners, date):
     return "\n".join(lines).rstrip() + "\n"
 
 # ------------------------------------------------------------------------------
+# Lock of the closed loop
+# ------------------------------------------------------------------------------
+
+LOCK_STARTS = {
+    "lock_low":  "EN rising, VCP at 0.5 V",
+    "lock_high": "EN rising, VCP at VDD-0.2 V",
+    "relock":    "EN low for 2 us in lock, then high",
+}
+LOCK_AGREEMENT_PCT = 20
+VCP_AGREEMENT_MV = 10
+
+
+def figures_of(run):
+    return {figure.name: figure.value for figure in (run.output.figures if run.output else [])}
+
+
+def lock_entry(run, label):
+    values = figures_of(run)
+
+    def shown(name, scale=1.0, digits=3):
+        return f"{values[name] * scale:.{digits}g}" if name in values else "none"
+
+    if run.failures:
+        result = "failed"
+    elif values.get("locked") != 1.0:
+        result = "not locked"
+    else:
+        agrees = (abs(values["lock_model_pct"]) <= LOCK_AGREEMENT_PCT
+                  and abs(values["vcp_model_mv"]) <= VCP_AGREEMENT_MV)
+        result = "locked, model agrees" if agrees else "locked, model differs"
+    return [label, run.corner, shown("ready_us"), shown("lock_us"), shown("model_lock_us"),
+            shown("lock_model_pct", digits=2), shown("vcp_v", digits=4),
+            shown("vcp_model_mv", digits=2), shown("offset_ps", digits=2),
+            shown("ripple_mv", digits=2), shown("clk_mhz", digits=5), shown("duty_pct"),
+            shown("idd_ma"), shown("largest_error_ns"), result]
+
+
+LOCK_HEADER = ["Run", "Corner", "RDY (us)", "Lock (us)", "Model (us)", "Lock vs model (%)",
+               "VCP (V)", "VCP vs model (mV)", "Offset (ps)", "Ripple (mV pp)", "CLK (MHz)",
+               "Duty (%)", "Supply (mA)", "Largest error (ns)", "Result"]
+
+
+def pll_lock_document(runs, extracted, config, corners, date):
+    lines = banner("pll_lock.rst", "lock runs of the closed loop")
+    lines += generated("pll-lock", date)
+    lines += title("Lock of the 160 MHz main-clock PLL")
+    lines += paragraph(
+        "pll_top was run on transistors from EN rising with REF at 20 MHz, once with",
+        "both filter capacitors at 0.5 V and once at VDD-0.2 V, at each sign-off corner,",
+        "and once at typical with EN taken low for 2 us in lock and high again. These",
+        "runs hold the macro's schematics with the wires between its blocks. One more",
+        "run at typical holds every block of the macro extracted from its layout. All",
+        f"were made on {date} by the commands listed in section 4.")
+    lines += paragraph(
+        "A run is locked from the first REF edge after which every cycle has its phase",
+        "error within 1 ns and VCP, sampled at the REF edge, within 5 mV of its value at",
+        "the last cycle, for at least 20 cycles to the end of the run. Its length is",
+        "counted in REF cycles before it starts: 1 us for RDY, one and a half times the",
+        "model's lock time from the same start, and the 20 cycles. Lock times count from",
+        "EN rising. Offset, ripple, CLK, duty and supply are taken over the last 10",
+        "cycles; the supply holds the macro, the vco and the divider, without the",
+        "reference current.")
+    lines += paragraph(
+        "The model's trajectory starts where RDY releases the detector, with the VCP,",
+        "divider phase and next REF edge of the transistor run at that moment, and is",
+        "run with the vco table, the pump's block runs and the filter fitted at the",
+        f"same corner. It agrees where the lock times differ by at most "
+        f"{LOCK_AGREEMENT_PCT} % and",
+        f"VCP in lock by at most {VCP_AGREEMENT_MV} mV.")
+
+    lines += heading("1 Corners")
+    lines += paragraph("The corners are those of the sign-off configuration.")
+    lines += list_table(CORNER_HEADER, corner_rows(config["corner"], corners),
+                        [14, 8, 10, 14, 10, 10])
+
+    lines += heading("2 Runs on the macro's schematics")
+    lines += paragraph("The runs on the macro's schematics gave the figures below.")
+    lines += list_table(LOCK_HEADER, [lock_entry(run, LOCK_STARTS[run.bench]) for run in runs],
+                        [12, 8, 5, 5, 5, 5, 5, 5, 5, 5, 6, 5, 5, 5, 10])
+
+    lines += heading("3 Run with the macro extracted")
+    lines += paragraph("The run with every block of the macro extracted gave the figures "
+                       "below, beside the run on the schematics at the same corner.")
+    same = [run for run in runs if run.bench == extracted.bench and run.corner == extracted.corner]
+    rows = [lock_entry(extracted, "extracted, " + LOCK_STARTS[extracted.bench])]
+    rows += [lock_entry(run, "schematics, " + LOCK_STARTS[run.bench]) for run in same]
+    lines += list_table(LOCK_HEADER, rows, [12, 8, 5, 5, 5, 5, 5, 5, 5, 5, 6, 5, 5, 5, 10])
+
+    lines += heading("4 Commands")
+    lines += paragraph("Each run is listed with its command, its exit status and its",
+                       "wall time; the failures are given as the run reported them.")
+    table = []
+    for run in [*runs, extracted]:
+        failure = "; ".join(run.failures) if run.failures else "none"
+        table.append([literal(run.shown()), run.corner, str(run.returncode),
+                      f"{run.seconds / 60:.0f} min", failure])
+    lines += list_table(["Command", "Corner", "Exit", "Wall time", "Failures"], table,
+                        [44, 8, 5, 8, 30])
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def pll_lock_main(options):
+    config = load_config(options.config)
+    out = Path(options.out)
+    runs = [Run(bench, corner,
+                sim_command(options.config, bench, corner, out / bench / corner, cores=1),
+                out / f"{bench}.{corner}.log")
+            for bench in ("lock_low", "lock_high") for corner in options.corners]
+    runs.append(Run("relock", "tt",
+                    sim_command(options.config, "relock", "tt", out / "relock" / "tt", cores=1),
+                    out / "relock.tt.log"))
+    extracted = Run("lock_low", "tt",
+                    sim_command(options.extracted, "lock_low", "tt", out / "extracted",
+                                cores=1),
+                    out / "lock_low.tt.extracted.log")
+    date = today()
+    # the extracted run is by far the longest, so it starts first
+    finished = execute_all([extracted, *runs], options.jobs)
+    write(options.doc, pll_lock_document(finished[1:], finished[0], config,
+                                         options.corners, date))
+    return failed(finished)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -943,6 +1067,10 @@ def parse(argv):
     sweep = commands.add_parser("pm-sweep")
     sweep.add_argument("--corners", nargs="+", required=True)
     sweep.add_argument("--step", type=float, default=0.1, help="VCP step in V")
+    lock = commands.add_parser("pll-lock")
+    lock.add_argument("--corners", nargs="+", required=True)
+    lock.add_argument("--extracted", required=True,
+                      help="configuration of the run with the macro extracted")
     ranged = commands.add_parser("reference-range")
     ranged.add_argument("--currents", nargs="+", type=float, required=True,
                         help="IREF in uA")
@@ -954,7 +1082,8 @@ def parse(argv):
 def main(argv=None):
     options = parse(argv)
     records = {"crossings": crossings_main, "mismatch": mismatch_main,
-               "pm-sweep": pm_sweep_main, "reference-range": reference_range_main}
+               "pm-sweep": pm_sweep_main, "reference-range": reference_range_main,
+               "pll-lock": pll_lock_main}
     try:
         return records[options.record](options)
     except (ParseError, OSError, tomllib.TOMLDecodeError) as error:

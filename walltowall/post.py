@@ -9,6 +9,7 @@ from pathlib import Path
 
 from walltowall import figures
 from walltowall.model import LoopFilter
+from walltowall.vco import read_points, vco_figures
 from walltowall.waveform import DataError, read_table
 
 
@@ -52,6 +53,14 @@ def required(directory, name):
     if not path.is_file():
         raise DataError(f"{path}: file not found")
     return path
+
+
+def corner_vdd(options):
+    text = options.vdd or os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise DataError(f"supply '{text}' unknown: give --vdd or set SIGNOFF_VDD") from None
 
 
 def started_as_set(path):
@@ -143,6 +152,11 @@ def reenable(directory, options):
     return figures.reenable_figures(*load(path, ["ref", "en", "rdy", "vcp", "nz"]), label=str(path))
 
 
+def vco(directory, options):
+    vdd = corner_vdd(options)
+    return vco_figures(read_points(required(directory, "vco.dat"), vdd), vdd)
+
+
 def routes(directory, options):
     path = required(directory, "routes.dat")
     _, iup, vbp, idn, vbn = load(path, ["iup", "vbp", "idn", "vbn"])
@@ -160,6 +174,7 @@ BENCHES = {
     "powerup": powerup,
     "reenable": reenable,
     "routes":  routes,
+    "vco":     vco,
 }
 
 
@@ -181,6 +196,7 @@ def parse(argv):
                         help="startup: expected bias current in A")
     parser.add_argument("--routes", default="build/gds/cp_core_routes.txt",
                         help="routes: source-route resistances from the layout script")
+    parser.add_argument("--vdd", help="vco: supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--tolerance", type=float, default=0.1,
                         help="startup: relative tolerance of the bias current")
     return parser.parse_args(argv)
