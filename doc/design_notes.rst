@@ -1314,10 +1314,11 @@ away from the corner's moved the trajectory by 0.80 to 1.07 ns, and a loop gain
 30 % low left 19 to 21 % of the step after 10 cycles; a ripple capacitor three
 times as large (36.8 degrees of margin) left 15 %.
 
-The model's VCO table ends at the deck's lowest point, 0.5 V, and the lock from
-0.5 V dips below it in its first cycles when the ring starts above the reference's
-frequency. Below that point the control NMOS is off, so the table holds the lowest
-point's frequency there instead of refusing it.
+The model's VCO table ends at the deck's lowest point, 0.5 V, and at its top point,
+the measured mean of the VDD window, 12 mV below the rail at tt. A lock from 0.5 V
+can dip below the first in its first cycles, and one from VDD-0.2 V can reach the
+rail. The table holds the end points' frequencies beyond them instead of refusing
+them: below 0.5 V the control NMOS is off, and the curve is flat near VDD.
 
 The vco deck measures each point over 65 ns after 45 ns of settling behind the
 filter's zero resistor and ripple capacitor. A 40 ns window held only two CLK

@@ -127,3 +127,14 @@ def test_step_that_follows_the_model_departs_by_nothing():
     figures, _ = loop_bench.step_figures(edges, errors, lock, pll)
     assert figures["model_departure_ns"] < 0.02
     assert figures["residual_pct"] < 30
+
+
+def test_clamped_table_holds_its_end_points():
+    vcp = np.linspace(0.5, VDD - 0.01, 8)
+    clamped = VcoTable.table(vcp, line(vcp), clamp=True)
+    assert clamped.frequency(0.1) == pytest.approx(line(0.5))
+    assert clamped.frequency(VDD) == pytest.approx(line(VDD - 0.01))
+    assert clamped.lookup()(0.2) == pytest.approx(line(0.5))
+    assert clamped.lookup()(VDD) == pytest.approx(line(VDD - 0.01))
+    with pytest.raises(DataError):
+        VcoTable.table(vcp, line(vcp)).frequency(VDD)

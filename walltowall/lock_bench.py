@@ -12,7 +12,7 @@ import numpy as np
 
 from walltowall import model_bench, post
 from walltowall.decks import SettingsError, check_end, corner_settings, simulate
-from walltowall.loop import DIVIDE, LOCK_ERROR, LOCK_VCP, lock_time
+from walltowall.loop import DIVIDE, LOCK_ERROR, LOCK_VCP, lock_time, ripple_spur
 from walltowall.loop_bench import DECKS as LOOP_DECKS, PERIOD, loop_model
 from walltowall.vco import LOCK_FREQUENCY, read_points, table
 from walltowall.waveform import DataError, crossings, mean_over, read_table, rising_edges
@@ -32,6 +32,7 @@ BUDGET = 1.5                     # the run covers this many times the model's lo
 DISABLED = 2e-6
 LAST = 10                        # cycles in lock over which the figures are taken
 MODEL_CYCLES = 400
+SPUR_SAMPLES = 1000
 COLUMNS = ["ref", "fb", "vcp", "clk", "en", "rdy", "idd"]
 
 
@@ -68,8 +69,8 @@ class Run:
         return cls(trajectory.time, trajectory.error, trajectory.vcp)
 
 
-def in_lock(time, table, ref, vdd, label):
-    """Offset, ripple, CLK and supply over the last cycles of a locked run."""
+def in_lock(time, table, ref, vdd, gain, label):
+    """Ripple, spur, CLK and supply over the last cycles of a locked run."""
     start, end = ref[-LAST - 1], ref[-1]
     inside = (time >= start) & (time <= end)
     clk_time, clk = time[inside], table["clk"][inside]
@@ -82,7 +83,10 @@ def in_lock(time, table, ref, vdd, label):
         raise DataError(f"{label}: CLK edges do not alternate in lock")
     period = np.diff(rising)
     last = (time >= ref[-2]) & (time <= ref[-1])
+    cycle = np.interp(np.linspace(ref[-2], ref[-1], SPUR_SAMPLES, endpoint=False),
+                      time, table["vcp"])
     return {
+        "spur_dbc":   ripple_spur(cycle, gain, 1 / PERIOD),
         "clk_mhz":    (rising.size - 1) / (rising[-1] - rising[0]) / MEGA,
         "duty_pct":   100 * float(np.mean((high - rising[:-1]) / period)),
         "ripple_mv":  float(np.ptp(table["vcp"][last])) * MILLI,
@@ -145,7 +149,7 @@ def lock_figures(time, table, start, vdd, pll, label):
         "ready_us":      (ready - start) * MICRO,
         "locked":        float(locked is not None),
         "model_lock_us": (ready - start + model_locked) * MICRO,
-        "largest_error_ns": float(np.max(np.abs(error))) * NANO,
+        "largest_error_ns": float(np.max(np.abs(error[ref > ready]))) * NANO,
     }
     model_run.time = model_run.time + ready
     if locked is None:
@@ -156,7 +160,7 @@ def lock_figures(time, table, start, vdd, pll, label):
     results["model_vcp_v"] = float(model_run.vcp[-1])
     results["vcp_model_mv"] = (results["vcp_v"] - results["model_vcp_v"]) * MILLI
     results["lock_model_pct"] = 100 * (results["lock_us"] / results["model_lock_us"] - 1)
-    results.update(in_lock(time, table, ref, vdd, label))
+    results.update(in_lock(time, table, ref, vdd, pll.vco.gain(LOCK_FREQUENCY), label))
     return results, run, model_run
 
 
@@ -199,8 +203,10 @@ def main(argv=None):
         results, run, model_run = lock_figures(time, data, first, vdd, pll, str(path))
         results["cycles"] = float(count)
         if options.start == "relock":
-            before = (time > parameters["off"] - LAST * PERIOD) & (time < parameters["off"])
-            results["held_vcp_mv"] = float(np.ptp(data["vcp"][before])) * MILLI
+            # VCP as the detector takes over again, against its value as EN fell
+            ready = ready_time(time, data, first, vdd, str(path))
+            held = np.interp([parameters["off"], ready], time, data["vcp"])
+            results["held_drift_mv"] = float(held[1] - held[0]) * MILLI
     except SettingsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

@@ -28,27 +28,27 @@ RAILS       = (0.0, 3.3)
 class VcoTable:
     """Measured VCO frequency (Hz) over VCP (V), linear between the points.
 
-    With floor set, the frequency below the lowest point is held at that
-    point's, as it is where the control current is off and the ring runs on its
-    offset current alone.
+    With clamp set, the frequency beyond the end points is held at theirs: below
+    the lowest the control current is off and the ring runs on its offset current
+    alone, and the highest lies within tens of mV of the rail.
     """
     vcp: np.ndarray
     hz: np.ndarray
-    floor: bool = False
+    clamp: bool = False
 
     @classmethod
-    def table(cls, vcp, hz, floor=False):
+    def table(cls, vcp, hz, clamp=False):
         vcp, (hz,) = window_table(vcp, (hz,), "vco")
         if np.any(hz <= 0):
             raise DataError("vco: frequencies must be positive")
         if np.any(np.diff(hz) <= 0):
             raise DataError("vco: frequency must rise with VCP at every point, "
                             "a table that falls or stays flat has no positive gain")
-        return cls(vcp, hz, floor)
+        return cls(vcp, hz, clamp)
 
     def frequency(self, vcp):
-        if self.floor:
-            vcp = np.maximum(vcp, self.vcp[0])
+        if self.clamp:
+            vcp = np.clip(vcp, self.vcp[0], self.vcp[-1])
         return interpolate(vcp, self.vcp, self.hz, "vco")
 
     def vcp_for(self, frequency):
@@ -78,11 +78,13 @@ class VcoTable:
         slopes = (np.diff(self.hz) / np.diff(self.vcp)).tolist()
         low, high = points[0], points[-1]
 
-        floor = self.floor
+        clamp = self.clamp
 
         def frequency(vcp):
-            if floor and vcp < low:
+            if clamp and vcp < low:
                 return values[0]
+            if clamp and vcp > high:
+                return values[-1]
             if not (low - 1e-9 <= vcp <= high + 1e-9):
                 raise DataError(f"vco: VCP {vcp:.4f} V lies outside the table, "
                                 f"{low:.4f} to {high:.4f} V")
@@ -105,7 +107,7 @@ class SampledLoop:
     G(s) = ICP * Z(s) * Kv / (N s), with Kv in Hz/V and phase error in s, and its
     impulse response g(t) is sampled at the REF edges, so the open loop is the
     impulse-invariant transform L(z) = T * sum g(nT) z^-n, read on z = exp(jwT).
-    The continuous G(jw) reads 3 to 10 degrees more margin and is not used.
+    The continuous G(jw) reads up to 10 degrees more margin and is not used.
     """
     pump_gain: float          # A
     loop_filter: LoopFilter

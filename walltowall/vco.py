@@ -96,10 +96,11 @@ def read_points(path, vdd):
 # ------------------------------------------------------------------------------
 
 def table(points):
-    """The model's table of the run; below 0.5 V the control NMOS is off, so the
-    frequency is held at the lowest point's."""
+    """The model's table of the run, held at its end points beyond them: below
+    0.5 V the control NMOS is off, and the top point lies within tens of mV of
+    VDD."""
     return VcoTable.table([point.vcp for point in points], [point.frequency for point in points],
-                          floor=True)
+                          clamp=True)
 
 
 def bracket(points, frequency):
