@@ -162,7 +162,7 @@ packages that the project uses, runs `make test`, and prints the CPU time of the
 pass and of its longest ngspice runs. Icarus, Yosys and the OpenROAD flow of the kit
 (`$FLOW_HOME`) are needed for the logic rows.
 
-Four records are made by hand, outside CI, and each rewrites its document in doc/
+Five records are made by hand, outside CI, and each rewrites its document in doc/
 with the date and command of every run. A run that fails is recorded as failed and
 makes the target exit non-zero.
 
@@ -172,14 +172,15 @@ makes the target exit non-zero.
 | make mismatch | the 30-sample sources run at tt, slow and fast | doc/mismatch.rst |
 | make pm-sweep | pm from 0.5 V to VDD-0.5 V in 0.1 V steps at slow_cold and fast, and at its own points | doc/pm_sweep.rst |
 | make reference-range | the sources bench at IREF of 50, 80, 100, 120 and 150 uA at the four corners | doc/reference_range.rst |
+| make pll-lock | pll_top from EN rising with VCP at 0.5 V and at VDD-0.2 V at the four corners, an EN cycle in lock at tt, and one run at tt with the macro's blocks extracted, each against the loop model | doc/pll_lock.rst |
 
 ## 3 Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | the blocks, cp_top, and the wires between the blocks that the macro's extraction gives (`cp_top_wires.spice`) |
-| benches/ | one ngspice deck a bench (chain and powerup have one deck a macro), the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, and in `benches/model/` the block runs of the model |
-| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), the trim search and its code choice (`trim_bench.py`, `trim.py`), and the deck runner they use (`decks.py`) |
+| spice/ | the blocks, cp_top, the wires between the blocks that the macro's extraction gives (`cp_top_wires.spice`), and the main-clock PLL's vco, divider and top level pll_top |
+| benches/ | one ngspice deck a bench (chain and powerup have one deck a macro), the bench fixture, `clocks.py`, which writes `chain_clocks.spice`, in `benches/model/` the block runs of the model, and the PLL's vco, loop-step and lock decks |
+| walltowall/ | the measurement scripts that turn the benches' tables into figures, the macro's model (`model.py`), the model bench (`model_bench.py`), the bench that runs the single-macro decks of chain and powerup at once (`split_bench.py`), the trim search and its code choice (`trim_bench.py`, `trim.py`), the PLL's vco figures (`vco.py`), loop model (`loop.py`), loop bench (`loop_bench.py`) and lock runs (`lock_bench.py`), and the deck runner they use (`decks.py`) |
 | rtl/ | the PFD logic view in SystemVerilog |
 | tb/ | the self-checking Icarus bench and the reset test of the logic view |
 | flow/ | the stock-flow settings and script for the logic view, and the slack and violation reader |
@@ -187,4 +188,5 @@ makes the target exit non-zero.
 | tests/ | pytest tests of the measurement scripts, the model, the layout script's arithmetic and the record reader, their small input tables in `tests/cases/`, and the planted faults in `tests/faults/` |
 | signoff/ | the configurations, the locked limits and the list of open items (`signoff/pending`) |
 | crossings/ | the configuration of the crossing corners, which includes the sign-off one |
+| records/ | the configurations of the PLL's lock record, one on the macro's schematics that includes signoff/pll_top.toml and one with the macro's blocks extracted |
 | doc/ | the datasheet, the design review table, the design notes, the plots with their generator `plots.py`, and the generated records with their generator `records.py` |
