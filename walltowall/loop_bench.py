@@ -214,6 +214,8 @@ def main(argv=None):
             edges, errors, stepped = step_run(directory, header, netlist, vlock, first)
             step, model = step_figures(edges, errors, stepped, pll)
             results.update({f"step_{name}": value for name, value in step.items()})
+            results.update({f"step_cycle{index}_ns": value * NANO
+                            for index, value in enumerate(errors[STEP_EDGE:])})
             record["step"] = {"time_ns": (edges * NANO).tolist(),
                               "error_ns": (errors * NANO).tolist(),
                               "model_ns": (model * NANO).tolist()}
