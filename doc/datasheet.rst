@@ -1217,3 +1217,220 @@ simulated window at 3.3 V was 0.4 V to 2.5 V with 3.84 % of current mismatch (Ta
      - 0.4 V to 2.5 V at 3.3 V
      - 0.5 V to VDD-0.5 V at 3.0 V, 125 C and the slow process
      - the wide-swing bias keeps the hv threshold (0.6 to 0.75 V) out of the headroom
+
+11 Main-clock PLL
+=================
+
+The macro closes the detector's main-clock PLL, the specification's later work.
+pll_top holds cp_top, a ring VCO (vco) and a divider by 8 (divider) on the same
+supply and sg13_hv devices. REF is 20 MHz and CLK, the counter clock of the
+column-parallel converters, is 160 MHz. The loop filter is the macro's own. The vco
+and divider are schematics, not yet drawn, and pll_top carries estimated wire loads
+on CLK (10 fF), FB (50 fF), VCP (5 fF) and IREF (50 fF), so the rows of this section
+stand on the schematics of the vco and divider (signoff/pending lists their layouts
+and the jitter budget).
+
+::
+
+    REF ──► cp_top ──────────── VCP ──┬──────────► VCP (test only, unloaded)
+    EN  ──►   │ FB ◄───┐              │
+    IREF ─►───┼─ IREF ─┼──► vco ◄─────┘
+              │        │     │ CLK
+              │        └─ divider ◄──┴──────────► CLK (160 MHz)
+
+11.1 Pins
+---------
+
+pll_top has the pins below. The trim pins are those of the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - REF
+     - in
+     - 20 MHz CMOS reference clock
+   * - EN
+     - in
+     - high enables the macro, the vco and the divider; low stops the ring with CLK
+       low, holds the divider in reset with FB low, and leaves VCP high-impedance
+   * - IREF
+     - in
+     - 100 uA reference current into the macro; the vco copies 15 uA from it
+   * - TRIM0 to TRIM4, TSIGN
+     - in
+     - static trim code of the macro (section 9.5)
+   * - CLK
+     - out
+     - 160 MHz CMOS main clock in lock
+   * - VCP
+     - analog
+     - control voltage, for test only; it must stay unloaded, since 1 pF on it costs
+       about 3.5 degrees of phase margin
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+
+11.2 VCO and divider
+--------------------
+
+The vco sums 15 uA copied from IREF and the current of a 16/0.6 NMOS on VCP over
+38 kOhm of rppd into a PMOS diode, so f = f0 + Kv (VCP - VGS). A PMOS and an NMOS
+mirror starve five inverters 1:1, and three inverters square the ring into CLK.
+EN low pulls both mirror gates off, opens the control resistor and holds one ring
+node high, so CLK rests low and no current flows. The divider is three static
+master-slave toggle flip-flops in a ripple chain, held in reset while EN is low.
+The vco bench (benches/vco.sp) holds VCP from a source behind the filter's zero
+resistor and ripple capacitor at 0.5 V, 0.9 to 2.1 V, VDD-0.5 V and VDD, with the
+divider on CLK and the pfd's FB input on the divider, and IREF from the macro's own
+bias and core. The table gives its figures at each corner (run M).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - vco_f_low, CLK at VCP = 0.5 V (MHz)
+     - at most 110
+     - 76.6
+     - 97.3
+     - 99.4
+     - 62.5
+   * - vco_f_high, CLK at VCP = VDD-0.5 V (MHz)
+     - at least 220
+     - 316.8
+     - 282.6
+     - 314.4
+     - 326.9
+   * - CLK at VCP = VDD (MHz)
+     - none
+     - 348.7
+     - 302.6
+     - 349.0
+     - 367.3
+   * - VCP at 160 MHz (V)
+     - 0.8 to VDD-0.8
+     - 1.412
+     - 1.203
+     - 1.217
+     - 1.628
+   * - vco_gain at 160 MHz (MHz/V)
+     - 90 to 145
+     - 111.8
+     - 103.7
+     - 123.4
+     - 107.0
+   * - vco_duty, CLK duty at 160 MHz (%)
+     - 45 to 55
+     - 49.1
+     - 49.5
+     - 48.5
+     - 48.9
+   * - vco_supply, vco and divider at 160 MHz (mA)
+     - at most 0.6 at tt
+     - 0.202
+     - 0.164
+     - 0.163
+     - 0.256
+   * - divider_ratio with VCP at VDD
+     - exactly 8
+     - 8
+     - 8
+     - 8
+     - 8
+
+The curves of the vco at the four corners and the loop's phase step are plotted
+below (run M).
+
+.. image:: pll.png
+
+11.3 Loop
+---------
+
+The loop bench (walltowall/loop_bench.py) runs, at each corner, the vco deck for the
+model's frequency table, the pump's block runs of section 5 with the filter fitted
+by AC, and the loop model (walltowall/loop.py). The model samples the loop once a
+reference period (impulse-invariant), which at gains of 100 to 120 MHz/V gives 5 to 7
+degrees less margin than the continuous loop, and runs the lock cycle by cycle with the tristate detector,
+the filter solved exactly between events and the VCO's phase integrated over the
+table. The bench then starts pll_top, with the macro's schematics, in lock at the
+VCP of 160 MHz, steps REF 5 ns ahead and follows 10 cycles against the model
+started from the same VCP and phase error (design note 39). The table gives the
+figures of run M.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - pll_model_pm, phase margin (deg)
+     - at least 45
+     - 49.3
+     - 50.5
+     - 49.1
+     - 46.9
+   * - pll_model_crossover (MHz)
+     - at most 2.6
+     - 2.25
+     - 2.23
+     - 2.57
+     - 2.05
+   * - pll_model_lock_low, model's lock from VCP = 0.5 V, detector free at EN (us)
+     - at most 5
+     - 0.88
+     - 0.58
+     - 0.73
+     - 0.98
+   * - pll_model_lock_high, the same from VDD-0.2 V (us)
+     - at most 5
+     - 0.93
+     - 1.28
+     - 1.33
+     - 1.38
+   * - static phase offset, model (ps)
+     - none
+     - -40
+     - -57
+     - -46
+     - -26
+   * - VCP ripple in lock, model (mV pp)
+     - none
+     - 2.1
+     - 2.7
+     - 2.2
+     - 1.5
+   * - reference spur, model (dBc)
+     - none
+     - -73.8
+     - -68.6
+     - -72.0
+     - -80.1
+   * - loop_step_settle, error left after 10 cycles of a 5 ns step (%)
+     - at most 20
+     - 7.9
+     - 9.4
+     - 6.6
+     - 10.2
+   * - loop_step_model, transistors against the model over the 10 cycles (ns)
+     - at most 0.5
+     - 0.10
+     - 0.34
+     - 0.12
+     - 0.12
+
+The crossover at slow_cold, 2.57 MHz, lies close to its limit: the gain there is the
+highest of the corners (123 MHz/V) and the filter's passives are at their slow
+corner.
