@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from walltowall import model_bench, post
 from walltowall.decks import SettingsError, check_end, corner_settings, simulate
@@ -40,22 +41,40 @@ COLUMNS = ["ref", "fb", "vcp", "clk", "en", "rdy", "idd"]
 # Cycles of a run
 # ------------------------------------------------------------------------------
 
-def cycles(time, table, start, label):
-    """REF edge, phase error (s) and VCP at the edge of every REF cycle after start.
+def cycles(time, table, ready, label):
+    """REF edge, phase error (s) and VCP at the edge of every REF cycle after RDY.
 
-    Phase error is FB's edge less REF's, positive where REF leads; an FB edge more
-    than half a period away counts as a full half period, as a cycle slip does.
+    The edges are paired as the tristate detector pairs them, free from RDY on,
+    so the errors read like the model's: a REF edge that finds the detector idle
+    opens an UP pulse that the next FB edge closes, however late, and an FB edge
+    that finds it idle opens a DN pulse that the next REF edge closes, with a
+    negative error. Cycles still open at the end of the run are left out.
     """
     ref = rising_edges(time, table["ref"])
-    ref = ref[ref > start]
+    ref = ref[ref > ready]
     fb = crossings(time, table["fb"], 0.5 * float(np.max(table["fb"])), rising=True)
-    if ref.size < HOLD:
-        raise DataError(f"{label}: {ref.size} REF edges after {start * NANO:.0f} ns")
-    errors = []
-    for edge in ref:
-        nearest = fb[np.argmin(np.abs(fb - edge))] if fb.size else edge + PERIOD
-        errors.append(float(np.clip(nearest - edge, -0.5 * PERIOD, 0.5 * PERIOD)))
-    return ref, np.array(errors), np.interp(ref, time, table["vcp"])
+    fb = fb[fb > ready]
+    events = sorted([(edge, 0) for edge in ref] + [(edge, 1) for edge in fb])
+    errors = np.full(ref.size, np.nan)
+    pending, down = [], None
+    for edge, is_fb in events:
+        if is_fb and pending:
+            errors[pending] = edge - ref[pending]
+            pending = []
+        elif is_fb and down is None:
+            down = edge
+        elif not is_fb:
+            index = int(np.searchsorted(ref, edge))
+            if down is not None:
+                errors[index], down = down - edge, None
+            else:
+                pending.append(index)
+    closed = ~np.isnan(errors)
+    last = ref.size if closed.all() else int(np.argmin(closed))
+    if last < HOLD:
+        raise DataError(f"{label}: {last} closed REF cycles after RDY")
+    ref, errors = ref[:last], errors[:last]
+    return ref, errors, np.interp(ref, time, table["vcp"])
 
 
 class Run:
@@ -99,8 +118,14 @@ def in_lock(time, table, ref, vdd, gain, label):
 # ------------------------------------------------------------------------------
 
 def model_start(time, table, ready, vdd, pll):
-    """The model's trajectory from RDY rising, with the divider's phase and the
-    next REF edge of the transistor run at that moment."""
+    """The model's trajectory from RDY rising, with the VCP, the next REF edge and
+    the first comparison of the transistor run.
+
+    The divider's phase is the one that gives the transistors' first phase error,
+    the VCO's speed-up during a first UP pulse included. Before RDY the bias clamp
+    holds the ring current below its table value, so a phase taken from the next
+    FB edge at the table's frequency would start the model up to 7 ns off.
+    """
     fb = crossings(time, table["fb"], 0.5 * vdd, rising=True)
     ref = rising_edges(time, table["ref"])
     next_fb = fb[fb > ready]
@@ -108,9 +133,18 @@ def model_start(time, table, ready, vdd, pll):
     if next_fb.size == 0 or next_ref.size == 0:
         raise DataError("model: no FB or REF edge after RDY")
     vcp = float(np.interp(ready, time, table["vcp"]))
-    phase = DIVIDE - (next_fb[0] - ready) * float(pll.vco.frequency(vcp))
-    phase = min(max(phase, 0.0), DIVIDE - 1e-9)
-    run = pll.trajectory(vcp, phase, MODEL_CYCLES, float(next_ref[0] - ready) % PERIOD)
+    delay = float(next_ref[0] - ready) % PERIOD
+    first = float(next_fb[0] - next_ref[0])
+
+    def first_error(phase):
+        return pll.trajectory(vcp, phase, 1, delay).error[0] - first
+
+    low, high = 0.0, DIVIDE - 1e-9
+    if not first_error(low) > 0 > first_error(high):
+        raise DataError(f"model: no divider phase gives the first error of "
+                        f"{first * NANO:.2f} ns")
+    phase = optimize.brentq(first_error, low, high, xtol=1e-9)
+    run = pll.trajectory(vcp, phase, MODEL_CYCLES, delay)
     return Run.of(run), lock_time(run)
 
 
@@ -139,7 +173,7 @@ def ready_time(time, table, after, vdd, label):
 
 def lock_figures(time, table, start, vdd, pll, label):
     ready = ready_time(time, table, start, vdd, label)
-    ref, error, vcp = cycles(time, table, start, label)
+    ref, error, vcp = cycles(time, table, ready, label)
     run = Run(ref, error, vcp)
     locked = lock_time(run, LOCK_ERROR, LOCK_VCP, HOLD)
     model_run, model_locked = model_start(time, table, ready, vdd, pll)
@@ -149,7 +183,7 @@ def lock_figures(time, table, start, vdd, pll, label):
         "ready_us":      (ready - start) * MICRO,
         "locked":        float(locked is not None),
         "model_lock_us": (ready - start + model_locked) * MICRO,
-        "largest_error_ns": float(np.max(np.abs(error[ref > ready]))) * NANO,
+        "largest_error_ns": float(np.max(np.abs(error))) * NANO,
     }
     model_run.time = model_run.time + ready
     if locked is None:
