@@ -935,6 +935,13 @@ most 7.30 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its c
 cycle only once RDY has risen (design note 34). The first correction after EN rises comes
 with RDY, so a loop relocks from that time.
 
+The buffer's input capacitor floats while RDY is high and is grounded again when EN
+falls, so it then draws from VCP 1 pF times the move of VCP since RDY last rose. On
+the 22 pF filter that is 4.3 % of the move, 41.2 mV after a move from 0.5 V to
+1.394 V in a scratch copy of the reenable deck at typical (design note 41). The
+reenable figures above cycle EN at the VCP where RDY rose and do not include it. The
+fix is open in signoff/pending.
+
 9.3 Reference current
 ---------------------
 

@@ -1349,3 +1349,31 @@ ring still runs and vco_gain reads 187 to 315 MHz/V against its 90 to 145. Its r
 the vco deck at four corners, cost about 8 CPU-minutes. The closed loop thus adds
 about 45 CPU-minutes to a pass that was already near 200, and ci_cpu_time stays
 open in signoff/pending.
+
+41 VCP across an EN cycle
+=========================
+
+In the relock run of the first pll-lock record at typical, VCP fell by 39 mV within
+about 40 ns of EN falling, with both pump currents already off. A scratch copy of the
+reenable deck found the cause: cp_top on its free filter at typical, REF = FB, EN high
+from the start, and 10 uA into VCP for 1.98 us, which lifted it from 0.5 V to
+1.394 V. When EN fell 0.5 us later, VCP fell to 1.353 V (41.2 mV) within 60 ns, and
+the bottom plate of the buffer's input capacitor went from 0.893 V to 0 V. The same
+copy with no current moved VCP by 1.4 mV.
+
+The buffer's 1 pF input capacitor (XC_IN, note 23) is charged to VCP while RDY is
+low, and its bottom plate floats once RDY rises, so it follows every move of VCP from
+there. When RDY falls, XS_IN grounds it again, and the capacitor draws 1 pF times the
+move of VCP since RDY last rose through XR_IN from the filter, which turns it into
+4.3 % of that move. The reenable bench holds VCP at VDD/2 through the whole cycle, so
+it cannot show this. In the PLL, after a lock from 0.5 V, an EN cycle restarts the
+loop about 4.4 MHz slow at typical, and the relock run's time includes that.
+
+No timing of the switch removes the charge. Grounding the bottom plate only while EN
+is high and RDY is low moves the same charge to the moment EN rises. In the same
+scratch deck, an ideal 500 kOhm from the bottom plate to VSS (0.5 us with the
+capacitor) cut the fall at EN to 2.6 mV. The capacitor then becomes part of the
+filter, behind 550 kOhm: the same 19.8 pC lifted VCP to 1.357 V instead of
+1.394 V. That change reaches a drawn block, its layout, the loop's filter and the
+figures of the macro's rows, so it is not built and stays open in signoff/pending
+(buffer_hold_charge).
