@@ -124,7 +124,9 @@ def model_start(time, table, ready, vdd, pll):
     The divider's phase is the one that gives the transistors' first phase error,
     the VCO's speed-up during a first UP pulse included. Before RDY the bias clamp
     holds the ring current below its table value, so a phase taken from the next
-    FB edge at the table's frequency would start the model up to 7 ns off.
+    FB edge at the table's frequency would start the model some ns off. Where the
+    ring was slow enough that even a full count of the divider comes earlier in the
+    model, the model starts from a full count.
     """
     fb = crossings(time, table["fb"], 0.5 * vdd, rising=True)
     ref = rising_edges(time, table["ref"])
@@ -139,11 +141,14 @@ def model_start(time, table, ready, vdd, pll):
     def first_error(phase):
         return pll.trajectory(vcp, phase, 1, delay).error[0] - first
 
+    # a first error beyond the model's reach takes the nearest end
     low, high = 0.0, DIVIDE - 1e-9
-    if not first_error(low) > 0 > first_error(high):
-        raise DataError(f"model: no divider phase gives the first error of "
-                        f"{first * NANO:.2f} ns")
-    phase = optimize.brentq(first_error, low, high, xtol=1e-9)
+    if first_error(low) <= 0:
+        phase = low
+    elif first_error(high) >= 0:
+        phase = high
+    else:
+        phase = optimize.brentq(first_error, low, high, xtol=1e-9)
     run = pll.trajectory(vcp, phase, MODEL_CYCLES, delay)
     return Run.of(run), lock_time(run)
 
