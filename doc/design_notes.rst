@@ -1377,3 +1377,27 @@ filter, behind 550 kOhm: the same 19.8 pC lifted VCP to 1.357 V instead of
 1.394 V. That change reaches a drawn block, its layout, the loop's filter and the
 figures of the macro's rows, so it is not built and stays open in signoff/pending
 (buffer_hold_charge).
+
+42 Lock runs against the model
+===============================
+
+The first pll-lock runs paired each REF edge with the nearest FB edge and held the
+error to half a period, and started the model at RDY with the divider's phase taken
+from the next FB edge at the table's frequency. At typical from 0.5 V the model then
+started 6.5 ns off (a first error of 18.7 ns against 25.3 ns). Two things moved it:
+the ring runs slower than its table before RDY, while the bias clamp holds VBN low,
+and the model's VCO speeds up during the first UP pulse. During acquisition the
+nearest-edge pairing read an UP pulse of 39.5 ns as -24.8 ns, so the transistors'
+trajectory could not be compared with the model's.
+
+lock_bench now pairs the edges as the tristate detector does, free from RDY, so an
+UP pulse reads its full length however late FB comes, and it finds by bisection the
+divider phase that gives the model the transistors' first error, as the loop bench
+does for its step (note 39). In the extracted run the first error was 52.2 ns, beyond
+the 50.1 ns of a full divider count in the model, whose VCO speeds up at once, so
+the model starts there from a full count. The new reading was run on the tables of
+the first runs at typical and slow, and on the extracted one, before the record was
+made again. At typical the phase errors of the two then agree within 2.5 ns in every
+cycle of the acquisition, and the lock times at typical and slow did not change. They
+are set by the 5 mV window on VCP, which the model's VCP at typical enters six cycles
+later, after a swing of 14 mV above and 12 mV below its final value.

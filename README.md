@@ -81,7 +81,7 @@ Each drawn block and the macro cell have no DRC error in the kit's KLayout deck,
 each layout matches its schematic (pfd in 100 devices and 9 ports, cp_core in 39 and
 14, cp_bias in 30 and 9, cp_buffer in 38 and 8, cp_trim in 86 and 12, cp_filter in 6
 and 2, cp_top in 299 and 13). The macro's LEF passed signoff's lef check (size 429.22
-by 302.29 um, 13 pins, no metal outside a PIN or OBS). All ten planted faults were
+by 302.29 um, 13 pins, no metal outside a PIN or OBS). All eleven planted faults were
 caught, each a patch applied to a copy:
 
 | Fault | Caught by | Figure of the faulty copy |
@@ -96,6 +96,7 @@ caught, each a patch applied to a copy:
 | tests/faults/pfd_reset_trunk.patch, the pfd's rstb trunk started at the axis, short of the DN half (signoff/pfd.toml) | LVS | rstb split from the DN half's gates |
 | tests/faults/filter_resistor_short.patch, the filter's rppd drawn 57.75 um long instead of 77 um (signoff/cp_filter.toml) | filter_network_error | 24.9 % |
 | tests/faults/top_filter_tap_via.patch, the Via3 between the macro's VCP strap and the filter left out (signoff/cp_top.toml) | LVS | VCP lacks the filter |
+| tests/faults/vco_resistor_leg.patch, one net name of the vco's control resistor slipped, which leaves a third of it in the control NMOS's source (signoff/pll_top.toml) | vco_gain | 187 to 315 MHz/V |
 
 Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run K
 of the datasheet), 37.5 min of wall time on 8 cores shared with the crossings record
@@ -132,6 +133,38 @@ The trim (datasheet section 9.5) takes the random mismatch of 30 samples at tt f
 -2.07 % to 2.16 % (mean +- 3 sigma) to -0.13 % to 0.13 % at the trim point, 27 C and
 3.3 V, and to -0.46 % to 0.49 % with the code held at -40 and 125 C and at 3.0 and
 3.6 V.
+
+The main-clock PLL, the specification's later work, closes the macro with a ring VCO
+and a divider by 8 into a 20 MHz to 160 MHz loop (pll_top, datasheet section 11). Its
+rows are the project's own, in signoff/pll_top.toml, and stand on the schematics of
+the vco and divider, which are not drawn yet, and of the macro's blocks. Each figure
+is the worst over the four corners, from the same run as the table above.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| vco_f_low, CLK with VCP at 0.5 V | at most 110 MHz | 99.4 MHz | slow_cold |
+| vco_f_high, CLK with VCP at VDD-0.5 V | at least 220 MHz | 282.6 MHz | slow |
+| vco_gain at 160 MHz | 90 to 145 MHz/V | 103.7 to 123.4 MHz/V | slow, slow_cold |
+| vco_lock_window, VCP of 160 MHz inside 0.8 V to VDD-0.8 V | at least 0 V | 0.403 V | slow |
+| vco_duty at 160 MHz | 45 to 55 % | 48.5 to 49.5 % | slow_cold, slow |
+| vco_supply, vco and divider at 160 MHz | at most 0.6 mA at tt | 0.202 mA | tt |
+| divider_ratio with VCP at VDD | exactly 8 | 8 | every corner |
+| pll_model_pm, the sampled loop | at least 45 deg | 46.9 deg | fast |
+| pll_model_crossover | at most 2.6 MHz | 2.57 MHz | slow_cold |
+| pll_model_lock_low, the model's lock from VCP at 0.5 V | at most 5 us | 0.98 us | fast |
+| pll_model_lock_high, the same from VDD-0.2 V | at most 5 us | 1.38 us | fast |
+| loop_step_settle, error left 10 cycles after a 5 ns REF step on transistors | at most 20 % | 10.2 % | fast |
+| loop_step_model, the transistor loop against the model over those cycles | at most 0.5 ns | 0.34 ns | slow |
+
+The lock record, doc/pll_lock.rst (`make pll-lock`, run P of the datasheet), locked
+the transistor loop from 0.5 V and from VDD-0.2 V at every corner in 1.07 to 1.92 us,
+with CLK at 160.0 MHz, a duty of 48.4 to 49.4 %, a static phase offset of -56.2 to
+0.2 ps and 0.92 to 1.10 mA for the macro, vco and divider. VCP in lock agrees with
+the model within 0.65 mV. The lock times agree within 20 % but from 0.5 V at typical,
+where the transistors lock 24.7 % sooner (datasheet section 11.4). The jitter budget
+is not simulated, and the vco, divider and pll_top are not drawn; all four stand in
+signoff/pending. So does the charge that the buffer's input capacitor takes from VCP
+when EN falls, 4.3 % of the move of VCP since RDY rose (design note 41).
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the operating
 conditions, every figure with its limit, corner, source and run, the model's
