@@ -479,6 +479,22 @@ The runs are listed below.
        locked limits beside it, on 2026-12-23, after the PCell-library fix of design
        note 36, 27.6 min alone on 8 cores, 199.6 CPU-minutes; SIGNOFF PASS for every
        configuration, every figure as in run K
+   * - M
+     - ``PATH=/usr/bin:/bin bash .ci/run`` in a clean clone of the last circuit with
+       the locked limits beside it, on 2026-12-24, with the main-clock PLL's
+       configuration, 47.5 min on 8 cores shared with the lock record (run P),
+       275.3 CPU-minutes; SIGNOFF PASS for every configuration of the macro, with its
+       figures as in run L, and SIGNOFF FAIL for pll_top, whose loop bench at two
+       corners passed its 30-minute limit under that load and gave no value. The pass
+       is therefore not green.
+   * - N
+     - ``signoff run signoff/pll_top.toml`` alone on 8 cores in the clone of run M,
+       on 2026-12-24, 13.3 min, 57.1 CPU-minutes; SIGNOFF PASS for pll_top, 13 of 13
+       rows, and the vco fault caught. The figures of sections 11.2 and 11.3 and the
+       plot are from this run.
+   * - P
+     - ``make pll-lock`` on 2026-12-24, six runs at a time on 8 cores, outside CI
+       (doc/pll_lock.rst, section 11.4)
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
        fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)
@@ -1293,7 +1309,7 @@ master-slave toggle flip-flops in a ripple chain, held in reset while EN is low.
 The vco bench (benches/vco.sp) holds VCP from a source behind the filter's zero
 resistor and ripple capacitor at 0.5 V, 0.9 to 2.1 V, VDD-0.5 V and VDD, with the
 divider on CLK and the pfd's FB input on the divider, and IREF from the macro's own
-bias and core. The table gives its figures at each corner (run M).
+bias and core. The table gives its figures at each corner (run N).
 
 .. list-table::
    :header-rows: 1
@@ -1355,7 +1371,7 @@ bias and core. The table gives its figures at each corner (run M).
      - 8
 
 The curves of the vco at the four corners and the loop's phase step are plotted
-below (run M).
+below (run N).
 
 .. image:: pll.png
 
@@ -1371,7 +1387,7 @@ the filter solved exactly between events and the VCO's phase integrated over the
 table. The bench then starts pll_top, with the macro's schematics, in lock at the
 VCP of 160 MHz, steps REF 5 ns ahead and follows 10 cycles against the model
 started from the same VCP and phase error (design note 39). The table gives the
-figures of run M.
+figures of run N.
 
 .. list-table::
    :header-rows: 1
@@ -1441,3 +1457,134 @@ figures of run M.
 The crossover at slow_cold, 2.57 MHz, lies close to its limit: the gain there is the
 highest of the corners (123 MHz/V) and the filter's passives are at their slow
 corner.
+
+11.4 Lock on transistors
+------------------------
+
+`make pll-lock` runs pll_top with the macro's schematics from EN rising, REF running,
+once with both filter capacitors at 0.5 V and once at VDD-0.2 V at each corner, an
+EN cycle in lock at typical, and the lock from 0.5 V at typical once more with every
+block of the macro extracted (run P, doc/pll_lock.rst). A run counts as locked from
+the REF edge after which every cycle has its phase error within 1 ns and VCP within
+5 mV of its final value. The model's run starts at RDY from the transistor run's
+VCP and REF phase, with the divider's phase set so that its first comparison matches
+the transistors' (design note 42). Every run locked within 5 us, the limit that
+pll_model_lock_low and pll_model_lock_high hold the model to. The table gives the figures of run P, taken over the last 10
+cycles where they concern the loop in lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - RDY after EN (us)
+     - 0.50
+     - 0.88
+     - 0.52
+     - 0.31
+   * - lock from VCP = 0.5 V, transistors (us)
+     - 1.07
+     - 1.72
+     - 1.37
+     - 1.12
+   * - the same, model (us)
+     - 1.42
+     - 1.62
+     - 1.32
+     - 1.27
+   * - largest phase error after RDY, from 0.5 V (ns)
+     - 39.5
+     - 31.6
+     - 31.9
+     - 62.1
+   * - lock from VCP = VDD-0.2 V, transistors (us)
+     - 1.52
+     - 1.92
+     - 1.62
+     - 1.52
+   * - the same, model (us)
+     - 1.42
+     - 2.12
+     - 1.77
+     - 1.72
+   * - static phase offset (ps)
+     - -19.4
+     - -56.2
+     - -29.0
+     - 0.2
+   * - VCP in lock (V)
+     - 1.4107
+     - 1.1994
+     - 1.2142
+     - 1.6272
+   * - VCP in lock, transistors less model (mV)
+     - 0.65
+     - -0.49
+     - -0.51
+     - 0.63
+   * - VCP ripple (mV pp)
+     - 7.70
+     - 7.07
+     - 5.48
+     - 8.97
+   * - reference spur (dBc)
+     - -66.2
+     - -65.8
+     - -67.1
+     - -66.6
+   * - CLK (MHz)
+     - 160.0
+     - 160.0
+     - 160.0
+     - 160.0
+   * - CLK duty (%)
+     - 49.0
+     - 49.4
+     - 48.4
+     - 48.9
+   * - supply of macro, vco and divider (mA)
+     - 1.00
+     - 0.92
+     - 0.92
+     - 1.10
+
+VCP in lock agrees with the model within 0.65 mV at every corner, against the 10 mV
+aimed at. The lock times agree within 20 % except from 0.5 V at typical, where the
+transistors lock 24.7 % sooner than the model. There the phase errors of the two
+agree within 2.5 ns in every cycle of the acquisition (39.5 and 37.0 ns in the
+second cycle, 7.2 and 8.4 ns in the ninth), and the difference lies in the VCP
+criterion. After the phase error has settled the model's VCP swings to 14 mV above
+and 12 mV below its final value and enters the 5 mV window only at 1.42 us, while
+the transistors' VCP peaks 12 mV above it and decays without a swing from 1.07 us.
+Why the model rings more in VCP at this corner is not traced.
+
+The ripple is a spike within about 1 ns of each reset, as the switches' charge moves
+in and out of the ripple capacitor. From 5 ns after the REF edge to the next edge VCP
+moves by 0.40 to 0.59 mV pp (read from the same runs' tables). The model, which holds
+the net charge of each reset and not its movement within the reset, gives 1.5 to 2.7
+mV pp and -68.6 to -80.1 dBc (section 11.3), so the spur of the transistor runs,
+-65.8 to -67.1 dBc, is the figure to use.
+
+The run with the macro's blocks extracted locked in 1.17 us at typical against 1.07 us
+on the schematics and 1.47 us in the model (20.5 % apart, just outside the 20 %, for
+the reason given above). It ends with VCP 0.4 mV from the schematic run's, a static
+phase offset of 15.5 ps (-19.4 ps on the schematics, since the extracted pfd and core
+carry a different net charge) and 4.3 mV pp of ripple.
+
+In the EN cycle at typical, EN fell in lock, stayed low for 2 us and rose again. VCP
+fell by 39.0 mV across the cycle, nearly all of it when EN fell, which is the charge
+of the buffer's input capacitor of section 9.2. The loop was locked again 1.01 us
+after EN rose, against 1.21 us in the model, with a largest phase error of 21.6 ns
+after RDY.
+
+11.5 Jitter
+-----------
+
+The jitter targets of the main-clock PLL (period jitter of CLK in lock at most 3 ps
+rms, accumulated jitter over 1000 cycles at most 15 ps rms) are not simulated.
+It needs the noise of the drawn vco and comes with its layout, and it stays open in
+signoff/pending (pll_jitter).

@@ -110,6 +110,16 @@ signoff/pending.
 Verdicts: SIGNOFF PASS for walltowall_cp, pfd, cp_core, cp_bias, cp_buffer, cp_trim,
 cp_filter and cp_top.
 
+Run M of the datasheet, the same pass on 2026-12-24 with the PLL's configuration
+added and shared with the lock record, took 47.5 min and 275.3 CPU-minutes (263.4 in
+351 ngspice runs, longest 6.31) and read SIGNOFF PASS for every configuration of the
+macro with every figure as in run L. pll_top read SIGNOFF FAIL there, because its loop
+bench at two corners passed its 30-minute limit under that load and gave no value,
+so that pass is not green. `signoff run signoff/pll_top.toml` alone in the same clone
+(run N, 13.3 min, 57.1 CPU-minutes) read SIGNOFF PASS with all 13 rows met and the
+vco fault caught, and the PLL table below is from it. A pass of the whole CI alone on
+the last circuit has not been made.
+
 `signoff/pending` holds one 'tool:' item and the CI time. The extraction gives each
 antiphase dummy switch, whose drain and source are one net, the whole net's
 diffusion a second time, about 60 fF on each cascode source node that is not drawn.
@@ -138,7 +148,7 @@ The main-clock PLL, the specification's later work, closes the macro with a ring
 and a divider by 8 into a 20 MHz to 160 MHz loop (pll_top, datasheet section 11). Its
 rows are the project's own, in signoff/pll_top.toml, and stand on the schematics of
 the vco and divider, which are not drawn yet, and of the macro's blocks. Each figure
-is the worst over the four corners, from the same run as the table above.
+is the worst over the four corners, from run N of the datasheet.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
