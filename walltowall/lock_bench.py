@@ -54,21 +54,20 @@ def cycles(time, table, ready, label):
     ref = ref[ref > ready]
     fb = crossings(time, table["fb"], 0.5 * float(np.max(table["fb"])), rising=True)
     fb = fb[fb > ready]
-    events = sorted([(edge, 0) for edge in ref] + [(edge, 1) for edge in fb])
+    events = sorted([(edge, index) for index, edge in enumerate(ref)] +
+                    [(edge, None) for edge in fb])
     errors = np.full(ref.size, np.nan)
     pending, down = [], None
-    for edge, is_fb in events:
-        if is_fb and pending:
+    for edge, index in events:
+        if index is None and pending:
             errors[pending] = edge - ref[pending]
             pending = []
-        elif is_fb and down is None:
+        elif index is None and down is None:
             down = edge
-        elif not is_fb:
-            index = int(np.searchsorted(ref, edge))
-            if down is not None:
-                errors[index], down = down - edge, None
-            else:
-                pending.append(index)
+        elif index is not None and down is not None:
+            errors[index], down = down - edge, None
+        elif index is not None:
+            pending.append(index)
     closed = ~np.isnan(errors)
     last = ref.size if closed.all() else int(np.argmin(closed))
     if last < HOLD:
@@ -117,8 +116,8 @@ def in_lock(time, table, ref, vdd, gain, label):
 # Model of the same start
 # ------------------------------------------------------------------------------
 
-def model_start(time, table, ready, vdd, pll):
-    """The model's trajectory from RDY rising, with the VCP, the next REF edge and
+def model_start(time, table, ready, run, pll):
+    """The model's trajectory from RDY rising, with the VCP, the first REF edge and
     the first comparison of the transistor run.
 
     The divider's phase is the one that gives the transistors' first phase error,
@@ -128,15 +127,9 @@ def model_start(time, table, ready, vdd, pll):
     ring was slow enough that even a full count of the divider comes earlier in the
     model, the model starts from a full count.
     """
-    fb = crossings(time, table["fb"], 0.5 * vdd, rising=True)
-    ref = rising_edges(time, table["ref"])
-    next_fb = fb[fb > ready]
-    next_ref = ref[ref > ready]
-    if next_fb.size == 0 or next_ref.size == 0:
-        raise DataError("model: no FB or REF edge after RDY")
     vcp = float(np.interp(ready, time, table["vcp"]))
-    delay = float(next_ref[0] - ready) % PERIOD
-    first = float(next_fb[0] - next_ref[0])
+    delay = float(run.time[0] - ready) % PERIOD
+    first = float(run.error[0])
 
     def first_error(phase):
         return pll.trajectory(vcp, phase, 1, delay).error[0] - first
@@ -181,7 +174,7 @@ def lock_figures(time, table, start, vdd, pll, label):
     ref, error, vcp = cycles(time, table, ready, label)
     run = Run(ref, error, vcp)
     locked = lock_time(run, LOCK_ERROR, LOCK_VCP, HOLD)
-    model_run, model_locked = model_start(time, table, ready, vdd, pll)
+    model_run, model_locked = model_start(time, table, ready, run, pll)
     if model_locked is None:
         raise DataError(f"model: no lock from RDY in {MODEL_CYCLES} cycles")
     results = {
