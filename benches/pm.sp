@@ -66,10 +66,11 @@ end
 let count = length(points)
 
 * states: idle (both to VIDLE), UP to VCP, DN to VCP, both to VCP
-let upstate = vector(4)
+* vector(4) counts 0 to 3, so each state vector starts from zeros
+let upstate = 0 * vector(4)
 let upstate[1] = 1
 let upstate[3] = 1
-let dnstate = vector(4)
+let dnstate = 0 * vector(4)
 let dnstate[2] = 1
 let dnstate[3] = 1
 let point_index = 0
@@ -97,6 +98,19 @@ while point_index < count
     op
     let offset = v(inn) - v(vidle)
     set offset = $&offset
+
+    * steering drive as simulated, which the post checks against the state
+    let drive = v(vdd)
+    set drive_vdd = $&drive
+    let drive = v(up)
+    set drive_up = $&drive
+    let drive = v(upb)
+    set drive_upb = $&drive
+    let drive = v(dn)
+    set drive_dn = $&drive
+    let drive = v(dnb)
+    set drive_dnb = $&drive
+
     ac dec 20 1k 1g
     let loop = -v(vidle) / v(inn)
     let mag = mag(loop)
@@ -104,9 +118,14 @@ while point_index < count
     let vcp_v = mag * 0 + $point
     let state = mag * 0 + $state_index
     let dc_offset = mag * 0 + $offset
+    let vdd_v = mag * 0 + $drive_vdd
+    let up_v = mag * 0 + $drive_up
+    let upb_v = mag * 0 + $drive_upb
+    let dn_v = mag * 0 + $drive_dn
+    let dnb_v = mag * 0 + $drive_dnb
     set point_tag = $&const.point_index
     set file = pm_{$point_tag}_{$state_index}.dat
-    wrdata $file mag phase vcp_v state dc_offset
+    wrdata $file mag phase vcp_v state dc_offset vdd_v up_v upb_v dn_v dnb_v
   end
   setplot const
   let point_index = point_index + 1

@@ -22,7 +22,8 @@ from walltowall.waveform import DataError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 STATES = ["idle", "UP to VCP", "DN to VCP", "both to VCP"]
-PM_COLUMNS = ["mag", "phase", "vcp_v", "state", "dc_offset"]
+PM_COLUMNS = ["mag", "phase", "vcp_v", "state", "dc_offset", "vdd_v", "up_v", "upb_v", "dn_v",
+              "dnb_v"]
 
 
 class ParseError(Exception):
@@ -499,41 +500,63 @@ def mismatch_document(runs, config, date):
 # Phase margin sweep
 # ------------------------------------------------------------------------------
 
-def sweep_points(folder):
-    """(vcp, state, margin or None, reason) of every pm table under folder."""
+POINT_FOLDER = re.compile(rf"_temp_({NUMBER})_vdd_({NUMBER})$")
+
+
+def folder_point(folder, corner):
+    """Supply and temperature of one run folder of signoff sim, {} for the corner's own."""
+    if folder.name == corner:
+        return {}
+    match = POINT_FOLDER.search(folder.name)
+    if not match or not folder.name.startswith(f"{corner}_"):
+        raise DataError(f"{folder}: no temperature and supply of corner {corner} in its name")
+    return {"temp": float(match[1]), "vdd": float(match[2])}
+
+
+def sweep_points(folder, corner):
+    """(vcp, state, margin or None, reason, point) of every pm table under folder."""
     paths = sorted(Path(folder).glob("spec/pm/*/pm_*.dat"))
     if not paths:
         raise DataError(f"{folder}: no pm_*.dat under spec/pm")
     points = []
     for path in paths:
+        point = point_text(folder_point(path.parent, corner))
         frequency, table = read_table(path, PM_COLUMNS)
         vcp, state = float(table["vcp_v"][0]), int(round(table["state"][0]))
         try:
             (_, _, margin, _), = pm_points({path.name: (frequency, *table.values())})
-            points.append((vcp, state, margin, ""))
+            points.append((vcp, state, margin, "", point))
         except DataError as error:
-            points.append((vcp, state, None, str(error).split(": ", 1)[-1]))
-    return sorted(points)
+            points.append((vcp, state, None, str(error).split(": ", 1)[-1], point))
+    return sorted(points, key=lambda item: item[:2] + (item[4],))
 
 
 def least_by_vcp(points):
-    """VCP in mV mapped to (margin, state) of its least margin, or to a failure."""
+    """VCP in mV mapped to (margin, 'state, point') of its least margin, or to a failure."""
     table = {}
-    for vcp, state, margin, reason in points:
+    for vcp, state, margin, reason, point in points:
         key = round(vcp * 1000)
         if margin is None:
-            table[key] = (None, f"{STATES[state]}: {reason}")
+            table[key] = (None, f"{STATES[state]}, {point}: {reason}")
         elif key not in table or (table[key][0] is not None and margin < table[key][0]):
-            table[key] = (margin, STATES[state])
+            table[key] = (margin, f"{STATES[state]}, {point}")
     return table
 
 
 def least_text(run):
-    """Least margin, its VCP and state as printed by a pm run, or None."""
-    figures = {figure.name: figure.value for figure in run.output.figures}
-    if run.failures or not {"worst_deg", "worst_vcp_v", "worst_state"} <= set(figures):
+    """Least margin of a pm run over its points, with its VCP, state and point, or None."""
+    if run.failures:
         return None
-    return figures["worst_deg"], figures["worst_vcp_v"], STATES[int(figures["worst_state"])]
+    points = {}
+    for figure in run.output.figures:
+        points.setdefault(figure.point, {})[figure.name] = figure
+    needed = {"worst_deg", "worst_vcp_v", "worst_state"}
+    if not points or any(not needed <= set(figures) for figures in points.values()):
+        return None
+    figures = min(points.values(), key=lambda figures: figures["worst_deg"].value)
+    margin = figures["worst_deg"]
+    return (margin.value, figures["worst_vcp_v"].value,
+            STATES[int(figures["worst_state"].value)], point_text(point_of(margin)))
 
 
 def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
@@ -545,8 +568,9 @@ def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
         "The NMOS and PMOS input pairs of the buffer hand over inside the VCP window,",
         f"between the points of the pm bench. On {date} the bench was run from 0.5 V",
         f"to VDD-0.5 V in {step * 1000:g} mV steps, in all four steering states at each",
-        "point, and once at its own points, at the corners below. The limit of the",
-        f"{row['name']} row is {limit_text(row)} degrees.")
+        "point, and once at its own points, at the corners below and at each supply",
+        f"and temperature point of the {row['name']} row. The limit of that row is",
+        f"{limit_text(row)} degrees.")
 
     lines += heading("1 Least margin")
     lines += paragraph(
@@ -558,21 +582,23 @@ def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
         for run in runs:
             least = least_text(run)
             if least is None:
-                table.append([run.corner, kind, "", "", "", "failed",
+                table.append([run.corner, kind, "", "", "", "", "failed",
                               sweep_note(run, sweeps.get(run.corner, [])) if kind == "sweep"
-                              else "; ".join(run.failures), literal(run.shown())])
+                              else "; ".join(run.failures) or "no least margin was printed",
+                              literal(run.shown())])
                 continue
-            margin, vcp, state = least
+            margin, vcp, state, point = least
             result = "met" if meets(row, margin) else "missed"
-            table.append([run.corner, kind, f"{margin:.2f}", f"{vcp:.2f}", state, result, "",
-                          literal(run.shown())])
-    lines += list_table(["Corner", "Points", "Margin (deg)", "VCP (V)", "State", "Result",
-                         "Note", "Command"], table, [9, 8, 8, 6, 9, 7, 24, 29])
+            table.append([run.corner, kind, f"{margin:.2f}", f"{vcp:.2f}", state, point,
+                          result, "", literal(run.shown())])
+    lines += list_table(["Corner", "Points", "Margin (deg)", "VCP (V)", "State", "Point",
+                         "Result", "Note", "Command"], table, [9, 8, 8, 6, 9, 9, 7, 18, 26])
 
     lines += heading("2 Margin over VCP")
     lines += paragraph(
-        "The least margin over the four steering states at each VCP point of the",
-        "sweep, and the state that gives it, are listed below.")
+        "The least margin over the four steering states and the supply and",
+        "temperature points at each VCP point of the sweep, and the state and point",
+        "that give it, are listed below.")
     least = {corner: least_by_vcp(points) for corner, points in sweeps.items()}
     corners = list(sweeps)
     keys = sorted({key for table in least.values() for key in table})
@@ -583,7 +609,7 @@ def pm_sweep_document(fixed_runs, sweep_runs, sweeps, config, step, date):
             margin, state = least[corner].get(key, (None, "outside the window"))
             line.append(f"{margin:.2f}, {state}" if margin is not None else state)
         table.append(line)
-    lines += list_table(["VCP (V)", *corners], table, [10, *[45] * len(corners)])
+    lines += list_table(["VCP (V)", *corners], table, [10, *[30] * len(corners)])
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -592,9 +618,10 @@ def sweep_note(run, points):
     good = [point for point in points if point[2] is not None]
     if not good:
         return reason
-    vcp, state, margin, _ = min(good, key=lambda point: point[2])
+    vcp, state, margin, _, point = min(good, key=lambda point: point[2])
     return (f"{len(points) - len(good)} of {len(points)} points failed, the least margin "
-            f"of the others is {margin:.2f} deg at {vcp:.2f} V, {STATES[state]}. {reason}")
+            f"of the others is {margin:.2f} deg at {vcp:.2f} V, {STATES[state]}, {point}. "
+            f"{reason}")
 
 
 # ------------------------------------------------------------------------------
@@ -1014,7 +1041,7 @@ def pm_sweep_main(options):
     sweeps = {}
     for run in sweep_runs:
         try:
-            sweeps[run.corner] = sweep_points(out / run.corner / "sweep")
+            sweeps[run.corner] = sweep_points(out / run.corner / "sweep", run.corner)
         except DataError as error:
             run.failures.append(f"tables not read: {error}")
             sweeps[run.corner] = []

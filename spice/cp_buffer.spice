@@ -94,14 +94,15 @@ XMN_MB    FBB   MIRR  VSS   VSS   sg13_hv_nmos  w=8u    l=1u    ng=2   ; 20 uA t
 * Output stage
 * ------------------------------------------------------------------------------
 
-* class-A source, its 200 uA sets the sink limit at OUT
-XMP_OUT   OUT   IBUF  VDD   VDD   sg13_hv_pmos  w=50u   l=0.5u  ng=10  ; 20 units, saturated at OUT = VDD - 0.5 V
-XMN_OUT   OUT   GATE  VSS   VSS   sg13_hv_nmos  w=80u   l=0.6u  ng=8   ; 100 uA to 320 uA, gm sets the second pole
+* Class-A source. OUT sources the DN sink's 100 uA while UP alone steers to
+* VCP, so 300 uA keeps XMN_OUT at 200 uA or more, and its pole with it.
+XMP_OUT   OUT   IBUF  VDD   VDD   sg13_hv_pmos  w=75u   l=0.5u  ng=15  ; 30 units, saturated at OUT = VDD - 0.5 V
+XMN_OUT   OUT   GATE  VSS   VSS   sg13_hv_nmos  w=80u   l=0.6u  ng=8   ; 200 uA to 400 uA, gm sets the second pole
 
 * Miller network
 * The MIM bottom plate goes on OUT, where its substrate cap does no harm.
 XR_Z      GATE  ZERO  VSS   rppd      w=1u   l=5u   b=0               ; 1.4 kOhm, LHP zero near the output pole
-XC_C      ZERO  OUT         cap_cmim  w=20u  l=20u                     ; 0.6 pF, 37 MHz UGB on one pair at slow
+XC_C      ZERO  OUT         cap_cmim  w=21.6u  l=21.6u                 ; 0.7 pF, 29 MHz UGB on one pair at slow
 
 * ------------------------------------------------------------------------------
 * Output reservoir

@@ -256,12 +256,20 @@ def test_chain_gain_from_filter_voltages():
 # Phase margin
 # ------------------------------------------------------------------------------
 
-def loop(crossover, margin_deg, slope=-0.3, vcp=1.65, state=0, dc_offset=0.0):
+def steering(state, vdd=3.3):
+    """UP, UPB, DN and DNB of a steering state."""
+    up, dn = [(0, 0), (1, 0), (0, 1), (1, 1)][state]
+    return [up * vdd, (1 - up) * vdd, dn * vdd, (1 - dn) * vdd]
+
+
+def loop(crossover, margin_deg, slope=-0.3, vcp=1.65, state=0, dc_offset=0.0, drive=None):
     """Integrator magnitude with phase linear in log frequency."""
     frequency = np.logspace(3, 10, 351)
     mag = crossover / frequency
     phase = math.radians(margin_deg - 180) + slope * np.log10(frequency / crossover)
-    constant = [np.full_like(frequency, value) for value in (vcp, state, dc_offset)]
+    drive = steering(state) if drive is None else drive
+    constant = [np.full_like(frequency, value)
+                for value in (vcp, state, dc_offset, 3.3, *drive)]
     return (frequency, mag, phase, *constant)
 
 
@@ -308,6 +316,20 @@ def test_phase_margin_needs_the_loop_closed_at_dc():
         pm_figures({"closed": loop(10e6, 60), "open": loop(10e6, 60, dc_offset=-2.198)})
     assert pm_figures({"a": loop(10e6, 60, dc_offset=2e-4)})["worst_deg"] == \
         pytest.approx(60)
+
+
+def test_phase_margin_needs_the_drive_of_its_state():
+    for state in range(4):
+        assert pm_figures({"a": loop(10e6, 60, state=state)})["worst_state"] == state
+    # a state vector counted 0 1 2 1: state 1 with DN high too, state 2 with UP at 2 VDD
+    with pytest.raises(DataError, match="b: state 1 drives DN at 3.3 V, not 0 V"):
+        pm_figures({"a": loop(10e6, 60), "b": loop(10e6, 60, state=1, drive=steering(3))})
+    with pytest.raises(DataError, match="c: state 2 drives UP at 6.6 V, not 0 V"):
+        pm_figures({"c": loop(10e6, 60, state=2, drive=[6.6, -3.3, 3.3, 0])})
+    with pytest.raises(DataError, match="d: state 0 drives DNB at 3.1 V, not 3.3 V"):
+        pm_figures({"d": loop(10e6, 60, drive=[0, 3.3, 0, 3.1])})
+    with pytest.raises(DataError, match="e: no steering state 4"):
+        pm_figures({"e": loop(10e6, 60, state=4, drive=steering(0))})
 
 
 # ------------------------------------------------------------------------------

@@ -2,10 +2,13 @@
 # test_records.py : reading signoff sim output for the records
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
-from doc.records import (ParseError, Run, judge_run, least_by_vcp, meets, parse_output,
-                         range_cell, range_sentence)
+from doc.records import (ParseError, Run, folder_point, judge_run, least_by_vcp, least_text,
+                         meets, parse_output, range_cell, range_sentence)
+from walltowall.waveform import DataError
 
 SOURCES = """\
 sources ss_cold temp=125 vdd=3.6: mismatch_pct=1.1821, deviation_pct=0.66508, mid_mismatch_pct=0.50984
@@ -80,12 +83,50 @@ def test_limits_in_both_directions():
 
 
 def test_least_margin_a_point_in_either_order():
-    points = [(1.7, 0, 63.5, ""), (1.7, 3, 64.1, ""), (1.8, 1, 70.0, ""), (1.8, 2, 69.0, "")]
+    points = [(1.7, 0, 63.5, "", "125 C, 3.0 V"), (1.7, 3, 64.1, "", "-40 C, 3.0 V"),
+              (1.8, 1, 70.0, "", "125 C, 3.6 V"), (1.8, 2, 69.0, "", "-40 C, 3.6 V")]
     for ordered in (points, points[::-1]):
-        assert least_by_vcp(ordered) == {1700: (63.5, "idle"), 1800: (69.0, "DN to VCP")}
-    failed = points + [(1.7, 1, None, "loop gain starts below 1")]
+        assert least_by_vcp(ordered) == {1700: (63.5, "idle, 125 C, 3.0 V"),
+                                         1800: (69.0, "DN to VCP, -40 C, 3.6 V")}
+    failed = points + [(1.7, 1, None, "loop gain starts below 1", "-40 C, 3.6 V")]
     for ordered in (failed, failed[::-1]):
-        assert least_by_vcp(ordered)[1700] == (None, "UP to VCP: loop gain starts below 1")
+        assert least_by_vcp(ordered)[1700] == \
+            (None, "UP to VCP, -40 C, 3.6 V: loop gain starts below 1")
+
+
+PM_POINTS = [
+    "pm fast temp=-40 vdd=3.0: worst_deg=64.1, ugf_min_mhz=53.5, worst_vcp_v=1.7, worst_state=1",
+    "pm fast temp=125 vdd=3.0: worst_deg=58.7, ugf_min_mhz=47.6, worst_vcp_v=1.7, worst_state=1",
+    "pm fast temp=125 vdd=3.6: worst_deg=58.9, ugf_min_mhz=49.0, worst_vcp_v=2.3, worst_state=2",
+    "pm fast temp=-40 vdd=3.6: worst_deg=64.3, ugf_min_mhz=54.8, worst_vcp_v=2.3, worst_state=0",
+]
+
+
+def pm_run(lines):
+    return judge_run(Run("pm", "fast", [], None, returncode=0, text="\n".join(lines)))
+
+
+def test_least_margin_of_a_run_over_its_points_in_either_order():
+    for lines in (PM_POINTS, PM_POINTS[::-1]):
+        assert least_text(pm_run(lines)) == (58.7, 1.7, "UP to VCP", "125 C, 3.0 V")
+
+
+def test_least_margin_of_a_run_with_a_point_short_of_figures_is_none():
+    short = PM_POINTS[:1] + ["pm fast temp=125 vdd=3.0: worst_deg=58.7, ugf_min_mhz=47.6"]
+    assert least_text(pm_run(short)) is None
+    assert least_text(pm_run([])) is None
+
+
+def test_point_of_a_run_folder():
+    assert folder_point(Path("build/x/spec/pm/fast_temp_125_vdd_3.0"), "fast") == \
+        {"temp": 125.0, "vdd": 3.0}
+    assert folder_point(Path("spec/pm/slow_cold_pm_step_0.1_temp_-40.0_vdd_3.6"),
+                        "slow_cold") == {"temp": -40.0, "vdd": 3.6}
+    assert folder_point(Path("spec/pm/tt"), "tt") == {}
+    for name, corner in (("fast_temp_125", "fast"), ("tt_temp_125_vdd_3.0", "fast"),
+                         ("fast_temp_hot_vdd_3.0", "fast")):
+        with pytest.raises(DataError):
+            folder_point(Path("spec/pm") / name, corner)
 
 
 MISMATCH_ROW = {"name": "mismatch_sys", "figure": "sources.mismatch_pct", "max": 2,

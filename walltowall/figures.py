@@ -23,6 +23,9 @@ EDGE_START = 0.99
 EDGE_GUARD = 50e-9
 START_TOLERANCE = 5e-3
 DC_OFFSET_LIMIT = 1e-3
+# UP and DN high in each steering state: idle, UP to VCP, DN to VCP, both to VCP
+STEERING = [(0, 0), (1, 0), (0, 1), (1, 1)]
+DRIVE_TOLERANCE = 0.01
 
 
 # ------------------------------------------------------------------------------
@@ -200,24 +203,38 @@ def phase_margin(frequency, mag, phase, label="pm"):
     return 180 + math.degrees(phase_at), crossover
 
 
-def pm_points(runs):
-    """runs maps a label to (frequency, mag, phase, vcp, state, dc_offset).
+def check_steering(label, state, vdd, drive):
+    """Raise unless UP, UPB, DN and DNB as simulated are those of the steering state."""
+    if state not in range(len(STEERING)):
+        raise DataError(f"{label}: no steering state {state}")
+    up, dn = STEERING[state]
+    wanted = {"UP": up * vdd, "UPB": (1 - up) * vdd, "DN": dn * vdd, "DNB": (1 - dn) * vdd}
+    for (name, want), value in zip(wanted.items(), drive):
+        if abs(value - want) > DRIVE_TOLERANCE * vdd:
+            raise DataError(f"{label}: state {state} drives {name} at {value:.4g} V, "
+                            f"not {want:.4g} V")
 
-    Returns one (vcp, state, margin, crossover) a run, in the order given. The last
-    three columns are constant within a run.
+
+def pm_points(runs):
+    """runs maps a label to (frequency, mag, phase, vcp, state, dc_offset, vdd, up, upb,
+    dn, dnb).
+
+    Returns one (vcp, state, margin, crossover) a run, in the order given. The columns
+    after phase are constant within a run.
     """
     points = []
-    for label, (frequency, mag, phase, vcp, state, dc_offset) in runs.items():
+    for label, (frequency, mag, phase, vcp, state, dc_offset, vdd, *drive) in runs.items():
         if abs(dc_offset[0]) > DC_OFFSET_LIMIT:
             raise DataError(f"{label}: INN - VIDLE is {dc_offset[0]:.4e} V at the operating "
                             f"point, so the loop was not closed at DC")
+        check_steering(label, int(round(state[0])), vdd[0], [column[0] for column in drive])
         margin, crossover = phase_margin(frequency, mag, phase, label=label)
         points.append((float(vcp[0]), int(round(state[0])), margin, crossover))
     return points
 
 
 def pm_figures(runs):
-    """runs maps a label to (frequency, mag, phase, vcp, state, dc_offset)."""
+    """runs maps a label to the columns of pm_points."""
     points = pm_points(runs)
     vcp, state, margin, _ = min(points, key=lambda point: point[2])
     return {

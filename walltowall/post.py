@@ -115,7 +115,8 @@ def chain_runs(directory):
 
 
 def pm(directory, options):
-    columns = ["mag", "phase", "vcp_v", "state", "dc_offset"]
+    columns = ["mag", "phase", "vcp_v", "state", "dc_offset", "vdd_v", "up_v", "upb_v",
+               "dn_v", "dnb_v"]
     return figures.pm_figures(load_all(directory, "pm", columns))
 
 
