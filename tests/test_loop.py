@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from walltowall.loop import (Pll, SampledLoop, Trajectory, VcoTable, fundamental,
+from walltowall.loop import (DIVIDE, Pll, SampledLoop, Trajectory, VcoTable, fundamental,
                              lock_figures, lock_time, pump_spur, ripple_spur, spur_level)
 from walltowall.model import (ChargePumpModel, Injection, LoopFilter, NoiseDensity,
                               PulseWidths, Sources)
@@ -198,6 +198,16 @@ def test_lock_from_either_end(start, ref_delay):
     assert locked is not None and 0.3e-6 < locked < 2e-6
     assert run.frequency[-1] == pytest.approx(160e6, rel=1e-6)
     assert np.all((run.vcp >= 0.0) & (run.vcp <= 3.3))
+
+
+def test_fb_edge_on_the_first_ref_edge():
+    # Some of these starts round count + turns up to the divider's target while
+    # the turns of the substep stay an ulp short of it.
+    pll = nominal_loop()
+    for vcp in np.round(np.linspace(1.0, 1.1, 101), 4):
+        phase = DIVIDE - float(pll.vco.frequency(vcp)) * 0.5 * PERIOD
+        run = pll.trajectory(vcp, phase, 1, 0.5 * PERIOD)
+        assert run.error[0] == pytest.approx(0, abs=1e-12)
 
 
 def test_run_too_short_to_lock_is_not_locked():

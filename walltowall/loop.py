@@ -335,9 +335,11 @@ class Pll:
             if held is None:
                 v2_end = min(max(v2_end, low), high)
 
-            # FB edge inside the substep
-            if count + turns >= target:
-                gap = target - count
+            # FB edge inside the substep; the test and the bracket share one
+            # difference, since count + turns may round up to the target while
+            # turns stays an ulp short of the gap
+            gap = target - count
+            if turns >= gap:
                 span = optimize.brentq(lambda s: advance(v1, v2, current, s, held)[2] - gap,
                                        0.0, span, xtol=1e-16)
                 v1, v2, _ = advance(v1, v2, current, span, held)
