@@ -52,8 +52,8 @@ let step = @vstep[dc]
 set high = $&high
 
 * VCP points
-* VDD-1.3 V is where a 0.1 V sweep of the window found the least margin at
-* slow_cold and fast.
+* VDD-1.3 V lies where both input pairs conduct at 3.0 V. The margin sweep record
+* runs the whole window in 0.1 V steps beside these points.
 if step eq 0
   let points = vector(4)
   let points[0] = 0.5

@@ -1401,3 +1401,122 @@ made again. At typical the phase errors of the two then agree within 2.5 ns in e
 cycle of the acquisition, and the lock times at typical and slow did not change. They
 are set by the 5 mV window on VCP, which the model's VCP at typical enters six cycles
 later, after a swing of 14 mV above and 12 mV below its final value.
+
+43 Buffer margin with one source steered alone
+===============================================
+
+The pm bench set its four steering states with ``let upstate = vector(4)``. In
+ngspice vector(4) holds 0, 1, 2 and 3, not zeros, so after the two assignments of
+each state the bench drove UP and DN both high in states 1 and 3, and UP to twice
+VDD and UPB below ground in state 2. No state in which one source steers alone was
+ever simulated, and in every state that was, the buffer carried no load current.
+The margins of buffer_pm, buffer_pm_drawn, the crossings record and the first margin
+sweep covered that case alone.
+
+With the states set from zeros and the locked row's supply and temperature points,
+the bench on the extracted blocks (``signoff sim signoff/walltowall_cp.toml pm``
+at the four corners, 2026-12-24) read the margins below, the least over the four
+VCP points of each state, at VDD = 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - idle (deg)
+     - UP to VCP (deg)
+     - DN to VCP (deg)
+     - both to VCP (deg)
+   * - fast, 125 C
+     - 58.4
+     - 48.3
+     - 63.3
+     - 58.2
+   * - tt, 125 C
+     - 61.8
+     - 51.4
+     - 66.6
+     - 61.6
+   * - slow, 125 C
+     - 64.8
+     - 54.3
+     - 69.6
+     - 64.6
+   * - fast, -40 C
+     - 63.8
+     - 53.8
+     - 68.7
+     - 63.6
+
+The margin follows the load current of the buffer. With UP alone steered to VCP the
+DN sink draws its 100 uA from VIDLE, and the class-A output stage sources it by
+taking it from XMN_OUT, which then runs at 100 uA of the 200 uA in XMP_OUT. Its gm
+and the output pole fall towards the crossover, and the heat of 125 C lowers the gm
+further. Sinking 100 uA (DN alone) the same device runs at 300 uA and the margin
+rises by about 5 degrees.
+
+The output source was raised to 30 units (300 uA), so XMN_OUT keeps at least 200 uA
+in every state, and the Miller capacitor to 0.7 pF. Each trial below was a scratch
+run of the pm bench on the extracted blocks at fast, 125 C and both supply ends,
+with the buffer redrawn by its script. The gain margin was read off the same tables,
+at the first point where the phase passes -180 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Buffer
+     - Least margin (deg)
+     - Least gain margin at 125 C (dB)
+   * - XMP_OUT 200 uA, Cc 0.6 pF, Rz 5 squares (before)
+     - 48.3
+     - 12.3
+   * - XMP_OUT 300 uA
+     - 58.6
+     - 13.0
+   * - XMP_OUT 300 uA, Cc 0.7 pF (kept)
+     - 62.3
+     - 14.5
+   * - XMP_OUT 400 uA
+     - 63.5
+     - 13.0
+   * - XMP_OUT 300 uA, Rz 7.5 squares
+     - 65.0
+     - 11.2
+   * - XMP_OUT 300 uA, Rz 10 squares
+     - 70.8
+     - 8.8
+   * - XMP_OUT 300 uA, Cc 0.7 pF, Rz 6 squares
+     - 65.1
+     - 13.2
+
+A longer Rz moves the zero down and lifts the margin, but it lifts the loop gain
+beyond the crossover too: at -40 C the gain margin fell to 7.5 dB with 7.5 squares
+and to 5.1 dB with 10, against 11.1 dB before. 400 uA costs another 0.1 mA of
+supply. Over the four corners and the row's points the kept buffer reads a least
+gain margin of 11.0 dB (-40 C), and its least crossover is 29.3 MHz (slow, 125 C,
+one input pair at a window end) against 32.8 MHz before. In the clean-clone pass of
+the new buffer (run Q of the datasheet) the supply current at typical rose from
+0.895 to 1.006 mA, chain_gain_lo fell from 96.70 to 96.08 fC/ns at fast, and
+reenable_peak read 7.33 mV at slow against 7.30 mV. Every row of the macro's
+configurations held in that pass.
+
+The deck now also writes VDD, UP, UPB, DN and DNB as simulated at each operating
+point, and the post stops where they are not those of the state. The former deck in
+a scratch copy stops there with "state 1 drives DN at 3.6 V, not 0 V".
+
+44 Loop model stopped by a rounded divider count
+================================================
+
+In run Q of the datasheet the loop bench of pll_top at fast gave no value for any of
+its six rows. The step model is started at the divider phase that gives the
+transistor loop's first error, found by bisection between two phases, and the upper
+one puts the first FB edge on REF's first edge. There the trajectory found count +
+turns at the divider's target, while turns, from which the edge's time is solved,
+stayed 4.4e-16 short of target - count, and brentq stopped on a bracket without a
+sign change. The same bench had passed at fast before the buffer change, whose block
+runs moved VCP at lock slightly. The trajectory now tests turns against target -
+count, the difference that the bracket uses. On the tables of that run the bench at
+fast read pll_model_pm 46.9 deg, loop_step_settle 10.2 % and loop_step_model 0.12
+ns. A scratch sweep of the nominal loop of test_loop, started with the first FB edge
+on REF's first edge or half a period after it at 1,501 VCP points from 1.0 to 2.5 V,
+failed at 141 starts before the change and at none after. A test keeps 101 of those
+points.

@@ -342,3 +342,25 @@ the lock record, doc/pll_lock.rst.
        transistor step; the planted fault runs the vco deck alone. The costs are in
        design note 40.
      - the CPU time that .ci/run prints; ci_cpu_time in signoff/pending
+
+6 Finding on the built buffer
+=============================
+
+One case was found in the built macro after the reviews above. It is kept below
+with its fix (design note 43).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - UP alone steered to VCP, never simulated: the class-A sink fell to 100 uA,
+       48.3 deg at fast, 125 C.
+     - blocks buffer_pm
+     - 300 uA output source, 0.7 pF Miller capacitor, state drive checked
+     - buffer_pm at both supply and temperature ends

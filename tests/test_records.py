@@ -102,8 +102,14 @@ PM_POINTS = [
 ]
 
 
+def judged(bench, lines, returncode=0):
+    """One run at fast of the printed lines, judged."""
+    return judge_run(Run(bench, "fast", [], None, returncode=returncode,
+                         text="\n".join(lines)))
+
+
 def pm_run(lines):
-    return judge_run(Run("pm", "fast", [], None, returncode=0, text="\n".join(lines)))
+    return judged("pm", lines)
 
 
 def test_least_margin_of_a_run_over_its_points_in_either_order():
@@ -142,7 +148,7 @@ RANGE_POINTS = [
 
 
 def range_run(lines):
-    return judge_run(Run("sources", "fast", [], None, returncode=1, text="\n".join(lines)))
+    return judged("sources", lines, returncode=1)
 
 
 def test_range_worst_point_in_either_order():
