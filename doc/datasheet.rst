@@ -72,8 +72,8 @@ blocks are listed below.
        steering switches with half-size dummies, output and idle cascodes
    * - cp_buffer
      - spice/cp_buffer.spice
-     - two-stage Miller follower with complementary input pairs and class-A output,
-       its reference input behind 50 kOhm and, until RDY, 1 pF
+     - two-stage Miller follower with complementary input pairs and a class-A output
+       of 300 uA, its reference input behind 50 kOhm and, until RDY, 1 pF
    * - cp_trim
      - spice/cp_trim.spice
      - binary-weighted UP and DN legs of 1 to 16 unit devices, each behind a series
@@ -218,7 +218,7 @@ passives), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast (ff, 3.6 V, -40 
 fast passives) unless a corner is named. "Extracted blocks" means the macro with
 every block simulated from its extracted layout (capacitance only), the trim at code
 zero, and the wires between the blocks from the macro's extraction
-(spice/cp_top_wires.spice). Every figure comes from run K unless another run is
+(spice/cp_top_wires.spice). Every figure comes from run S unless another run is
 named.
 
 .. list-table::
@@ -252,7 +252,7 @@ named.
      - extracted blocks, mismatch models
    * - qnet, net charge per cycle at zero phase error over the window
      - at most 15 fC
-     - 3.93 fC
+     - 3.95 fC
      - slow
      - extracted blocks
    * - top_qnet (signoff/cp_top.toml), qnet on the macro extracted as one cell with its wiring
@@ -267,33 +267,33 @@ named.
      - extracted pfd
    * - chain_gain_lo_tt, least charge per cycle over phase error
      - at least 95 fC/ns
-     - 98.18 fC/ns
+     - 98.22 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_hi_tt, greatest charge per cycle over phase error
      - at most 105 fC/ns
-     - 101.00 fC/ns
+     - 100.94 fC/ns
      - tt
      - extracted blocks
    * - chain_gain_lo
      - at least 95 fC/ns
-     - 96.70 fC/ns
+     - 96.08 fC/ns
      - fast
      - extracted blocks
    * - chain_gain_hi
      - at most 105 fC/ns
-     - 101.79 fC/ns
+     - 101.88 fC/ns
      - slow_cold
      - extracted blocks
    * - supply_current at 20 MHz, reference branch included
      - at most 1.6 mA
-     - 0.895 mA
+     - 1.006 mA
      - tt
      - extracted blocks
-   * - buffer_pm, buffer phase margin with the idle branch
+   * - buffer_pm, buffer phase margin with the idle branch, worst of the four steering states at 3.0 and 3.6 V and -40 and 125 C
      - at least 55 deg
-     - 63.6 deg
-     - fast
+     - 62.3 deg
+     - fast, 125 C, 3.6 V, UP alone to VCP
      - extracted blocks
    * - startup, settling of I_UP and I_DN to 1 %
      - at most 10 us
@@ -337,7 +337,7 @@ named.
      - logic (OpenROAD)
    * - powerup_leakage (own row), VCP current 3.5 us after a supply ramp with EN low
      - at most 5 nA
-     - 2.55 nA
+     - 2.61 nA
      - slow_cold
      - extracted blocks
    * - powerup_supply (own row), supply current in the same window
@@ -347,7 +347,7 @@ named.
      - extracted blocks
    * - disable_leakage (own row), VCP current with EN low
      - at most 5 nA
-     - 1.75 nA
+     - 1.83 nA
      - slow_cold
      - extracted blocks
    * - disable_supply (own row), supply current with EN low
@@ -375,10 +375,10 @@ named.
      - 0.70 %
      - fast, 125 C, 3.6 V
      - extracted bias, other blocks schematic
-   * - buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone
+   * - buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone, four steering states
      - at least 55 deg
-     - 63.7 deg
-     - fast
+     - 68.4 deg
+     - slow
      - extracted buffer, other blocks schematic
    * - pfd_width (own row, signoff/pfd.toml), UPB low width less DN high width at zero phase error, loaded by the core's switch gates
      - -40 to 60 ps
@@ -397,22 +397,22 @@ named.
      - extracted blocks
    * - reenable_peak (own row), peak VCP excursion from EN falling to 20 cycles after it rises
      - at most 10 mV
-     - 7.30 mV
+     - 7.33 mV
      - slow
      - extracted blocks
    * - trim_residual (own row), mean and 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples
      - within +-0.3 %
-     - -0.133 % to 0.127 %
+     - -0.117 % to 0.123 %
      - tt
      - extracted blocks, mismatch models
    * - trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C
      - within +-0.6 %
-     - -0.456 % to 0.495 %
+     - -0.457 % to 0.534 %
      - tt
      - extracted blocks, mismatch models
    * - trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held, every sample
      - at most 2 %
-     - 0.86 %
+     - 0.93 %
      - tt, sample 19
      - extracted blocks, mismatch models
    * - trim_step (own row), worst departure of a trim step from 0.125 % of ICP
@@ -482,7 +482,7 @@ The runs are listed below.
    * - M
      - ``PATH=/usr/bin:/bin bash .ci/run`` in a clean clone of the last circuit with
        the locked limits beside it, on 2026-12-24, with the main-clock PLL's
-       configuration, 47.5 min on 8 cores shared with the lock record (run P),
+       configuration, 47.5 min on 8 cores shared with the first lock record,
        275.3 CPU-minutes; SIGNOFF PASS for every configuration of the macro, with its
        figures as in run L, and SIGNOFF FAIL for pll_top, whose loop bench at two
        corners passed its 30-minute limit under that load and gave no value. The pass
@@ -492,14 +492,28 @@ The runs are listed below.
        on 2026-12-24, 13.3 min, 57.1 CPU-minutes; SIGNOFF PASS for pll_top, 13 of 13
        rows, and the vco fault caught. The figures of sections 11.2 and 11.3 and the
        plot are from this run.
-   * - P
-     - ``make pll-lock`` on 2026-12-24, six runs at a time on 8 cores, outside CI
-       (doc/pll_lock.rst, section 11.4)
+   * - U
+     - ``make pll-lock`` on 2026-12-24 with the 300 uA buffer output stage, six runs
+       at a time on 8 cores, outside CI (doc/pll_lock.rst, section 11.4); every
+       figure of the first lock record as before but the supply, 0.11 mA higher, and
+       offsets within 0.1 ps
+   * - Q
+     - ``bash .ci/run`` in a clean clone of the macro with the 300 uA buffer output
+       stage, on 2026-12-24, 42.5 min alone on 8 cores, 321.8 CPU-minutes (308.8 in
+       365 ngspice runs, longest 6.47); SIGNOFF PASS for every configuration of the
+       macro, every figure as in run S, and SIGNOFF FAIL for pll_top, whose loop
+       bench at fast stopped in the loop model (design note 44)
+   * - S
+     - ``bash .ci/run`` in a clean clone of the last circuit on 2026-12-24, after the
+       loop model's fix of design note 44, 43.0 min alone on 8 cores, 323.1
+       CPU-minutes (310.0 in 365 ngspice runs, longest 6.65); SIGNOFF PASS for every
+       configuration, pll_top included, with 13 of 13 rows met and the vco fault
+       caught. The plots of sections 6 and 11 are drawn from this run's folders.
    * - T
      - ``signoff sim signoff/walltowall_cp.toml trim --corner slow`` and ``--corner
-       fast`` on 2026-12-23, 30 samples each, outside CI (section 9.5)
+       fast`` on 2026-12-24, 30 samples each, outside CI (section 9.5)
    * - R
-     - ``make reference-range`` on 2026-12-23, outside CI (doc/reference_range.rst)
+     - ``make reference-range`` on 2026-12-24, outside CI (doc/reference_range.rst)
    * - B
      - ``signoff sim crossings/walltowall_cp.toml supply --corner sf,fs`` on
        2026-12-22 (supply current 0.887 mA at both, start check passed)
@@ -546,7 +560,7 @@ period, the model computes the following, at each VCP.
 * Offset of a random mismatch m of one part, a share of ICP that the sources run
   does not hold, t_m = -m ICP t_rst / K, untrimmed or as left by the trim. The bench
   prints it for m = 1 % at VDD/2 (offset_per_pct): -14.1 ps at tt, -21.5 ps at
-  slow, -14.8 ps at slow_cold and -10.0 ps at fast (run K). Section 9.5 applies it
+  slow, -14.8 ps at slow_cold and -10.0 ps at fast (run S). Section 9.5 applies it
   to the trim's figures.
 * Ripple, the peak-to-peak VCP over one cycle at lock. The UP and DN pulses at the
   static phase offset, with Q_inj at the end of the reset pulse and the mean current
@@ -558,7 +572,7 @@ period, the model computes the following, at each VCP.
 
 The bench then simulates the whole macro at the same five points (the qnet deck)
 and prints the worst difference of the net charge. No result of the whole macro is
-a model input. The predictions of run K are listed below. The charges are the worst
+a model input. The predictions of run S are listed below. The charges are the worst
 over the window, with their sign, and the offset is given over the window.
 
 .. list-table::
@@ -587,8 +601,8 @@ over the window, with their sign, and the offset is given over the window.
      - 2.147
      - +2.5
      - +4.76
-     - +3.93
-     - 0.83
+     - +3.95
+     - 0.81
      - -47.6 to -19.5
      - 2.29
      - 1.71
@@ -596,13 +610,13 @@ over the window, with their sign, and the offset is given over the window.
      - 1.480
      - +26.8
      - +2.34
-     - +1.21
-     - 1.13
+     - +1.22
+     - 1.12
      - -23.4 to -15.8
      - 1.11
      - 1.27
    * - fast
-     - 1.005
+     - 1.004
      - +6.6
      - -2.09
      - -3.42
@@ -625,7 +639,7 @@ fast to 11.20 kOhm, 22.07 pF and 2.23 pF at slow.
 =========================
 
 Every curve below is drawn by ``make plots`` (doc/plots.py) from the run folders of
-run K.
+run S.
 The first figure shows I_UP and I_DN over VCP and their systematic mismatch at each
 corner (sources bench, extracted blocks).
 
@@ -655,7 +669,7 @@ TopMetal1). Each script reads or checks its sizes against the block's SPICE file
 layout/cp_top.py then places the six block GDS as cells of the macro and joins them
 with hand-placed straps, and writes the macro's LEF from the same shapes. Each block
 and the macro have no DRC error in the kit's KLayout deck and match their schematics
-in LVS, each in its own configuration (run K). The sizes are listed below.
+in LVS, each in its own configuration (run S). The sizes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -701,7 +715,7 @@ in LVS, each in its own configuration (run K). The sizes are listed below.
 nmosHV, pmosHV, rppd, ptap1 and ntap1 PCells from one table of sizes, which it checks
 against spice/cp_core.spice, and routes them by hand in Metal1 to Metal3. The core
 measures 108.7 um by 143.0 um (15,547 um2). It has no DRC error in the kit's KLayout
-deck, and its layout matches the schematic in 39 devices and 14 ports (run H,
+deck, and its layout matches the schematic in 39 devices and 14 ports (run S,
 signoff/cp_core.toml). The drains of the UP and DN bottom units, UPSUM and DNSUM,
 are pins on their own Metal3 tracks at the core's edge, where the trim joins them.
 
@@ -751,7 +765,7 @@ schematic's single resistor (design note 19). The decoupling MIMs sit beyond the
 rails, those of VBN and VBNC below the NMOS row and those of VBP and VBPC above the
 PMOS row. bias_mismatch_sys, the systematic mismatch with the drawn bias and the
 other blocks as schematics, is 0.70 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
-run H).
+run S).
 
 .. image:: cp_bias_layout.png
 
@@ -767,8 +781,11 @@ filter sits right of the NMOS quad: its rppd as twelve 8 um segments with both h
 on the bottom channel, its 1 pF MIM beside them, and the switch XS_IN at the end of
 the quad's second row, a few um from the MIM's bottom plate.
 buffer_pm_drawn, the phase margin with the drawn buffer and the other blocks as
-schematics, is 63.7 deg at its worst (fast; limit 55 deg, run H). The routing was
-arranged for it (design note 20).
+schematics, is 68.4 deg at its worst (slow; limit 55 deg, run S). The routing was
+arranged for it (design note 20). The class-A output source carries 300 uA, so the
+output sink keeps 200 uA or more while it sources the DN sink's 100 uA with UP alone
+steered to VCP, the state of least margin (design note 43). The margin over the
+whole window at both supply and temperature ends is recorded in doc/pm_sweep.rst.
 
 .. image:: cp_buffer_layout.png
 
@@ -785,7 +802,7 @@ Every pin is on the right edge, towards the core. The block measures 224.4 um by
 52.4 um (11,751 um2), and 3,000 um2 at its top left are unused. trim_mismatch_sys,
 the systematic mismatch with the drawn trim on the core's sum nodes at code zero and
 the other blocks as schematics, is 0.72 % at its worst (fast, 125 C, 3.6 V; limit 2 %,
-run H).
+run S).
 
 .. image:: cp_trim_layout.png
 
@@ -804,7 +821,7 @@ MIM of the reset delay and the reset driver, with rstb in one straight Metal4 tr
 from half to half. REF, FB and EN enter on the left edge, UP, UPB, DN and DNB leave
 on the right edge towards the core, and the Metal3 supply rails run the full width.
 pfd_qnet, the net charge with the drawn pfd and the other blocks as schematics, is
-3.42 fC at its worst (fast; limit 15 fC, run K), and pfd_width, the UP-DN width
+3.42 fC at its worst (fast; limit 15 fC, run S), and pfd_width, the UP-DN width
 difference, lies from 1.9 to 26.3 ps (limits -40 and 60 ps).
 
 .. image:: pfd_layout.png
@@ -819,7 +836,7 @@ the bottom edge, and the top plates join in TopMetal1. VCP and VSS leave on the 
 edge in Metal3, and nz is labelled, so that the benches' .ic lines and start checks
 find it in the extracted filter. filter_network_error, the worst difference of R, C1
 and C2 fitted to the extracted filter against the schematic's at the same corner, is
-0.73 % (fast; limit 3 %, run K). The extracted wiring adds about 13 fF at VCP, which
+0.73 % (fast; limit 3 %, run S). The extracted wiring adds about 13 fF at VCP, which
 is the largest of the three differences.
 
 .. image:: cp_filter_layout.png
@@ -838,7 +855,7 @@ left free for the VCO that closes the loop, crossed only by the VCP strap and th
 supply buses. The LEF (build/lef/cp_top.lef, written by ``make layout``) gives the
 size, each pin on its layer, and an OBS over the whole outline on Metal1 to
 TopMetal1. top_qnet, the net charge of the macro extracted as one cell with its
-wiring, is 4.14 fC at its worst (slow; limit 15 fC, run K).
+wiring, is 4.14 fC at its worst (slow; limit 15 fC, run S).
 
 .. image:: cp_top_layout.png
 
@@ -936,7 +953,7 @@ EN low holds the PFD in reset, pulls VBN and VBNC to VSS and VBP and VBPC to VDD
 and turns the buffer off. Both currents then stop and VCP is high-impedance, so the
 filter holds the control voltage. The disable and powerup benches hold the mean VCP
 current below 5 nA (section 4). On the 22 pF filter that limit moves VCP by at most
-0.23 V per ms, and the worst figure, 2.55 nA, by 0.12 V per ms, so the time held in
+0.23 V per ms, and the worst figure, 2.61 nA, by 0.12 V per ms, so the time held in
 power-down sets how far the loop must relock. After EN rises the currents settle
 within 1 % in the startup figure of section 4. EN may be held low through a supply
 ramp.
@@ -946,17 +963,17 @@ and drops within 2 ns of EN falling. Until then the PFD stays in reset, a diode 
 VBN keeps the bias from overshooting as it starts, and the buffer's reference input
 is held on 1 pF behind 50 kOhm, so the kick of its input stage reaches VCP slowly
 (design note 23). Taking EN low and high again while the clocks run moves VCP by at
-most 7.30 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its course
+most 7.33 mV (reenable_peak, slow) and leaves the filter within 0.83 mV of its course
 20 cycles later (reenable_step, slow). That course drifts by the net charge of each
 cycle only once RDY has risen (design note 34). The first correction after EN rises comes
 with RDY, so a loop relocks from that time.
 
 The buffer's input capacitor floats while RDY is high and is grounded again when EN
 falls, so it then draws from VCP 1 pF times the move of VCP since RDY last rose. On
-the 22 pF filter that is 4.3 % of the move, 41.2 mV after a move from 0.5 V to
-1.394 V in a scratch copy of the reenable deck at typical (design note 41). The
-reenable figures above cycle EN at the VCP where RDY rose and do not include it. The
-fix is open in signoff/pending.
+the 22 pF filter that is 4.4 % of the move, 38.6 mV after a move from 0.5 V to
+1.381 V in a scratch deck of the macro on its free filter at typical (design note
+41), with VCP read 0.5 us after EN fell. The reenable figures above cycle EN at the
+VCP where RDY rose and do not include it. The fix is open in signoff/pending.
 
 9.3 Reference current
 ---------------------
@@ -1064,7 +1081,7 @@ part's fuses or registers. The code table is below.
      - n units to DN, lowering it by about n x 0.125 %
 
 The measured steps at each corner, with no mismatch models, are listed below
-(trim_steps bench, run H). The least step, the step into TRIM4 and the mean step to
+(trim_steps bench, run S). The least step, the step into TRIM4 and the mean step to
 full scale of each side stay within the 20 % that the search allows (trim_step).
 
 .. list-table::
@@ -1118,7 +1135,7 @@ the one with the least residual. It then holds the code and reads the share agai
 at VDD/2 at -40 and 125 C (3.3 V) and at 3.0 and 3.6 V (27 C), the held points of
 trim_held, and over the whole window at 3.0 and 3.6 V, each at -40 and 125 C, the
 points of mismatch_sys. At VDD/2 these last four, where supply and temperature move
-together, are given as well. The figures over 30 samples are below (run H).
+together, are given as well. The figures over 30 samples are below (run S).
 
 .. list-table::
    :header-rows: 1
@@ -1133,23 +1150,23 @@ together, are given as well. The figures over 30 samples are below (run H).
      - -1.92 % to 1.24 %
      - within +-6 %
    * - residual at the trim point (trim_residual)
-     - -0.133 % to 0.127 %
-     - -0.076 % to 0.065 %
+     - -0.117 % to 0.123 %
+     - -0.053 % to 0.071 %
      - within +-0.3 %
    * - held, worst of the four held points (trim_held)
-     - -0.456 % to 0.495 %
-     - -0.357 % to 0.270 %
+     - -0.457 % to 0.534 %
+     - -0.240 % to 0.461 %
      - within +-0.6 %
    * - held at VDD/2, worst of 3.0 and 3.6 V each at -40 and 125 C
-     - -0.519 % to 0.558 %
-     - -0.379 % to 0.290 %
+     - -0.516 % to 0.597 %
+     - -0.263 % to 0.484 %
      -
    * - trimmed window, worst sample (trim_window)
-     - 0.86 %
-     - 0.53 % to 0.86 %
+     - 0.93 %
+     - 0.53 % to 0.93 %
      - at most 2 %
 
-The codes chosen ran from -9 to +15. Run T took the same search at the slow
+The codes chosen ran from -10 to +16. Run T took the same search at the slow
 (ss, slow passives) and fast (ff, fast passives) corners, the trim point again at
 27 C and 3.3 V, outside CI, with the results below (mean +- 3 sigma of 30 samples).
 
@@ -1158,25 +1175,25 @@ The codes chosen ran from -9 to +15. Run T took the same search at the slow
    :widths: 34 22 22 22
 
    * - Figure
-     - tt (run H)
+     - tt (run S)
      - slow (run T)
      - fast (run T)
    * - residual at the trim point
-     - -0.133 % to 0.127 %
-     - -0.119 % to 0.135 %
-     - -0.116 % to 0.096 %
+     - -0.117 % to 0.123 %
+     - -0.117 % to 0.136 %
+     - -0.116 % to 0.106 %
    * - held (trim_held's points)
-     - -0.456 % to 0.495 %
-     - -0.387 % to 0.494 %
-     - -0.445 % to 0.567 %
+     - -0.457 % to 0.534 %
+     - -0.408 % to 0.496 %
+     - -0.371 % to 0.548 %
    * - held at VDD/2, supply and temperature moved together
-     - -0.519 % to 0.558 %
-     - -0.480 % to 0.560 %
-     - -0.485 % to 0.632 %
+     - -0.516 % to 0.597 %
+     - -0.467 % to 0.563 %
+     - -0.402 % to 0.609 %
    * - trimmed window, worst sample
-     - 0.86 %
-     - 0.77 %
-     - 1.05 %
+     - 0.93 %
+     - 0.78 %
+     - 1.02 %
 
 The residual and the held figures meet their targets at all three processes. Where
 supply and temperature move together, the fast process exceeds 0.6 % at 3.6 V and
@@ -1187,9 +1204,9 @@ at the trim supply.
 A held code leaves what the trim cannot follow: the quantisation (at most
 0.0625 %), the legs' own mismatch, and the drift of each part's mismatch with
 temperature, since the mismatch of the bottom devices follows their gm/ID. The
-trimmed offset is correspondingly smaller, about 13.7 ps for each percent of
-mismatch at typical (offset_per_pct of the model, run H), so 6.8 ps at the held
-three-sigma figure and 1.8 ps at the trim point, against 29.6 ps untrimmed. A leg
+trimmed offset is correspondingly smaller, about 14.1 ps for each percent of
+mismatch at typical (offset_per_pct of the model, run S), so 7.5 ps at the held
+three-sigma figure and 1.7 ps at the trim point, against 30.5 ps untrimmed. A leg
 adds a current that does not follow VCP, so the spread of the systematic mismatch
 over the window stays, and the window with the code applied stays within the 2 % of
 mismatch_sys (trim_window). With EN low, VBN and VBP turn every leg off; the disable bench at slow
@@ -1309,7 +1326,7 @@ master-slave toggle flip-flops in a ripple chain, held in reset while EN is low.
 The vco bench (benches/vco.sp) holds VCP from a source behind the filter's zero
 resistor and ripple capacitor at 0.5 V, 0.9 to 2.1 V, VDD-0.5 V and VDD, with the
 divider on CLK and the pfd's FB input on the divider, and IREF from the macro's own
-bias and core. The table gives its figures at each corner (run N).
+bias and core. The table gives its figures at each corner (run S).
 
 .. list-table::
    :header-rows: 1
@@ -1371,7 +1388,7 @@ bias and core. The table gives its figures at each corner (run N).
      - 8
 
 The curves of the vco at the four corners and the loop's phase step are plotted
-below (run N).
+below (run S).
 
 .. image:: pll.png
 
@@ -1387,7 +1404,7 @@ the filter solved exactly between events and the VCO's phase integrated over the
 table. The bench then starts pll_top, with the macro's schematics, in lock at the
 VCP of 160 MHz, steps REF 5 ns ahead and follows 10 cycles against the model
 started from the same VCP and phase error (design note 39). The table gives the
-figures of run N.
+figures of run S.
 
 .. list-table::
    :header-rows: 1
@@ -1464,13 +1481,13 @@ corner.
 `make pll-lock` runs pll_top with the macro's schematics from EN rising, REF running,
 once with both filter capacitors at 0.5 V and once at VDD-0.2 V at each corner, an
 EN cycle in lock at typical, and the lock from 0.5 V at typical once more with every
-block of the macro extracted (run P, doc/pll_lock.rst). A run counts as locked from
+block of the macro extracted (run U, doc/pll_lock.rst). A run counts as locked from
 the REF edge after which every cycle has its phase error within 1 ns and VCP within
 5 mV of its final value. The model's run starts at RDY from the transistor run's
 VCP and REF phase, with the divider's phase set so that its first comparison matches
 the transistors' (design note 42). Every run locked within 5 us, the limit that
-pll_model_lock_low and pll_model_lock_high hold the model to. The table gives the figures of run P, taken over the last 10
-cycles where they concern the loop in lock.
+pll_model_lock_low and pll_model_lock_high hold the model to. The table gives the
+figures of run U, taken over the last 10 cycles where they concern the loop in lock.
 
 .. list-table::
    :header-rows: 1
@@ -1514,8 +1531,8 @@ cycles where they concern the loop in lock.
    * - static phase offset (ps)
      - -19.4
      - -56.2
-     - -29.0
-     - 0.2
+     - -29.1
+     - 0.1
    * - VCP in lock (V)
      - 1.4107
      - 1.1994
@@ -1547,10 +1564,10 @@ cycles where they concern the loop in lock.
      - 48.4
      - 48.9
    * - supply of macro, vco and divider (mA)
-     - 1.00
-     - 0.92
-     - 0.92
-     - 1.10
+     - 1.11
+     - 1.03
+     - 1.03
+     - 1.21
 
 VCP in lock agrees with the model within 0.65 mV at every corner, against the 10 mV
 aimed at. The lock times agree within 20 % except from 0.5 V at typical, where the

@@ -1503,6 +1503,13 @@ The deck now also writes VDD, UP, UPB, DN and DNB as simulated at each operating
 point, and the post stops where they are not those of the state. The former deck in
 a scratch copy stops there with "state 1 drives DN at 3.6 V, not 0 V".
 
+The row's supply and temperature points make the pm bench run four times a corner in
+the macro's configuration. In run Q its 16 runs took 21.0 CPU-minutes, about 80 s
+each. The bench's own operating point, with its gmin stepping, takes about half of
+every state, and the AC sweep then finds the same point again. The row's former 4
+runs come to about 5 CPU-minutes at that rate. No point was cut, and the
+cost is entered in ci_cpu_time in signoff/pending.
+
 44 Loop model stopped by a rounded divider count
 ================================================
 

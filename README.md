@@ -41,16 +41,16 @@ temperature points that a row names. The logic rows run once, at no process corn
 | core_mismatch_sys, the same on cp_core alone (signoff/cp_core.toml) | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted core |
 | icp_deviation, I_UP or I_DN from its value at VDD/2 | at most 3 % | 0.52 % | fast | extracted blocks |
 | mismatch_random, mean +- 3 sigma of (I_UP - I_DN)/ICP, 30 samples | within +-6 % | -2.07 % to 2.16 % | tt | extracted blocks, mismatch models |
-| qnet, net charge per cycle at zero phase error | at most 15 fC | 3.93 fC | slow | extracted blocks |
+| qnet, net charge per cycle at zero phase error | at most 15 fC | 3.95 fC | slow | extracted blocks |
 | top_qnet (signoff/cp_top.toml), the same on the macro extracted as one cell | at most 15 fC | 4.14 fC | slow | extracted macro cell |
 | pfd_qnet (signoff/pfd.toml), the same with the drawn pfd alone | at most 15 fC | 3.42 fC | fast | extracted pfd |
 | model_agreement, worst \|model - transistors\| of the net charge at five window points | at most 3 fC | 1.38 fC | fast | model and extracted blocks |
-| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 98.18 fC/ns | tt | extracted blocks |
-| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 101.00 fC/ns | tt | extracted blocks |
-| chain_gain_lo | at least 95 fC/ns | 96.70 fC/ns | fast | extracted blocks |
-| chain_gain_hi | at most 105 fC/ns | 101.79 fC/ns | slow_cold | extracted blocks |
-| supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 0.895 mA | tt | extracted blocks |
-| buffer_pm, buffer phase margin with the idle branch | at least 55 deg | 63.6 deg | fast | extracted blocks |
+| chain_gain_lo_tt, least charge over phase error | at least 95 fC/ns | 98.22 fC/ns | tt | extracted blocks |
+| chain_gain_hi_tt, greatest charge over phase error | at most 105 fC/ns | 100.94 fC/ns | tt | extracted blocks |
+| chain_gain_lo | at least 95 fC/ns | 96.08 fC/ns | fast | extracted blocks |
+| chain_gain_hi | at most 105 fC/ns | 101.88 fC/ns | slow_cold | extracted blocks |
+| supply_current at 3.3 V, 27 C, 20 MHz, reference included | at most 1.6 mA | 1.006 mA | tt | extracted blocks |
+| buffer_pm, buffer phase margin with the idle branch, four steering states, 3.0 and 3.6 V, -40 and 125 C | at least 55 deg | 62.3 deg | fast, 125 C, 3.6 V, UP alone to VCP | extracted blocks |
 | pfd_bench, failures of the PFD logic view against its reference model | 0 | 0 | none | logic, Icarus |
 | pfd_reset, unknown outputs after reset | 0 | 0 | none | logic, Icarus |
 | pfd_setup_slack, routed PFD, slow and fast corners, 5 % derate | at least 0 ns | 39.28 ns | slow Liberty | logic, OpenROAD |
@@ -58,22 +58,22 @@ temperature points that a row names. The logic rows run once, at no process corn
 | pfd_route, routing and DRC violations | 0 | 0 | none | logic, OpenROAD |
 | startup, settling of I_UP and I_DN to 1 % | at most 10 us | 0.99 us | slow | extracted blocks |
 | noise (stretch), output noise current at 1 MHz, from .noise | at most 10 pA/rtHz | 8.17 pA/rtHz | slow | extracted blocks, estimate |
-| disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.75 nA | slow_cold | extracted blocks |
+| disable_leakage (own row), VCP current with EN low | at most 5 nA | 1.83 nA | slow_cold | extracted blocks |
 | disable_supply (own row), supply current with EN low | at most 20 uA | 13.3 uA | fast | extracted blocks |
-| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 2.55 nA | slow_cold | extracted blocks |
+| powerup_leakage (own row), VCP current after power-up with EN low | at most 5 nA | 2.61 nA | slow_cold | extracted blocks |
 | powerup_supply (own row), supply current after power-up with EN low | at most 20 uA | 13.3 uA | fast | extracted blocks |
 | startup_off (own row), source current with EN low | at most 0.1 uA | 0.00051 uA | slow | extracted blocks |
 | startup_vbn_peak (own row), peak of VBN | at most 3.3 V | 1.43 V | slow_cold | extracted blocks |
 | route_error (own row, signoff/cp_core.toml), current error of the drawn source routes | at most 0.2 % | 0.017 % | fast | layout script and extracted core |
 | bias_mismatch_sys (signoff/cp_bias.toml), mismatch_sys with the drawn bias alone | at most 2 % | 0.70 % | fast, 125 C, 3.6 V | extracted bias |
-| buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone | at least 55 deg | 63.7 deg | fast | extracted buffer |
+| buffer_pm_drawn (signoff/cp_buffer.toml), buffer_pm with the drawn buffer alone, four steering states | at least 55 deg | 68.4 deg | slow | extracted buffer |
 | pfd_width (own row, signoff/pfd.toml), UPB low width less DN high width | -40 to 60 ps | 1.9 to 26.3 ps | slow_cold | extracted pfd |
 | filter_network_error (signoff/cp_filter.toml), R, C1 and C2 of the extracted filter against the schematic's | at most 3 % | 0.73 % | fast | extracted filter |
 | reenable_step (own row), lasting VCP step 20 cycles after EN rises under running clocks | at most 2 mV | 0.83 mV | slow | extracted blocks |
-| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 7.30 mV | slow | extracted blocks |
-| trim_residual (own row), mean +- 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples | within +-0.3 % | -0.133 % to 0.127 % | tt | extracted blocks, mismatch models |
-| trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C | within +-0.6 % | -0.456 % to 0.495 % | tt | extracted blocks, mismatch models |
-| trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held | at most 2 % | 0.86 % | tt | extracted blocks, mismatch models |
+| reenable_peak (own row), peak VCP excursion after EN rises under running clocks | at most 10 mV | 7.33 mV | slow | extracted blocks |
+| trim_residual (own row), mean +- 3 sigma of (I_UP - I_DN)/ICP at VDD/2 with the code found at 27 C and 3.3 V, 30 samples | within +-0.3 % | -0.117 % to 0.123 % | tt | extracted blocks, mismatch models |
+| trim_held (own row), the same with the code held, worst of -40 and 125 C at 3.3 V and of 3.0 and 3.6 V at 27 C | within +-0.6 % | -0.457 % to 0.534 % | tt | extracted blocks, mismatch models |
+| trim_window (own row), worst \|I_UP - I_DN\| / ICP over the window with the code held | at most 2 % | 0.93 % | tt | extracted blocks, mismatch models |
 | trim_step (own row), worst departure of a trim step from 0.125 % of ICP | at most 20 % | 4.2 % | slow | extracted blocks |
 | trim_mismatch_sys (signoff/cp_trim.toml), mismatch_sys with the drawn trim alone at code zero | at most 2 % | 0.72 % | fast, 125 C, 3.6 V | extracted trim |
 
@@ -98,57 +98,49 @@ caught, each a patch applied to a copy:
 | tests/faults/top_filter_tap_via.patch, the Via3 between the macro's VCP strap and the filter left out (signoff/cp_top.toml) | LVS | VCP lacks the filter |
 | tests/faults/vco_resistor_leg.patch, one net name of the vco's control resistor slipped, which leaves a third of it in the control NMOS's source (signoff/pll_top.toml) | vco_gain | 187 to 315 MHz/V |
 
-Run: `bash .ci/run` (which calls `make test`) in a clean clone on 2026-12-23 (run K
-of the datasheet), 37.5 min of wall time on 8 cores shared with the crossings record
-(two jobs), 233.9 CPU-minutes (223.1 of them in 313 ngspice runs), the longest
-ngspice run 6.82 CPU-minutes. Run L, the same pass of the last circuit with
-PATH=/usr/bin:/bin and alone on 8 cores, read every figure the same in 27.6 min and
-199.6 CPU-minutes (longest ngspice run 5.66). Both are above the 150 CPU-minutes that
-CI aims at on a 2-core machine; drawing the pfd and filter and adding the pfd,
-cp_filter and cp_top configurations cost it (design note 35). The overrun stands in
+Run: `bash .ci/run` (which calls `make test`) in a clean clone of the last circuit on
+2026-12-24 (run S of the datasheet), 43.0 min of wall time alone on 8 cores, 323.1
+CPU-minutes (310.0 of them in 365 ngspice runs), the longest ngspice run 6.65
+CPU-minutes. It is above the 150 CPU-minutes that CI aims at on a 2-core machine:
+drawing the pfd and filter, the PLL's configuration and the pm bench's supply and
+temperature points cost it (design notes 35, 40 and 43). The overrun stands in
 signoff/pending.
 Verdicts: SIGNOFF PASS for walltowall_cp, pfd, cp_core, cp_bias, cp_buffer, cp_trim,
-cp_filter and cp_top.
+cp_filter, cp_top and pll_top. Run Q, the same pass before the loop model's fix of
+design note 44, read every figure of the macro as run S and SIGNOFF FAIL for
+pll_top, whose loop bench at fast gave no value.
 
-Run M of the datasheet, the same pass on 2026-12-24 with the PLL's configuration
-added and shared with the lock record, took 47.5 min and 275.3 CPU-minutes (263.4 in
-351 ngspice runs, longest 6.31) and read SIGNOFF PASS for every configuration of the
-macro with every figure as in run L. pll_top read SIGNOFF FAIL there, because its loop
-bench at two corners passed its 30-minute limit under that load and gave no value,
-so that pass is not green. `signoff run signoff/pll_top.toml` alone in the same clone
-(run N, 13.3 min, 57.1 CPU-minutes) read SIGNOFF PASS with all 13 rows met and the
-vco fault caught, and the PLL table below is from it. A pass of the whole CI alone on
-the last circuit has not been made.
-
-`signoff/pending` holds one 'tool:' item and the CI time. The extraction gives each
-antiphase dummy switch, whose drain and source are one net, the whole net's
-diffusion a second time, about 60 fF on each cascode source node that is not drawn.
-Every row is judged on that extraction, which errs on the slow side (design note 11).
+`signoff/pending` holds one 'tool:' item, the CI time and the open items of the
+closed loop and of the power-down. The extraction gives each antiphase dummy switch,
+whose drain and source are one net, the whole net's diffusion a second time, about
+60 fF on each cascode source node that is not drawn. Every row is judged on that
+extraction, which errs on the slow side (design note 11).
 
 The net charge at zero phase error was centred again after the reset delay became an
-rppd and MIM and the pfd was drawn (design note 30), and reads 3.93 fC at its worst
+rppd and MIM and the pfd was drawn (design note 30), and reads 3.95 fC at its worst
 (slow). The aim of 2 fC and of a static phase offset of 10 ps at every corner is
 missed at slow and fast after the recorded attempts of design notes 22 and 30.
 
-The crossings of the specification's ranges, the random mismatch at slow and fast
-and the buffer margin over the whole window are recorded outside CI, in
-doc/crossings.rst, doc/mismatch.rst and doc/pm_sweep.rst, each with the command and
-date of its runs, all made on 2026-12-23 on the present circuit. The reference-range
-record, doc/reference_range.rst, holds mismatch_sys and icp_deviation at 50 to 150 uA
-of IREF; both limits hold from 80 to 150 uA at every corner. It was made before the
-pfd and filter were drawn and was not run again, since its sources bench holds
-neither block.
+The crossings of the specification's ranges, the random mismatch at slow and fast,
+the buffer margin over the whole window and the reference range are recorded outside
+CI, in doc/crossings.rst, doc/mismatch.rst, doc/pm_sweep.rst and
+doc/reference_range.rst, each with the command and date of its runs, all made on
+2026-12-24 on the present circuit. Every crossing met its limits; the least buffer
+margin there is 62.2 deg (ss with fast passives, 125 C, 3.6 V). The margin sweep
+reads 62.32 deg at its least (fast, VCP 2.0 V, UP alone to VCP, 125 C, 3.6 V), within
+0.01 deg of the pm bench's own points. mismatch_sys and icp_deviation hold from 80
+to 150 uA of IREF at every corner in the reference-range record.
 
 The trim (datasheet section 9.5) takes the random mismatch of 30 samples at tt from
--2.07 % to 2.16 % (mean +- 3 sigma) to -0.13 % to 0.13 % at the trim point, 27 C and
-3.3 V, and to -0.46 % to 0.49 % with the code held at -40 and 125 C and at 3.0 and
+-2.07 % to 2.16 % (mean +- 3 sigma) to -0.12 % to 0.12 % at the trim point, 27 C and
+3.3 V, and to -0.46 % to 0.53 % with the code held at -40 and 125 C and at 3.0 and
 3.6 V.
 
 The main-clock PLL, the specification's later work, closes the macro with a ring VCO
 and a divider by 8 into a 20 MHz to 160 MHz loop (pll_top, datasheet section 11). Its
 rows are the project's own, in signoff/pll_top.toml, and stand on the schematics of
 the vco and divider, which are not drawn yet, and of the macro's blocks. Each figure
-is the worst over the four corners, from run N of the datasheet.
+is the worst over the four corners, from run S of the datasheet.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
@@ -166,15 +158,15 @@ is the worst over the four corners, from run N of the datasheet.
 | loop_step_settle, error left 10 cycles after a 5 ns REF step on transistors | at most 20 % | 10.2 % | fast |
 | loop_step_model, the transistor loop against the model over those cycles | at most 0.5 ns | 0.34 ns | slow |
 
-The lock record, doc/pll_lock.rst (`make pll-lock`, run P of the datasheet), locked
+The lock record, doc/pll_lock.rst (`make pll-lock`, run U of the datasheet), locked
 the transistor loop from 0.5 V and from VDD-0.2 V at every corner in 1.07 to 1.92 us,
 with CLK at 160.0 MHz, a duty of 48.4 to 49.4 %, a static phase offset of -56.2 to
-0.2 ps and 0.92 to 1.10 mA for the macro, vco and divider. VCP in lock agrees with
+0.1 ps and 1.03 to 1.21 mA for the macro, vco and divider. VCP in lock agrees with
 the model within 0.65 mV. The lock times agree within 20 % but from 0.5 V at typical,
 where the transistors lock 24.7 % sooner (datasheet section 11.4). The jitter budget
 is not simulated, and the vco, divider and pll_top are not drawn; all four stand in
 signoff/pending. So does the charge that the buffer's input capacitor takes from VCP
-when EN falls, 4.3 % of the move of VCP since RDY rose (design note 41).
+when EN falls, 4.4 % of the move of VCP since RDY rose (design note 41).
 
 The datasheet, `doc/datasheet.rst`, gives the block diagram, the pins, the operating
 conditions, every figure with its limit, corner, source and run, the model's
@@ -213,7 +205,7 @@ makes the target exit non-zero.
 |---|---|---|
 | make crossings | sources, pm, startup, disable and qnet at each corner of `crossings/walltowall_cp.toml` | doc/crossings.rst |
 | make mismatch | the 30-sample sources run at tt, slow and fast | doc/mismatch.rst |
-| make pm-sweep | pm from 0.5 V to VDD-0.5 V in 0.1 V steps at slow_cold and fast, and at its own points | doc/pm_sweep.rst |
+| make pm-sweep | pm from 0.5 V to VDD-0.5 V in 0.1 V steps at tt, slow_cold and fast, at both supply and temperature ends, and at its own points | doc/pm_sweep.rst |
 | make reference-range | the sources bench at IREF of 50, 80, 100, 120 and 150 uA at the four corners | doc/reference_range.rst |
 | make pll-lock | pll_top from EN rising with VCP at 0.5 V and at VDD-0.2 V at the four corners, an EN cycle in lock at tt, and one run at tt with the macro's blocks extracted, each against the loop model | doc/pll_lock.rst |
 
